@@ -1,0 +1,155 @@
+# Shared parts of the command benches: the sign-off environment, ngspice runs and the DC netlist.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl trim.tcl]
+
+namespace eval bench {
+    variable root $::root
+    variable parents {spice/bias_gen.spice spice/sw_cell.spice spice/clofold.spice}
+    variable stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+}
+
+proc bench::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set: run this bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# Lines that every deck of a run starts with: the corner's header, the cells under test and the
+# parents that the deck needs (the DC decks need bias_gen alone)
+proc bench::preamble {{parents {}}} {
+    variable root
+    variable stdcells
+    if {$parents eq ""} {
+        set parents $bench::parents
+    }
+    set lines [list ".include [setting HEADER]" ".include [setting NETLIST]" ".include $stdcells"]
+    foreach parent $parents {
+        lappend lines ".include [file join $root $parent]"
+    }
+    return [join $lines \n]
+}
+
+proc bench::write {path text} {
+    set out [open $path w]
+    puts $out $text
+    close $out
+}
+
+proc bench::read {path} {
+    set in [open $path r]
+    set text [::read $in]
+    close $in
+    return $text
+}
+
+# Run ngspice on a deck; any error line, an abort or a missing log fails the bench
+proc bench::ngspice {deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    if {![file exists $log]} {
+        error "ngspice wrote no log for $deck"
+    }
+    set text [read $log]
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice failed on $deck: [string trim $line]"
+        }
+    }
+    if {$status && ![regexp {CPU time since last call} $text]} {
+        error "ngspice failed on $deck: [string range $message 0 300]"
+    }
+    return $text
+}
+
+# ngspice's `print` lines name = value of a log, by name
+proc bench::printed {text name} {
+    set found [regexp -all -inline "(?m)^\\s*[string tolower $name]\\s*=\\s*(\\S+)" [string tolower $text]]
+    if {[llength $found] != 2} {
+        error "the log holds [expr {[llength $found] / 2}] values of $name, expected one"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || [regexp {nan|inf} $value]} {
+        error "$name = '$value' is not a number"
+    }
+    return $value
+}
+
+proc bench::rusage {text} {
+    if {[regexp {(?m)^Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
+        return $seconds
+    }
+    if {[regexp {(?m)^Total elapsed time \(seconds\) = (\S+)} $text -> seconds]} {
+        return $seconds
+    }
+    return 0
+}
+
+proc bench::trim_sources {word} {
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "vtrimsrc$bit trimsrc$bit 0 $level" "xtrimbuf$bit trim$bit trimsrc$bit vstim 0 sg13g2_buf_1"
+    }
+    return [join $lines \n]
+}
+
+# The DC netlist: bias, filter, array and 32 switch pairs into the two 1 kOhm terminations. The
+# code on node `code` (0..255) sets the switch gates straight at the rails. At DC a kit inverter
+# gives the same rail levels, but its full-swing output step made ngspice fall back to gmin
+# stepping at every code; direct gates converge in tens of iterations. TRIM bits are static
+# rails too. The text is the same for every word and analysis, so a mismatch draw stays the same
+# across the runs of one sample.
+# With probes, a 0 V ammeter sits between each array drain and its switch pair (bench only).
+proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
+    set lines {}
+    lappend lines "vdda vdda 0 $supply"
+    lappend lines "vrefsrc vrefsrc 0 {vref}" "rref vrefsrc vref 1k"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]"
+    }
+    lappend lines "xbias vdda 0 vref trim4 trim3 trim2 trim1 trim0 vm bias_gen"
+    lappend lines "xfilter vdda vm vgb bias_filter"
+    set s {}
+    for {set p 0} {$p < 4} {incr p} {
+        for {set b 0} {$b < 8} {incr b} {
+            lappend s s${p}_$b
+        }
+    }
+    lappend lines "xarray vdda 0 vm vgb [join $s { }] cs_array"
+    for {set b 0} {$b < 8} {incr b} {
+        set weight [expr {1 << $b}]
+        set bit "(floor((v(code) + 0.25) / $weight) - 2 * floor((v(code) + 0.25) / [expr {2 * $weight}]))"
+        lappend lines "bspn$b spn$b 0 v = {vdd} * (1 - $bit)" "bsnn$b snn$b 0 v = {vdd} * $bit"
+        for {set p 0} {$p < 4} {incr p} {
+            if {$probes} {
+                lappend lines "vprobe${p}_$b s${p}_$b t${p}_$b 0"
+                lappend lines "xpair${p}_$b vdda 0 t${p}_$b spn$b snn$b ioutp ioutn sw_pair"
+            } else {
+                lappend lines "xpair${p}_$b vdda 0 s${p}_$b spn$b snn$b ioutp ioutn sw_pair"
+            }
+        }
+    }
+    lappend lines "rtermp ioutp 0 1k" "rtermn ioutn 0 1k"
+    return [join $lines \n]
+}
+
+# A deck that prints the current into IOUTP's termination at code 255 for one trim word
+proc bench::write_trim_deck {header path word} {
+    write $path [join [list "* full scale at trim word $word" $header [dc_netlist $word] \
+        "vcode code 0 255" \
+        ".control" "set num_threads=1" "op" "let ifs = v(ioutp) / 1000" "print ifs" "rusage" ".endc" ".end"] \n]
+}
+
+# The tester's procedure on the DC netlist of this run
+proc bench::trim_here {folder {header {}}} {
+    if {$header eq ""} {
+        set header [preamble spice/bias_gen.spice]
+    }
+    return [trim::search [list trim::ngspice_measure $folder [list bench::write_trim_deck $header]]]
+}
+
+proc bench::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

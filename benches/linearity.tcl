@@ -1,0 +1,131 @@
+# DC transfer of all 256 codes at the reset trim word, then trimmed at this corner and again.
+# Prints dnl_lsb and inl_lsb twice (untrimmed, then trimmed), the least headroom of the cells and
+# the superposition check.
+#
+# A DC point of this netlist costs 2 to 8 s of CPU (ngspice falls back to gmin stepping at most
+# code steps), too much for 256 codes x 2 x 16 samples x 3 corners in CI. So the CI bench measures
+# the 32 group currents with a 0 V ammeter in each drain, at code 0 (every group to IOUTN) and at
+# code 255 (every group to IOUTP), each group at its own V(S), and builds the transfer of every code
+# from them. A direct DC point at the major carry (127) must agree with that sum. `--full` sweeps
+# all 256 codes instead (make linearity-full, outside CI).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $::root tcl linearity.tcl]
+source [file join $here spectrum.tcl]
+
+set full [expr {[lindex $argv 0] eq "--full"}]
+set folder [bench::setting DIR]
+cd $folder
+set vdd [bench::setting VDD]
+set header [bench::preamble spice/bias_gen.spice]
+set superposition_limit 0.05
+set check_code 127
+
+set groups {}
+for {set p 0} {$p < 4} {incr p} {
+    for {set b 0} {$b < 8} {incr b} {
+        lappend groups ${p}_$b
+    }
+}
+
+proc sweep {name word codes} {
+    global header groups
+    set vectors [concat v(ioutp) v(ioutn) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
+    set table {}
+    set index 0
+    foreach code $codes {
+        lappend table $index $code
+        incr index
+    }
+    bench::write $name.sp [join [list "* DC points at trim word $word" $header [bench::dc_netlist $word "{vdd}" 1] \
+        "bcode code 0 v = pwl(v(point), [join $table {, }])" "vpoint point 0 0" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "dc vpoint 0 [expr {[llength $codes] - 1}] 1" "wrdata $name.txt [join $vectors { }]" "rusage" ".endc" ".end"] \n]
+    file delete -force $name.txt
+    set log [bench::ngspice $name.sp]
+    set data [spectrum::read_columns $name.txt]
+    if {[llength [spectrum::column $data v(ioutp)]] != [llength $codes]} {
+        error "$name: [llength [spectrum::column $data v(ioutp)]] DC points, expected [llength $codes]"
+    }
+    set points [dict create]
+    set index 0
+    foreach code $codes p [spectrum::column $data v(ioutp)] n [spectrum::column $data v(ioutn)] {
+        dict set points $code out [expr {($p - $n) / 1000.0}]
+        foreach g $groups {
+            dict set points $code s$g [lindex [spectrum::column $data v(s$g)] $index]
+            dict set points $code i$g [lindex [spectrum::column $data i(vprobe$g)] $index]
+        }
+        incr index
+    }
+    return [list $points [bench::rusage $log]]
+}
+
+# differential output of a code from the group currents: a group adds its IOUTP-side current when
+# its bit is set, and takes away its IOUTN-side current when not
+proc predicted {points code} {
+    global groups
+    set total 0.0
+    foreach g $groups {
+        set bit [lindex [split $g _] 1]
+        if {($code >> $bit) & 1} {
+            set total [expr {$total + [dict get $points 255 i$g]}]
+        } else {
+            set total [expr {$total - [dict get $points 0 i$g]}]
+        }
+    }
+    return $total
+}
+
+proc measure {name word} {
+    global full groups check_code superposition_limit vdd
+    if {$full} {
+        set codes {}
+        for {set code 0} {$code < 256} {incr code} {
+            lappend codes $code
+        }
+    } else {
+        set codes [list 0 255 $check_code]
+    }
+    lassign [sweep $name $word $codes] points cpu
+    set values {}
+    for {set code 0} {$code < 256} {incr code} {
+        lappend values [expr {$full ? [dict get $points $code out] : [predicted $points $code]}]
+    }
+    set shape [linearity::transfer $values]
+    set worst 0.0
+    foreach code [list 0 255 $check_code] {
+        set off [expr {abs([dict get $points $code out] - [predicted $points $code]) / [dict get $shape lsb]}]
+        set worst [expr {max($worst, $off)}]
+    }
+    if {$worst > $superposition_limit} {
+        error "$name: measured outputs differ from the group-current sum by [format %.3f $worst] LSB"
+    }
+    set headroom 1e9
+    foreach code {0 255} {
+        foreach g $groups {
+            set headroom [expr {min($headroom, $vdd - [dict get $points $code s$g])}]
+        }
+    }
+    return [dict merge $shape [dict create superposition $worst headroom $headroom cpu $cpu]]
+}
+
+proc show {result} {
+    lassign [linearity::worst [dict get $result dnl]] dnl_at dnl
+    lassign [linearity::worst [dict get $result inl]] inl_at inl
+    bench::report dnl_lsb [expr {abs($dnl)}]
+    bench::report inl_lsb [expr {abs($inl)}]
+    bench::report dnl_code $dnl_at
+    bench::report inl_code $inl_at
+    bench::report superposition_lsb [dict get $result superposition]
+    bench::report headroom_mv [expr {1000 * [dict get $result headroom]}]
+}
+
+set before [measure untrimmed $trim::reset_word]
+set trimmed [bench::trim_here $folder $header]
+set after [measure trimmed [dict get $trimmed word]]
+show $before
+bench::report trim_word [dict get $trimmed word]
+show $after
+bench::report full_scale_ua [expr {255e6 * [dict get $after lsb] / 2}]
+bench::report cpu_s [expr {[dict get $before cpu] + [dict get $after cpu]}]

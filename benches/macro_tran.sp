@@ -1,0 +1,47 @@
+* clofold whole macro on transistors: stimulus, terminations and the transient run
+* Included by benches/sine.sp and benches/ripple.sp after their VDDA source; benches/sine.tcl
+* supplies the header, the cells, tstop, the trim sources and the nodesets.
+
+* digital supply of the macro, and a separate one for the stimulus cells
+vddd vddd 0 {vdd}
+vstim vstim 0 {vdd}
+
+* reference through 1 kOhm
+vrefsrc vrefsrc 0 {vref}
+rref vrefsrc vref 1k
+
+* every input through a kit buffer with 100 ps source edges
+xclkbuf clk96 clksrc vstim 0 sg13g2_buf_1
+xrstbuf rst_n rstsrc vstim 0 sg13g2_buf_1
+xdbuf7 d7 dsrc7 vstim 0 sg13g2_buf_1
+xdbuf6 d6 dsrc6 vstim 0 sg13g2_buf_1
+xdbuf5 d5 dsrc5 vstim 0 sg13g2_buf_1
+xdbuf4 d4 dsrc4 vstim 0 sg13g2_buf_1
+xdbuf3 d3 dsrc3 vstim 0 sg13g2_buf_1
+xdbuf2 d2 dsrc2 vstim 0 sg13g2_buf_1
+xdbuf1 d1 dsrc1 vstim 0 sg13g2_buf_1
+xdbuf0 d0 dsrc0 vstim 0 sg13g2_buf_1
+
+xdut vdda 0 vddd 0 vref clk96 rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 ioutp ioutn clofold
+
+* the application's terminations
+rtermp ioutp 0 1k
+rtermn ioutn 0 1k
+
+* SPICE's default reltol: the run is 2.5 times faster than at the DC benches' 1e-4, and 1e-3 of
+* the 50 mV carrier is far below an LSB (0.78 mV differential)
+.option reltol=1e-3
+.tran 1n {tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(ioutp) v(ioutn) i(vdda) i(vddd) @latches@
+op
+@latchprint@
+run
+wrdata record.txt v(ioutp) v(ioutn) i(vdda) i(vddd)
+rusage
+.endc

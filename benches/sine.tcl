@@ -1,0 +1,120 @@
+# Whole-macro record: trim at this corner, run the transient deck given as the first argument,
+# then print the figures of the record named by the second: `sine` (spectrum, power, drift and
+# sample errors, the default) or `bits` (the quarter steps of every cell).
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here codes.tcl]
+source [file join $here spectrum.tcl]
+
+if {[llength $argv] < 1 || [llength $argv] > 2 || [lindex $argv 1] ni {"" sine bits}} {
+    error "usage: tclsh benches/sine.tcl DECK ?sine|bits?"
+}
+set deck_path [file normalize [lindex $argv 0]]
+set kind [expr {[lindex $argv 1] eq "" ? "sine" : [lindex $argv 1]}]
+set folder [bench::setting DIR]
+cd $folder
+set vdd [bench::setting VDD]
+
+# sw_cell instance names in clofold and the latch nodes of sw_ff holding a bit: master m and
+# slave s follow the bit, mb and sb are their complements
+proc cell_path {p b} {
+    return xdut.xcell${p}_$b
+}
+
+proc sw_ff_levels {bit} {
+    return [list m $bit mb [expr {!$bit}] s $bit sb [expr {!$bit}]]
+}
+
+# Expand the deck's own includes, so that one file holds the run
+proc expand {path} {
+    set lines {}
+    foreach line [split [bench::read $path] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> name] && ![string match /* $name]} {
+            lappend lines [expand [file join [file dirname $path] $name]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# trim first, on the DC netlist of this corner
+set trimmed [bench::trim_here $folder]
+set word [dict get $trimmed word]
+
+# codes: the committed record, checked against the generator
+if {$kind eq "sine"} {
+    set record [codes::sine_record [expr {$codes::record_first + $codes::record_length + 1}]]
+    set stop [codes::stop_time]
+} else {
+    set record [codes::bits_record]
+    set stop [codes::stop_time [expr {[llength $record] + 1}]]
+}
+set include [file join $here codes_$kind.inc]
+if {![regexp {(?m)^\* codes: (.*)$} [bench::read $include] -> committed] || $committed ne [join $record { }]} {
+    error "$include is not what benches/codes.tcl writes: run `tclsh benches/codes.tcl`"
+}
+
+# nodesets on every latch at the first code, and the t = 0 print of Q and QB
+set first [lindex $record 0]
+set nodesets {}
+set saves {}
+set prints {}
+for {set p 0} {$p < 4} {incr p} {
+    for {set b 0} {$b < 8} {incr b} {
+        set bit [expr {($first >> $b) & 1}]
+        set cell [cell_path $p $b]
+        foreach {node level} [sw_ff_levels $bit] {
+            lappend nodesets "v($cell.xff.$node)=[expr {$level ? $vdd : 0}]"
+        }
+        foreach node {q qb} {
+            lappend saves "v($cell.$node)"
+            lappend prints "print v($cell.$node)"
+        }
+    }
+}
+
+set body [expand $deck_path]
+set body [string map [list @latches@ [join $saves { }] @latchprint@ [join $prints \n]] $body]
+set deck [file join $folder record.sp]
+bench::write $deck [join [list "* [file tail $deck_path] at [bench::setting CORNER]" \
+    [bench::preamble] \
+    ".param tstop=[format %.6e $stop]" \
+    [bench::trim_sources $word] \
+    ".include $include" \
+    ".nodeset [join $nodesets { }]" \
+    $body ".end"] \n]
+file delete -force record.txt
+set log [bench::ngspice $deck]
+
+# a latch between 20 % and 80 % of VDDD at t = 0 voids the run
+set midrail {}
+foreach line $prints {
+    set name [lindex $line 1]
+    set value [bench::printed $log $name]
+    if {$value > 0.2 * $vdd && $value < 0.8 * $vdd} {
+        lappend midrail "$name = $value"
+    }
+}
+if {[llength $midrail]} {
+    error "latches undecided at t = 0: [join $midrail {, }]"
+}
+
+set capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
+if {$kind eq "sine"} {
+    set figures [spectrum::analyse [spectrum::read_columns record.txt] \
+        -record $record -first $codes::record_first -length $codes::record_length \
+        -window [codes::record_window] -capture $capture \
+        -vdd $vdd -carrier 5 -image 59 -inband {1 32} -ripple {14 9 19}]
+} else {
+    set first [expr {$codes::record_first + 1}]
+    set figures [spectrum::analyse_steps [spectrum::read_columns record.txt] \
+        -record $record -first $first -length [expr {[llength $record] - $first}] -capture $capture]
+}
+
+bench::report trim_word $word
+dict for {name value} $figures {
+    bench::report $name $value
+}
+bench::report cpu_s [bench::rusage $log]

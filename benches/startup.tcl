@@ -1,0 +1,74 @@
+# Start-up of the bias chain, filter, array and switch pairs at code 255: a 10 us and a 1 ms ramp
+# of both supplies, and a forced dead state, each against the live DC solution.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here spectrum.tcl]
+
+set folder [bench::setting DIR]
+cd $folder
+set vdd [bench::setting VDD]
+set header [bench::preamble spice/bias_gen.spice]
+
+# the dead state: pass device, master node and array gates at VDDA, op-amp bias and mirror nodes
+# at their off rail
+set dead_nodes {xbias.vg vdda vm vdda vgb vdda xbias.xoa.pb vdda xbias.xtr.ns vssa}
+
+proc run {name supply stop {forced {}}} {
+    global header vdd
+    set ics {}
+    foreach {node rail} $forced {
+        lappend ics "v($node)=[expr {$rail eq "vdda" ? $vdd : 0}]"
+    }
+    set lines [list "* start-up: $name" $header [bench::dc_netlist $trim::reset_word $supply] "vcode code 0 255"]
+    if {[llength $ics]} {
+        lappend lines ".ic [join $ics { }]"
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "save v(ioutp) v(ioutn)" "op" "let fs_dc = (v(ioutp) + v(ioutn)) / 1000" "print fs_dc" \
+        "tran [expr {$stop / 1000.0}] $stop" "wrdata $name.txt v(ioutp) v(ioutn)" "rusage" ".endc" ".end"
+    bench::write $name.sp [join $lines \n]
+    file delete -force $name.txt
+    set log [bench::ngspice $name.sp]
+    set data [spectrum::read_columns $name.txt]
+    set times [spectrum::column $data time]
+    set sum [lmap p [spectrum::column $data v(ioutp)] n [spectrum::column $data v(ioutn)] {expr {($p + $n) / 1000.0}}]
+    return [list $times $sum [bench::printed $log fs_dc] [bench::rusage $log]]
+}
+
+# last time the full scale lies outside 1 % of its final value
+proc settle {times values} {
+    set final [lindex $values end]
+    set last 0.0
+    foreach t $times value $values {
+        if {abs($value / $final - 1.0) > 0.01} {
+            set last $t
+        }
+    }
+    return $last
+}
+
+set runs [dict create \
+    ramp10us [run ramp10us "dc {vdd} pwl(0 0 10u {vdd})" 200e-6] \
+    ramp1ms [run ramp1ms "dc {vdd} pwl(0 0 1m {vdd})" 1.2e-3] \
+    dead [run dead "{vdd}" 200e-6 $dead_nodes]]
+
+set end_error 0.0
+set fs_error 0.0
+set cpu 0.0
+dict for {name result} $runs {
+    lassign $result times sum live seconds
+    set final [lindex $sum end]
+    set end_error [expr {max($end_error, abs($final / $live - 1.0))}]
+    set fs_error [expr {max($fs_error, abs($final / 100e-6 - 1.0))}]
+    set cpu [expr {$cpu + $seconds}]
+    bench::report ${name}_final_ua [expr {$final * 1e6}]
+}
+lassign [dict get $runs ramp10us] times sum live
+bench::report settle_us [expr {1e6 * [settle $times $sum]}]
+lassign [dict get $runs dead] times sum
+bench::report dead_settle_us [expr {1e6 * [settle $times $sum]}]
+bench::report live_dc_ua [expr {$live * 1e6}]
+bench::report end_error_pct [expr {100.0 * $end_error}]
+bench::report fs_error_pct [expr {100.0 * $fs_error}]
+bench::report cpu_s $cpu

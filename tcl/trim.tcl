@@ -1,0 +1,144 @@
+# Full-scale trim: the tester's program, and its ngspice meter.
+
+namespace eval trim {
+    variable target 100e-6
+    variable reset_word 16
+    variable probe_distance 8
+    variable last_word 31
+    variable lowest_reading 50e-6
+    variable highest_reading 200e-6
+    variable step_range {1.0 2.0}
+    variable tolerance_pct 1.0
+}
+
+# A reading must be a finite current inside the meter's window.
+proc trim::check_reading {word value} {
+    variable lowest_reading
+    variable highest_reading
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "trim: reading at word $word is not a number: '$value'"
+    }
+    if {$value <= 0} {
+        error "trim: reading at word $word is not positive: $value A"
+    }
+    if {$value < $lowest_reading || $value > $highest_reading} {
+        error "trim: reading at word $word is outside 50 to 200 uA: $value A"
+    }
+    return $value
+}
+
+proc trim::error_pct {value} {
+    variable target
+    return [expr {100.0 * ($value / $target - 1.0)}]
+}
+
+# Search the trim word. measure is a command prefix called with a word (0..31); it returns the
+# current into IOUTP's termination at code 255, in amperes. -start forces the walk's first word.
+# Returns a dict: word error_pct untrimmed_pct step_pct readings.
+proc trim::search {measure args} {
+    variable target
+    variable reset_word
+    variable probe_distance
+    variable last_word
+    variable step_range
+    variable tolerance_pct
+    set options [dict merge {-start {}} $args]
+
+    set readings [dict create]
+    set read [list apply {{measure word} {
+        upvar readings readings
+        if {![dict exists $readings $word]} {
+            dict set readings $word [trim::check_reading $word [{*}$measure $word]]
+        }
+        return [dict get $readings $word]
+    }} $measure]
+
+    # reset word, then the word 8 away towards the error
+    set reset [{*}$read $reset_word]
+    set untrimmed [error_pct $reset]
+    set probe [expr {$untrimmed > 0 ? $reset_word - $probe_distance : $reset_word + $probe_distance}]
+    set other [{*}$read $probe]
+    set step [expr {($other - $reset) / double($probe - $reset_word) / $target}]
+    set step_pct [expr {100.0 * $step}]
+    lassign $step_range low high
+    if {$step_pct < $low || $step_pct > $high} {
+        error "trim: measured step [format %.3f $step_pct] % lies outside $low to $high %"
+    }
+
+    # ratio form: the word whose reading reaches the target
+    if {[dict get $options -start] ne ""} {
+        set word [dict get $options -start]
+    } else {
+        set word [expr {round($reset_word + ($target - $reset) / ($step * $target))}]
+    }
+    set word [expr {min(max($word, 0), $last_word)}]
+
+    # walk one word at a time while |error| falls
+    set here [{*}$read $word]
+    while 1 {
+        set direction [expr {$here > $target ? -1 : 1}]
+        set next [expr {$word + $direction}]
+        if {$next < 0 || $next > $last_word} {
+            break
+        }
+        set there [{*}$read $next]
+        if {abs($there - $target) >= abs($here - $target)} {
+            break
+        }
+        set word $next
+        set here $there
+    }
+
+    set final [error_pct $here]
+    set outward [expr {$here > $target ? -1 : 1}]
+    if {($word == 0 && $outward < 0 || $word == $last_word && $outward > 0) && abs($final) > $tolerance_pct} {
+        error "trim: end word $word still reads [format %+.3f $final] %, outside the range"
+    }
+    if {abs($final) > $tolerance_pct} {
+        error "trim: best word $word leaves [format %+.3f $final] %, more than $tolerance_pct %"
+    }
+    return [dict create word $word error_pct $final untrimmed_pct $untrimmed step_pct $step_pct readings $readings]
+}
+
+# One ngspice run. write_deck is a command prefix called with (path, word) that writes a deck which
+# prints `ifs = <A>`: the current into IOUTP's termination. Any failure to run or read fails.
+proc trim::ngspice_measure {folder write_deck word} {
+    set deck [file join $folder trim_w$word.sp]
+    set log [file join $folder trim_w$word.log]
+    {*}$write_deck $deck $word
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        if {![file exists $log] || ![regexp {ifs\s*=} [read_file $log]]} {
+            error "trim: ngspice failed at word $word: [string range $message 0 300]"
+        }
+    }
+    return [read_current $log $word]
+}
+
+proc trim::read_file {path} {
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# The printed current of a log, or an error naming what is wrong with it.
+proc trim::read_current {log word} {
+    if {![file exists $log]} {
+        error "trim: no simulator output at word $word"
+    }
+    set text [read_file $log]
+    foreach pattern {{(?m)^\s*(Error|ERROR)\b.*$} {(?m)^.*[Tt]imestep too small.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "trim: ngspice at word $word: [string trim $line]"
+        }
+    }
+    set found [regexp -all -inline {(?m)^\s*ifs\s*=\s*(\S+)} $text]
+    if {[llength $found] != 2} {
+        error "trim: simulator output at word $word has [expr {[llength $found] / 2}] readings of ifs, expected one"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "trim: unparsed reading at word $word: '$value'"
+    }
+    return $value
+}

@@ -1,0 +1,49 @@
+# Design failures
+
+Each failure met while building clofold, with its cause and the fix. Figures are schematic
+simulations at the corner named.
+
+## Bias chain
+
+- **Op-amp offset of 1.65 mV at ff_hot** (0.55 % of I_REF). The NMOS loads were 1 um long and the
+  NMOS threshold is 0.12 V at 105 C, so node X sat at 0.14 V and M4 left saturation; the first stage
+  gain fell to about 11. Fix: loads and M6 at 0.5/8 um, X now at 0.23 to 0.35 V, offset 0.28 mV.
+- **Phase margin fell to 64 deg after that change**, from the longer devices' capacitance on X.
+  Fix: zero-nulling resistor raised from 8k to 37k, giving 74 to 79 deg.
+- **A plain L = 8 um NMOS sink moved 9.7 % over VM = 0.25 to 0.75 V.** Drain-induced barrier
+  lowering moves a weak-inversion current exponentially, and it also compressed the trim step to
+  1.245 %. Fix: a cascoded sink mirror.
+- **The first cascode lost saturation at VM = 0.25 V at 105 C (-4.6 %).** Fix: bottom devices at
+  W/L = 1 in deep weak inversion, cascodes at W/L = 4, cascode bias drop cut to 4.2k.
+- **Trim step below 1.3 %** with a 60-unit base, because the mirror gain compresses as the word
+  rises. Fix: a 58-unit base (1.338 % at tt) and R set so that word 16 gives 1.5686 uA at tt.
+
+## Array and switch cells
+
+- **Full scale 5.4 % low in the first DC run.** The long unit gates leak about 6 pA each (5.9 nA
+  out of VGB at tt) and the bench's 1 MOhm VGB resistor turned that into a gate offset. Fix in the
+  block bench: 100 kOhm. In the macro the filter resistor carries the same leakage; the trim
+  absorbs the resulting offset at 27 C, and the trim bench prints what is left as drift.
+- **Flip-flop with plain output inverters crossed at 0.73 V**, above VDDD/2, because the falling
+  slave node led the rising one by 20 to 50 ps. Fix: output inverters with a strong pull-down
+  (NMOS 1.0 um) and a weak pull-up (PMOS 0.25 um), so the falling gate leads.
+- **Cross-coupled NOR outputs** crossed low enough but skewed 75 to 146 ps (two PMOS in series and
+  the cross-coupling load). Rejected.
+
+## Clock generator
+
+- **Output edges too slow** (266 ps at tt, CLK96 to PH0 1.1 ns at ss_cold). The slave nodes were
+  written through the master keeper's two-transistor stack and 0.3 um transmission gates, and the
+  output stages were small for 72 fF. Fix: static master output inverters write the slave through
+  0.6 um gates; pre-driver 0.8/1.6 um, output 2.5/5.0 um with two fingers: 175 ps at ss_cold.
+- **Bench clock period 50 ps long.** ngspice's `PWL(...) r=0` repeats from time r to the last
+  listed point. Fix: the clock list runs from 0 to exactly one period.
+
+## Benches
+
+- **DC code sweep at 2.4 s a code.** With the switch gates driven through kit inverters, every code
+  step left Newton short of convergence and ngspice fell back to dynamic gmin stepping (about 370
+  iterations a code; 9.5 min a sweep at tt). Fix: the DC netlist sets the switch gates straight at
+  the rails, which is the inverters' own DC output; a code then takes tens of iterations.
+- **A transient staircase as a quasi-DC sweep** did not settle in 10 ns a code (steps off by more
+  than an LSB), so it was dropped.
