@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/clofold.toml
 CORNER ?= tt
 
-.PHONY: sim unit test codes signoff bench clean linearity-full
+.PHONY: sim unit test codes signoff bench clean linearity-full plots
 
 # the sine bench at one corner, with its figures
 sim:
@@ -31,3 +31,7 @@ clean:
 # the full 256-code sweep at one corner, nominal devices; not part of CI
 linearity-full:
 	$(SIGNOFF) sim $(CONFIG) linearity_full --corner $(CORNER) --samples 0
+
+# README plots from the last `make sim` (needs gnuplot)
+plots:
+	tclsh docs/plots.tcl

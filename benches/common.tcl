@@ -65,7 +65,8 @@ proc bench::ngspice {deck} {
 
 # ngspice's `print` lines name = value of a log, by name
 proc bench::printed {text name} {
-    set found [regexp -all -inline "(?m)^\\s*[string tolower $name]\\s*=\\s*(\\S+)" [string tolower $text]]
+    set pattern [string map {( \\( ) \\) . \\. [ \\[ ] \\] + \\+ * \\*} [string tolower $name]]
+    set found [regexp -all -inline "(?m)^\\s*$pattern\\s*=\\s*(\\S+)" [string tolower $text]]
     if {[llength $found] != 2} {
         error "the log holds [expr {[llength $found] / 2}] values of $name, expected one"
     }

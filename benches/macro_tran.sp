@@ -39,9 +39,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(ioutp) v(ioutn) i(vdda) i(vddd) @latches@
-op
-@latchprint@
 run
+@latchprint@
 wrdata record.txt v(ioutp) v(ioutn) i(vdda) i(vddd)
 rusage
 .endc

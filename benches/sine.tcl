@@ -56,7 +56,9 @@ if {![regexp {(?m)^\* codes: (.*)$} [bench::read $include] -> committed] || $com
     error "$include is not what benches/codes.tcl writes: run `tclsh benches/codes.tcl`"
 }
 
-# nodesets on every latch at the first code, and the t = 0 print of Q and QB
+# every latch of the switch cells held at the first code while the operating point is found (.ic;
+# a .nodeset was not enough: the slave latches of sub-DACs 2 and 3, whose clock is low then, came
+# out metastable with Q = QB = 0.88 VDDD), and the t = 0 print of Q and QB
 set first [lindex $record 0]
 set nodesets {}
 set saves {}
@@ -70,7 +72,7 @@ for {set p 0} {$p < 4} {incr p} {
         }
         foreach node {q qb} {
             lappend saves "v($cell.$node)"
-            lappend prints "print v($cell.$node)"
+            lappend prints "print v($cell.$node)\[0\]"
         }
     }
 }
@@ -83,18 +85,25 @@ bench::write $deck [join [list "* [file tail $deck_path] at [bench::setting CORN
     ".param tstop=[format %.6e $stop]" \
     [bench::trim_sources $word] \
     ".include $include" \
-    ".nodeset [join $nodesets { }]" \
+    ".ic [join $nodesets { }]" \
     $body ".end"] \n]
 file delete -force record.txt
 set log [bench::ngspice $deck]
 
-# a latch between 20 % and 80 % of VDDD at t = 0 voids the run
+# a Q or QB between 20 % and 80 % of VDDD at t = 0, or a Q equal to its QB, voids the run
 set midrail {}
-foreach line $prints {
-    set name [lindex $line 1]
-    set value [bench::printed $log $name]
-    if {$value > 0.2 * $vdd && $value < 0.8 * $vdd} {
-        lappend midrail "$name = $value"
+foreach {q qb} $prints {
+    set values {}
+    foreach line [list $q $qb] {
+        set name [lindex $line 1]
+        set value [bench::printed $log $name]
+        lappend values $value
+        if {$value > 0.2 * $vdd && $value < 0.8 * $vdd} {
+            lappend midrail "$name = $value"
+        }
+    }
+    if {abs([lindex $values 0] - [lindex $values 1]) < 0.6 * $vdd} {
+        lappend midrail "[lindex $q 1] and [lindex $qb 1] not complementary"
     }
 }
 if {[llength $midrail]} {
