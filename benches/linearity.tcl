@@ -2,8 +2,8 @@
 # Prints dnl_lsb and inl_lsb twice (untrimmed, then trimmed), the least headroom of the cells and
 # the superposition check.
 #
-# A DC point of this netlist costs 2 to 8 s of CPU (ngspice falls back to gmin stepping at most
-# code steps), too much for 256 codes x 2 x 16 samples x 3 corners in CI. So the CI bench measures
+# A DC point of this netlist costs 5 to 10 s of CPU, too much for 256 codes x 2 x 16 samples x
+# 3 corners in CI. So the CI bench measures
 # the 32 group currents with a 0 V ammeter in each drain, at code 0 (every group to IOUTN) and at
 # code 255 (every group to IOUTP), each group at its own V(S), and builds the transfer of every code
 # from them. A direct DC point at the major carry (127) must agree with that sum. `--full` sweeps
@@ -29,34 +29,34 @@ for {set p 0} {$p < 4} {incr p} {
     }
 }
 
+# One operating point a code, each found afresh: a DC sweep from code to code left ngspice in gmin
+# stepping for up to 16 min on one mismatch sample at ss_cold, where a fresh operating point takes
+# 5 to 10 s.
 proc sweep {name word codes} {
     global header groups
     set vectors [concat v(ioutp) v(ioutn) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
-    set table {}
-    set index 0
+    set control {}
     foreach code $codes {
-        lappend table $index $code
-        incr index
+        lappend control "alter vcode $code" "op" "wrdata ${name}_$code.txt [join $vectors { }]"
+        file delete -force ${name}_$code.txt
     }
     bench::write $name.sp [join [list "* DC points at trim word $word" $header [bench::dc_netlist $word "{vdd}" 1] \
-        "bcode code 0 v = pwl(v(point), [join $table {, }])" "vpoint point 0 0" \
+        "vcode code 0 0" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-        "dc vpoint 0 [expr {[llength $codes] - 1}] 1" "wrdata $name.txt [join $vectors { }]" "rusage" ".endc" ".end"] \n]
-    file delete -force $name.txt
+        {*}$control "rusage" ".endc" ".end"] \n]
     set log [bench::ngspice $name.sp]
-    set data [spectrum::read_columns $name.txt]
-    if {[llength [spectrum::column $data v(ioutp)]] != [llength $codes]} {
-        error "$name: [llength [spectrum::column $data v(ioutp)]] DC points, expected [llength $codes]"
-    }
     set points [dict create]
-    set index 0
-    foreach code $codes p [spectrum::column $data v(ioutp)] n [spectrum::column $data v(ioutn)] {
-        dict set points $code out [expr {($p - $n) / 1000.0}]
-        foreach g $groups {
-            dict set points $code s$g [lindex [spectrum::column $data v(s$g)] $index]
-            dict set points $code i$g [lindex [spectrum::column $data i(vprobe$g)] $index]
+    foreach code $codes {
+        set data [spectrum::read_columns ${name}_$code.txt]
+        set p [spectrum::column $data v(ioutp)]
+        if {[llength $p] != 1} {
+            error "$name: [llength $p] operating points at code $code, expected one"
         }
-        incr index
+        dict set points $code out [expr {([lindex $p 0] - [lindex [spectrum::column $data v(ioutn)] 0]) / 1000.0}]
+        foreach g $groups {
+            dict set points $code s$g [lindex [spectrum::column $data v(s$g)] 0]
+            dict set points $code i$g [lindex [spectrum::column $data i(vprobe$g)] 0]
+        }
     }
     return [list $points [bench::rusage $log]]
 }

@@ -14,7 +14,7 @@ proc spectrum::read_columns {path} {
     set text [read $in]
     close $in
     set lines [split [string trim $text] \n]
-    if {[llength $lines] < 3} {
+    if {[llength $lines] < 2} {
         error "$path holds no record"
     }
     set names [lindex $lines 0]

@@ -54,9 +54,10 @@ set output '[file join $root docs sine_spectrum_tt.png]'
 set title 'clofold sine record at tt, schematic: IOUTP - IOUTN, 64 samples, rectangular window'
 set xlabel 'frequency (MHz)'
 set ylabel 'dBc'
-set yrange \[-90:5\]
+set yrange \[-90:15\]
 set grid
-plot '[file join $work spectrum.dat]' using 1:2 with impulses lw 2 title 'DFT bins (carrier 1.875 MHz, image 22.125 MHz)'
+set key top right
+plot '[file join $work spectrum.dat]' using 1:(-90):(0):(\$2 + 90) with vectors nohead lw 2 title 'DFT bins (carrier 1.875 MHz, image 22.125 MHz)'
 set output '[file join $root docs quarter_steps_tt.png]'
 set title 'clofold at tt, schematic: output over three samples and the four-phase staircase'
 set xlabel 'time from the launch of sample 2 (ns)'

@@ -39,6 +39,23 @@ simulations at the corner named.
 - **Bench clock period 50 ps long.** ngspice's `PWL(...) r=0` repeats from time r to the last
   listed point. Fix: the clock list runs from 0 to exactly one period.
 
+## Whole macro
+
+- **Full scale 118.8 uA instead of 100 uA, drifting 1.2 % across the record, 41 sample errors**
+  (sine at tt, first run). The operating point with `.nodeset` on the sw_ff latches left the slave
+  latches of sub-DACs 2 and 3 (clock low at t = 0) metastable, with Q = QB = 1.06 V: both switches
+  off, their S nodes at VDDA and the units in triode. When the first clock edges resolved them, the
+  units' channel charge kicked VGB down by 21.5 mV, which the 8 us filter then carried through the
+  record as +19 % of full scale. The 20 % to 80 % check on Q and QB did not see it, because the skewed
+  output inverters put a metastable slave at 88 % of VDDD. Fix: the latch nodes are held with `.ic`
+  while the transient's operating point is found, Q and QB are read at the transient's first point,
+  and a run also fails when Q equals QB. The bits run at tt then measured 100.32 uA.
+- **Low-bit cells settle slowly** (bits run at tt: 6 of 64 quarter steps more than 25 % off, bit 0
+  reaching 0.24 to 0.45 of its step 10 ns after its capture, bit 2 overshooting to 3.3 units). The
+  same switch pair serves every bit, so a 98 nA bit-0 cell must charge the source node of an
+  8 um isolation cascode (about 20 fF through 0.3 V) while the node it leaves discharges into the
+  other output: tens of ns. Not fixed in this cut; the row `cell_steps` stays open.
+
 ## Benches
 
 - **DC code sweep at 2.4 s a code.** With the switch gates driven through kit inverters, every code
@@ -46,4 +63,12 @@ simulations at the corner named.
   iterations a code; 9.5 min a sweep at tt). Fix: the DC netlist sets the switch gates straight at
   the rails, which is the inverters' own DC output; a code then takes tens of iterations.
 - **A transient staircase as a quasi-DC sweep** did not settle in 10 ns a code (steps off by more
-  than an LSB), so it was dropped.
+  than an LSB), so it was dropped. The same slow settling of the low bits shows in the bits run.
+- **The full 256-code sweep found a dead DC solution.** At tt, trimmed (word 17), from code 101 on
+  both outputs sat at -2.3 mV: ngspice's gmin stepping landed on a zero-current solution and the
+  sweep stayed there. The CI linearity bench reads three DC points a sweep and fails on a flat
+  transfer; the start-up bench (ramps and forced dead state) found only the live solution. The cause
+  is not found yet.
+- **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
+  with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
+  decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
