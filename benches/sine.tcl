@@ -60,7 +60,7 @@ if {![regexp {(?m)^\* codes: (.*)$} [bench::read $include] -> committed] || $com
 # a .nodeset was not enough: the slave latches of sub-DACs 2 and 3, whose clock is low then, came
 # out metastable with Q = QB = 0.88 VDDD), and the t = 0 print of Q and QB
 set first [lindex $record 0]
-set nodesets {}
+set held_latches {}
 set saves {}
 set prints {}
 for {set p 0} {$p < 4} {incr p} {
@@ -68,7 +68,7 @@ for {set p 0} {$p < 4} {incr p} {
         set bit [expr {($first >> $b) & 1}]
         set cell [cell_path $p $b]
         foreach {node level} [sw_ff_levels $bit] {
-            lappend nodesets "v($cell.xff.$node)=[expr {$level ? $vdd : 0}]"
+            lappend held_latches "v($cell.xff.$node)=[expr {$level ? $vdd : 0}]"
         }
         foreach node {q qb} {
             lappend saves "v($cell.$node)"
@@ -85,7 +85,7 @@ bench::write $deck [join [list "* [file tail $deck_path] at [bench::setting CORN
     ".param tstop=[format %.6e $stop]" \
     [bench::trim_sources $word] \
     ".include $include" \
-    ".ic [join $nodesets { }]" \
+    ".ic [join $held_latches { }]" \
     $body ".end"] \n]
 file delete -force record.txt
 set log [bench::ngspice $deck]
