@@ -99,9 +99,9 @@ proc bench::trim_sources {word} {
 # The DC netlist: bias, filter, array and 32 switch pairs into the two 1 kOhm terminations. The
 # code on node `code` (0..255) sets the switch gates straight at the rails. At DC a kit inverter
 # gives the same rail levels; in a .dc code sweep its full-swing output step made ngspice fall back
-# to gmin stepping at every code. TRIM bits are static rails too. The text is the same for every word and analysis, so a mismatch draw stays the same
-# across the runs of one sample.
-# With probes, a 0 V ammeter sits between each array drain and its switch pair (bench only).
+# to gmin stepping at every code. TRIM bits are static rails too. The text is the same for every
+# word and analysis, so a mismatch draw stays the same across the runs of one sample. With probes,
+# a 0 V ammeter sits between each array drain and its switch pair (bench only).
 proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
     set lines {}
     lappend lines "vdda vdda 0 $supply"

@@ -2,8 +2,8 @@
 
 The plan was reviewed before any circuit existed (findings R1 to R12). This table names, for each
 finding, the test or run in this project that shows it closed, or the pending row that says why not
-yet. Runs are benches of `signoff/clofold.toml`; figures are from the CI run of commit e8af0b9 on the
-schematic, and the linearity figures from `signoff sim signoff/clofold.toml linearity` after it.
+yet. Runs are benches of `signoff/clofold.toml`; figures are from the CI run of commit 8767ff7 on the
+schematic.
 
 | # | finding | closed by | state |
 |---|---|---|---|
@@ -17,5 +17,5 @@ schematic, and the linearity figures from `signoff sim signoff/clofold.toml line
 | R8 | start-up slew of VGB | 16 master units, 1.57 uA sink, 56 pF on VGB | closed: 79.3 us at ss_cold |
 | R9 | phase spacing cost | `benches/clock.sp`, row `phase_spacing` (50 ps) | closed: at most 0.65 ps |
 | R10 | no run reaches the headroom case | whole-macro and linearity benches trim at their own corner first; linearity prints `headroom_mv` (least 394 mV at ss_cold, trimmed) | the ss/bcs/1.08 V/-40 C crossing is not run yet (pending `crossings`) |
-| R11 | simulation time | every deck logs `rusage`; benches print `cpu_s`; no planted fault aims at sine or ripple | budget missed: 19 to 23 CPU minutes a whole-macro run (pending `simulation_time`) |
+| R11 | simulation time | every deck logs `rusage`; benches print `cpu_s`; no planted fault aims at sine or ripple | budget missed: 20 to 23 CPU minutes a whole-macro run (pending `simulation_time`) |
 | R12 | cs_array without a VSSA port | `cs_array` ports VDDA VSSA VM VGB S...; ptap1 ring to VSSA in the generated netlist | closed on the schematic; LVS waits for the layout (pending `layout`) |
