@@ -57,7 +57,7 @@ proc bench::ngspice {deck} {
             error "ngspice failed on $deck: [string trim $line]"
         }
     }
-    if {$status && ![regexp {CPU time since last call} $text]} {
+    if {$status} {
         error "ngspice failed on $deck: [string range $message 0 300]"
     }
     return $text
@@ -81,10 +81,7 @@ proc bench::rusage {text} {
     if {[regexp {(?m)^Total analysis time \(seconds\) = (\S+)} $text -> seconds]} {
         return $seconds
     }
-    if {[regexp {(?m)^Total elapsed time \(seconds\) = (\S+)} $text -> seconds]} {
-        return $seconds
-    }
-    return 0
+    error "the log holds no rusage line"
 }
 
 proc bench::trim_sources {word} {

@@ -107,9 +107,7 @@ proc trim::ngspice_measure {folder write_deck word} {
     set log [file join $folder trim_w$word.log]
     {*}$write_deck $deck $word
     if {[catch {exec ngspice -b $deck >& $log} message]} {
-        if {![file exists $log] || ![regexp {ifs\s*=} [read_file $log]]} {
-            error "trim: ngspice failed at word $word: [string range $message 0 300]"
-        }
+        error "trim: ngspice failed at word $word: [string range $message 0 300]"
     }
     return [read_current $log $word]
 }

@@ -17,6 +17,10 @@ simulations at the corner named.
   W/L = 1 in deep weak inversion, cascodes at W/L = 4, cascode bias drop cut to 4.2k.
 - **Trim step below 1.3 %** with a 60-unit base, because the mirror gain compresses as the word
   rises. Fix: a 58-unit base (1.338 % at tt) and R set so that word 16 gives 1.5686 uA at tt.
+- **Start-up took 108.6 us at tt** (limit 100 us). The filter's 33.8 pF of cap_cmim was sized
+  for 5 to 10 pF of array gates, but the 1020 units add 39 pF, so the 1.57 uA sink slewed about
+  75 pF at 21 mV/us. Fix: two cap_cmim (16.8 pF, 56 pF on VGB in all) and R cut to 142k for the same
+  20 kHz corner: 67.8 us at tt, 79.3 us at ss_cold.
 
 ## Array and switch cells
 
@@ -69,6 +73,9 @@ simulations at the corner named.
   sweep stayed there. The CI linearity bench reads three DC points a sweep and fails on a flat
   transfer; the start-up bench (ramps and forced dead state) found only the live solution. The cause
   is not found yet.
+- **One linearity sample hung in gmin stepping for 16 minutes** (ss_cold, seed 7, the trimmed
+  three-point `.dc` sweep from code 0 to 255 to 127). Fix: one fresh operating point a code
+  (`alter` and `op`), 20 to 45 s a sample at every corner and seed.
 - **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
   with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
   decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
