@@ -3,7 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/clofold.toml
 CORNER ?= tt
 
-.PHONY: sim unit test codes signoff bench clean linearity-full plots
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs sine-2mhz model logic flow
 
 # the sine bench at one corner, with its figures
 sim:
@@ -13,13 +16,36 @@ sim:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the control logic: its bench around the model and reset test, then its ORFS flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
+
 unit:
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit layout signoff
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration in signoff/ (the *.limits.toml files are included, not run)
+signoff: layout
+	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
+
+# the drawn array, from the map of tcl/array_map.tcl; the GDS stays in build/
+layout: build/cs_array.gds
+
+build/cs_array.gds: layout/cs_array.tcl tcl/array_map.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && CS_ARRAY_GDS=../cs_array.gds $(MAGIC) ../../layout/cs_array.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep "cs_array layout:" build/layout/magic.log
+
+# the committed picture of the drawn array
+layout-png: layout
+	klayout -zz -r doc/layout_png.py
+
+# the array's netlist, generated from the same map
+netlist:
+	tclsh tcl/array_map.tcl
 
 # the committed stimulus; benches refuse a stale copy
 codes:
@@ -32,6 +58,49 @@ clean:
 linearity-full:
 	$(SIGNOFF) sim $(CONFIG) linearity_full --corner $(CORNER) --samples 0
 
+# the 2 MHz record on transistors at one corner; not part of CI
+sine-2mhz: layout
+	$(SIGNOFF) sim $(CONFIG) sine_2mhz --corner $(CORNER)
+
+# the model bench at one corner
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
 # README plots from the last `make sim` (needs gnuplot)
 plots:
-	tclsh docs/plots.tcl
+	tclsh doc/plots.tcl
+
+# The crossings, outside CI: each block's shortest bench at each crossing corner of
+# crossings/clofold.toml, two simulations at a time, then their table in doc/crossings.md.
+# The trim is the tester's, at 27 C and 1.2 V, so at ss_hot and ff_cold it would repeat ss_cold
+# and ff_hot (same process and passives) and is not run there.
+CROSSINGS := ss_hot ff_cold sf fs ss_bcs ff_wcs
+# bench by bench, the whole-macro bits run last
+CROSS_BENCHES := opamp clock startup trim linearity bits
+CROSS_RUNS := $(filter-out build/crossings/ss_hot/trim.log build/crossings/ff_cold/trim.log, \
+	$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)/$(b).log)))
+# mismatch samples a run: the clock and linearity rows have samples only
+CROSS_SAMPLES_clock := 2
+CROSS_SAMPLES_linearity := 2
+
+crossings:
+	$(MAKE) -j2 crossing-runs
+	tclsh crossings/table.tcl $(CROSS_RUNS)
+
+crossing-runs: $(CROSS_RUNS)
+
+# a run's exit code is kept in its log; the table marks a run that did not finish
+build/crossings/%.log: | build/cs_array.gds
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim crossings/clofold.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
+		--samples $(or $(CROSS_SAMPLES_$(notdir $*)),0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
+		echo "exit code $$?" >> $@.part
+	mv $@.part $@
+
+# The datasheet's table and plots from the last `make signoff` (plots need gnuplot):
+# make datasheet RUN="CI run of 6a46f2d"
+RUN ?= run of $(shell git rev-parse --short HEAD)
+.PHONY: datasheet
+datasheet:
+	tclsh doc/datasheet.tcl build/signoff/clofold/spec/values.csv "$(RUN)" build/signoff/cs_array/spec/values.csv "$(RUN)"
+	tclsh doc/datasheet_plots.tcl "$(RUN)" build/signoff/clofold/spec

@@ -67,6 +67,15 @@ proc codes::sine_record {count} {
     return $record
 }
 
+# The excitation's top end: 2 MHz, 5 cycles in 60 samples
+proc codes::sine_2mhz_record {count} {
+    set record {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend record [expr {round(127.5 + 127.5 * sin(2.0 * acos(-1) * 5 * $n / 60.0))}]
+    }
+    return $record
+}
+
 # Code 0 alternating with each single bit, so that every one of the 32 cells makes its own
 # quarter step up and back down; two samples of code 0 pass first
 proc codes::bits_record {} {
@@ -137,6 +146,8 @@ if {[info exists argv0] && [file tail $argv0] eq "codes.tcl"} {
     set count [expr {$codes::record_first + $codes::record_length + 1}]
     codes::write_include [file join $here codes_sine.inc] [codes::sine_record $count] \
         "1.875 MHz full-scale sine, 5 cycles in 64 samples at 24 MS/s."
+    codes::write_include [file join $here codes_sine_2mhz.inc] [codes::sine_2mhz_record 63] \
+        "2 MHz full-scale sine, 5 cycles in 60 samples at 24 MS/s." [codes::stop_time 62]
     set bits [codes::bits_record]
     codes::write_include [file join $here codes_bits.inc] $bits \
         "Code 0 alternating with each single bit." [codes::stop_time [expr {[llength $bits] + 1}]]

@@ -93,7 +93,87 @@ proc bench::trim_sources {word} {
     return [join $lines \n]
 }
 
-# The DC netlist: bias, filter, array and 32 switch pairs into the two 1 kOhm terminations. The
+# One TRIM write through the same buffers: word `from` until t0, then `to` with 100 ps edges.
+# Each source's DC value is its level at `to`, so a plain `op` solves word `to` while the
+# transient starts from `from`.
+proc bench::trim_write {from to t0} {
+    set lines {}
+    set edge [format %.6e [expr {$t0 + 100e-12}]]
+    set t0 [format %.6e $t0]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set levels [lmap word [list $from $to] {expr {($word >> $bit) & 1 ? "{vdd}" : 0}}]
+        lassign $levels before after
+        if {$before eq $after} {
+            set source $after
+        } else {
+            set source "dc $after pwl(0 $before $t0 $before $edge $after)"
+        }
+        lappend lines "vtrimsrc$bit trimsrc$bit 0 $source" "xtrimbuf$bit trim$bit trimsrc$bit vstim 0 sg13g2_buf_1"
+    }
+    return [join $lines \n]
+}
+
+# The 32 current groups of the array, p_b for sub-DAC p and bit b, in the order of its drains
+proc bench::groups {} {
+    set groups {}
+    for {set p 0} {$p < 4} {incr p} {
+        for {set b 0} {$b < 8} {incr b} {
+            lappend groups ${p}_$b
+        }
+    }
+    return $groups
+}
+
+# sw_pair copies of each bit's cell, bit 0 first, as spice/clofold.spice instantiates them
+# (sw_cell one, sw_cell2 two, sw_cell4 four); the four sub-DACs must agree
+proc bench::pairs {} {
+    variable root
+    set text [read [file join $root spice clofold.spice]]
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^xcell(\d)_(\d)\s.*\ssw_cell(2|4)?\s*$} $line -> p b n]} {
+            continue
+        }
+        set n [expr {$n eq "" ? 1 : $n}]
+        if {[dict exists $found $b] && [dict get $found $b] != $n} {
+            error "spice/clofold.spice: bit $b has [dict get $found $b] pairs in one sub-DAC and $n in another"
+        }
+        dict set found $b $n
+        dict incr seen ${p}_$b
+    }
+    if {[dict size $found] != 8 || [dict size $seen] != 32} {
+        error "spice/clofold.spice: expected 32 sw_cell lines xcellP_B, found [dict size $seen]"
+    }
+    return [lmap b {0 1 2 3 4 5 6 7} {dict get $found $b}]
+}
+
+# The DC benches predict every code from the group currents: largest distance of the measured
+# outputs from that sum, in LSB, over {measured predicted} pairs of amperes; more than limit
+# fails the bench (prefix names the run in the message)
+proc bench::superposition {outputs lsb limit {prefix ""}} {
+    set worst 0.0
+    foreach pair $outputs {
+        lassign $pair measured predicted
+        set worst [expr {max($worst, abs($measured - $predicted) / $lsb)}]
+    }
+    if {$worst > $limit} {
+        error "${prefix}measured outputs differ from the group-current sum by [format %.3f $worst] LSB"
+    }
+    return $worst
+}
+
+# Least VDDA - V(S) over the groups at codes 0 and 255; points: code -> {s<group> volts ...}
+proc bench::headroom {points vdd groups} {
+    set headroom 1e9
+    foreach code {0 255} {
+        foreach g $groups {
+            set headroom [expr {min($headroom, $vdd - [dict get $points $code s$g])}]
+        }
+    }
+    return $headroom
+}
+
+# The DC netlist: bias, filter, array and 32 switch cells' pairs into the two 1 kOhm terminations. The
 # code on node `code` (0..255) sets the switch gates straight at the rails. At DC a kit inverter
 # gives the same rail levels; in a .dc code sweep its full-swing output step made ngspice fall back
 # to gmin stepping at every code. TRIM bits are static rails too. The text is the same for every
@@ -108,23 +188,22 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
     }
     lappend lines "xbias vdda 0 vref trim4 trim3 trim2 trim1 trim0 vm bias_gen"
     lappend lines "xfilter vdda vm vgb bias_filter"
-    set s {}
-    for {set p 0} {$p < 4} {incr p} {
-        for {set b 0} {$b < 8} {incr b} {
-            lappend s s${p}_$b
-        }
-    }
-    lappend lines "xarray vdda 0 vm vgb [join $s { }] cs_array"
+    lappend lines "xarray vdda 0 vm vgb [join [lmap g [groups] {string cat s $g}] { }] cs_array"
+    set pairs [pairs]
     for {set b 0} {$b < 8} {incr b} {
+        set m [lindex $pairs $b]
         set weight [expr {1 << $b}]
         set bit "(floor((v(code) + 0.25) / $weight) - 2 * floor((v(code) + 0.25) / [expr {2 * $weight}]))"
         lappend lines "bspn$b spn$b 0 v = {vdd} * (1 - $bit)" "bsnn$b snn$b 0 v = {vdd} * $bit"
         for {set p 0} {$p < 4} {incr p} {
+            set drain s${p}_$b
             if {$probes} {
                 lappend lines "vprobe${p}_$b s${p}_$b t${p}_$b 0"
-                lappend lines "xpair${p}_$b vdda 0 t${p}_$b spn$b snn$b ioutp ioutn sw_pair"
-            } else {
-                lappend lines "xpair${p}_$b vdda 0 s${p}_$b spn$b snn$b ioutp ioutn sw_pair"
+                set drain t${p}_$b
+            }
+            # the cell's copies of the pair, repeated (no m= on a subcircuit)
+            for {set k 0} {$k < $m} {incr k} {
+                lappend lines "xpair${p}_$b[expr {$k ? "_$k" : ""}] vdda 0 $drain spn$b snn$b ioutp ioutn sw_pair"
             }
         }
     }
@@ -132,11 +211,12 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
     return [join $lines \n]
 }
 
-# A deck that prints the current into IOUTP's termination at code 255 for one trim word
+# A deck that prints the current into IOUTP's termination at code 255 for one trim word, and the
+# sink's gate voltage (the trim characteristic's deck checks its mismatch draws against it)
 proc bench::write_trim_deck {header path word} {
     write $path [join [list "* full scale at trim word $word" $header [dc_netlist $word] \
         "vcode code 0 255" \
-        ".control" "set num_threads=1" "op" "let ifs = v(ioutp) / 1000" "print ifs" "rusage" ".endc" ".end"] \n]
+        ".control" "set num_threads=1" "op" "let ifs = v(ioutp) / 1000" "print ifs" "let sink_gate = v(xbias.xtr.ns)" "print sink_gate" "rusage" ".endc" ".end"] \n]
 }
 
 # The tester's procedure on the DC netlist of this run

@@ -22,12 +22,7 @@ set header [bench::preamble spice/bias_gen.spice]
 set superposition_limit 0.05
 set check_code 127
 
-set groups {}
-for {set p 0} {$p < 4} {incr p} {
-    for {set b 0} {$b < 8} {incr b} {
-        lappend groups ${p}_$b
-    }
-}
+set groups [bench::groups]
 
 # One operating point a code, each found afresh: a DC sweep from code to code left ngspice in gmin
 # stepping for up to 16 min on one mismatch sample at ss_cold, where a fresh operating point takes
@@ -93,20 +88,10 @@ proc measure {name word} {
         lappend values [expr {$full ? [dict get $points $code out] : [predicted $points $code]}]
     }
     set shape [linearity::transfer $values]
-    set worst 0.0
-    foreach code [list 0 255 $check_code] {
-        set off [expr {abs([dict get $points $code out] - [predicted $points $code]) / [dict get $shape lsb]}]
-        set worst [expr {max($worst, $off)}]
-    }
-    if {$worst > $superposition_limit} {
-        error "$name: measured outputs differ from the group-current sum by [format %.3f $worst] LSB"
-    }
-    set headroom 1e9
-    foreach code {0 255} {
-        foreach g $groups {
-            set headroom [expr {min($headroom, $vdd - [dict get $points $code s$g])}]
-        }
-    }
+    set worst [bench::superposition [lmap code [list 0 255 $check_code] {
+        list [dict get $points $code out] [predicted $points $code]
+    }] [dict get $shape lsb] $superposition_limit "$name: "]
+    set headroom [bench::headroom $points $vdd $groups]
     return [dict merge $shape [dict create superposition $worst headroom $headroom cpu $cpu]]
 }
 

@@ -29,7 +29,8 @@ rtermp ioutp 0 1k
 rtermn ioutn 0 1k
 
 * SPICE's default reltol: the run is 2.5 times faster than at the DC benches' 1e-4, and 1e-3 of
-* the 50 mV carrier is far below an LSB (0.78 mV differential)
+* the 50 mV carrier is far below an LSB (0.78 mV differential). trtol stays at its default: 15
+* saved a third of the CPU but stopped the sine at tt on 'timestep too small' (doc/failures.md).
 .option reltol=1e-3
 .tran 1n {tstop}
 

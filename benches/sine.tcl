@@ -7,8 +7,8 @@ source [file join $here common.tcl]
 source [file join $here codes.tcl]
 source [file join $here spectrum.tcl]
 
-if {[llength $argv] < 1 || [llength $argv] > 2 || [lindex $argv 1] ni {"" sine bits}} {
-    error "usage: tclsh benches/sine.tcl DECK ?sine|bits?"
+if {[llength $argv] < 1 || [llength $argv] > 2 || [lindex $argv 1] ni {"" sine bits sine_2mhz}} {
+    error "usage: tclsh benches/sine.tcl DECK ?sine|bits|sine_2mhz?"
 }
 set deck_path [file normalize [lindex $argv 0]]
 set kind [expr {[lindex $argv 1] eq "" ? "sine" : [lindex $argv 1]}]
@@ -47,6 +47,9 @@ set word [dict get $trimmed word]
 if {$kind eq "sine"} {
     set record [codes::sine_record [expr {$codes::record_first + $codes::record_length + 1}]]
     set stop [codes::stop_time]
+} elseif {$kind eq "sine_2mhz"} {
+    set record [codes::sine_2mhz_record [expr {$codes::record_first + 60 + 1}]]
+    set stop [codes::stop_time [expr {$codes::record_first + 60}]]
 } else {
     set record [codes::bits_record]
     set stop [codes::stop_time [expr {[llength $record] + 1}]]
@@ -116,10 +119,16 @@ if {$kind eq "sine"} {
         -record $record -first $codes::record_first -length $codes::record_length \
         -window [codes::record_window] -capture $capture \
         -vdd $vdd -carrier 5 -image 59 -inband {1 32} -ripple {14 9 19}]
+} elseif {$kind eq "sine_2mhz"} {
+    set window [list [codes::launch $codes::record_first] [codes::launch [expr {$codes::record_first + 60}]]]
+    set figures [spectrum::analyse [spectrum::read_columns record.txt] \
+        -record $record -first $codes::record_first -length 60 -window $window -capture $capture \
+        -vdd $vdd -carrier 5 -image 55 -inband {1 30}]
 } else {
     set first [expr {$codes::record_first + 1}]
     set figures [spectrum::analyse_steps [spectrum::read_columns record.txt] \
-        -record $record -first $first -length [expr {[llength $record] - $first}] -capture $capture]
+        -record $record -first $first -length [expr {[llength $record] - $first}] -capture $capture \
+        -pairs [bench::pairs]]
 }
 
 bench::report trim_word $word

@@ -259,25 +259,37 @@ proc spectrum::analyse {data args} {
     return $figures
 }
 
-# Quarter steps of single cells. measured holds the differential output just before each capture
-# of samples first..first+count (four a sample, one more sample at the end); a step is the change
-# across one capture. A capture that moves sub-DAC p from code a to code b should step by
-# (b - a) units of 2 full_scale / 1020; a step more than `tolerance` of that off counts, and so
-# does any step where none is due that is larger than `tolerance` of one unit.
-proc spectrum::step_errors {measured record first count full_scale {tolerance 0.25}} {
-    if {[llength $measured] != 4 * $count + 1} {
-        error "step errors need [expr {4 * $count + 1}] instants, got [llength $measured]"
+# The code changes {before now} of samples first..first+count-1, for a record read at one instant
+# a quarter-sample capture and one more: `have` instants, named `what` in the message
+proc spectrum::code_changes {record first count have what} {
+    if {$have != 4 * $count + 1} {
+        error "$what need [expr {4 * $count + 1}] instants, got $have"
     }
-    set unit [expr {2.0 * $full_scale / 1020.0}]
-    set errors 0
-    set worst 0.0
-    set index 0
+    set changes {}
     for {set n $first} {$n < $first + $count} {incr n} {
         set before [lindex $record [expr {$n - 1}]]
         set now [lindex $record $n]
         if {$now eq "" || $before eq ""} {
             error "the code record is too short for sample $n"
         }
+        lappend changes [list $before $now]
+    }
+    return $changes
+}
+
+# Quarter steps of single cells. measured holds the differential output just before each capture
+# of samples first..first+count (four a sample, one more sample at the end); a step is the change
+# across one capture. A capture that moves sub-DAC p from code a to code b should step by
+# (b - a) units of 2 full_scale / 1020; a step more than `tolerance` of that off counts, and so
+# does any step where none is due that is larger than `tolerance` of one unit.
+proc spectrum::step_errors {measured record first count full_scale {tolerance 0.25}} {
+    set changes [code_changes $record $first $count [llength $measured] "step errors"]
+    set unit [expr {2.0 * $full_scale / 1020.0}]
+    set errors 0
+    set worst 0.0
+    set index 0
+    foreach change $changes {
+        lassign $change before now
         for {set p 0} {$p < 4} {incr p} {
             set step [expr {[lindex $measured [expr {$index + 1}]] - [lindex $measured $index]}]
             set expected [expr {($now - $before) * $unit}]
@@ -293,9 +305,124 @@ proc spectrum::step_errors {measured record first count full_scale {tolerance 0.
     return [list $errors $worst]
 }
 
-# Figures of a record of single-cell steps: step_errors, worst_step, full_scale_ua
+# Switch pairs that a capture turns on and off when a sub-DAC goes from code `before` to code
+# `now`; pairs: the sw_pair segments of each bit's cell, bit 0 first (bench::pairs)
+proc spectrum::toggled {before now pairs} {
+    if {[llength $pairs] != 8} {
+        error "pairs needs a count for each of the 8 bits, got '$pairs'"
+    }
+    set on 0
+    set off 0
+    for {set b 0} {$b < 8} {incr b} {
+        set was [expr {($before >> $b) & 1}]
+        set is [expr {($now >> $b) & 1}]
+        if {$is && !$was} {
+            incr on [lindex $pairs $b]
+        } elseif {$was && !$is} {
+            incr off [lindex $pairs $b]
+        }
+    }
+    return [list $on $off]
+}
+
+# Glitch area of every quarter step. instants: the times just before each capture (the capture
+# at instant + settle) and one more; a step runs from one instant to the next. Its area is the
+# integral of the differential current minus the ideal step, which holds the level read at the
+# first instant until `edge` after the capture and the level read at the next instant after it.
+# Result: one row a step, {n_on n_off dy area} in switch pairs, amperes and coulombs.
+proc spectrum::glitch_steps {times diff instants record first count settle edge pairs} {
+    set changes [code_changes $record $first $count [llength $instants] "glitch steps"]
+    set rows {}
+    set index 0
+    foreach change $changes {
+        lassign $change before now
+        lassign [toggled $before $now $pairs] on off
+        for {set p 0} {$p < 4} {incr p} {
+            set t0 [lindex $instants $index]
+            set t1 [lindex $instants [expr {$index + 1}]]
+            set step_at [expr {$t0 + $settle + $edge}]
+            if {$step_at <= $t0 || $step_at >= $t1} {
+                error "the ideal step at [format %.4g $step_at] s lies outside its window"
+            }
+            set y0 [value_at $times $diff $t0]
+            set y1 [value_at $times $diff $t1]
+            set area [expr {[mean $times $diff $t0 $t1] * ($t1 - $t0) - $y0 * ($step_at - $t0) - $y1 * ($t1 - $step_at)}]
+            # only sub-DAC p moves at this capture
+            lappend rows [list $on $off [expr {$y1 - $y0}] $area]
+            incr index
+        }
+    }
+    return $rows
+}
+
+# Least-squares fit of area = q_on n_on + q_off n_off + tau dy over the steps. tau takes the part
+# of the area that follows the step's size, a delay of the whole output against the ideal edge
+# (linear, and large for the big bits: 0.1 ns of 25 uA is 2.5 fC); q_on and q_off take the charge
+# a switch pair turning on or off adds whatever its bit's weight. Result: {q_on q_off tau}.
+proc spectrum::glitch_fit {rows} {
+    set a [lrepeat 3 [lrepeat 3 0.0]]
+    set r [lrepeat 3 0.0]
+    set scale {1.0 1.0 1e6}
+    foreach row $rows {
+        lassign $row on off dy area
+        # dy in uA keeps the three columns alike in size
+        set x [list $on $off [expr {$dy * 1e6}]]
+        for {set i 0} {$i < 3} {incr i} {
+            lset r $i [expr {[lindex $r $i] + [lindex $x $i] * $area}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset a $i $j [expr {[lindex $a $i $j] + [lindex $x $i] * [lindex $x $j]}]
+            }
+        }
+    }
+    set d [det3 $a]
+    set size [expr {[lindex $a 0 0] * [lindex $a 1 1] * [lindex $a 2 2]}]
+    if {$size <= 0 || abs($d) < 1e-6 * $size} {
+        error "the glitch fit needs steps that turn cells on, steps that turn cells off and steps of several sizes"
+    }
+    set result {}
+    for {set c 0} {$c < 3} {incr c} {
+        set m $a
+        for {set i 0} {$i < 3} {incr i} {
+            lset m $i $c [lindex $r $i]
+        }
+        lappend result [expr {[det3 $m] / $d * [lindex $scale $c]}]
+    }
+    return $result
+}
+
+proc spectrum::det3 {m} {
+    lassign $m r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h k
+    return [expr {$a * ($e * $k - $f * $h) - $b * ($d * $k - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Glitch figures of a record: glitch_on_fc and glitch_off_fc (signed charge a toggled pair adds to
+# IOUTP - IOUTN), glitch_fc (the larger magnitude), glitch_delay_ns (the output step's delay after
+# the capture) and glitch_cell_max_fc (the largest charge of a step that toggles one pair alone,
+# with the fitted delay taken out)
+proc spectrum::glitch {rows edge} {
+    lassign [glitch_fit $rows] q_on q_off tau
+    set worst 0.0
+    foreach row $rows {
+        lassign $row on off dy area
+        if {$on + $off == 1} {
+            set worst [expr {max($worst, abs($area - $tau * $dy))}]
+        }
+    }
+    return [dict create glitch_on_fc [expr {$q_on * 1e15}] glitch_off_fc [expr {$q_off * 1e15}] \
+        glitch_fc [expr {max(abs($q_on), abs($q_off)) * 1e15}] glitch_delay_ns [expr {($edge - $tau) * 1e9}] \
+        glitch_cell_max_fc [expr {$worst * 1e15}]]
+}
+
+# Figures of a record of single-cell steps: step_errors, worst_step, full_scale_ua and the glitch
+# figures, against an ideal step `-edge` after each capture
 proc spectrum::analyse_steps {data args} {
-    set options [dict merge {-settle 0.5e-9} $args]
+    set options [dict merge {-settle 0.5e-9 -edge 0.8e-9} $args]
+    if {![dict exists $options -pairs]} {
+        error "analyse_steps needs -pairs, the sw_pair segments of each bit's cell"
+    }
     dict with options {}
     set times [column $data time]
     set p [column $data v(ioutp)]
@@ -316,5 +443,7 @@ proc spectrum::analyse_steps {data args} {
     set measured [lmap t $instants {value_at $times $diff $t}]
     set full_scale [mean $times $sum [lindex $instants 0] [lindex $instants end]]
     lassign [step_errors $measured ${-record} ${-first} ${-length} $full_scale] errors worst
-    return [dict create step_errors $errors worst_step $worst full_scale_ua [expr {$full_scale * 1e6}]]
+    set rows [glitch_steps $times $diff $instants ${-record} ${-first} ${-length} ${-settle} ${-edge} ${-pairs}]
+    return [dict merge [dict create step_errors $errors worst_step $worst full_scale_ua [expr {$full_scale * 1e6}]] \
+        [glitch $rows ${-edge}]]
 }

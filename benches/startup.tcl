@@ -1,5 +1,6 @@
 # Start-up of the bias chain, filter, array and switch pairs at code 255: a 10 us and a 1 ms ramp
-# of both supplies, and a forced dead state, each against the live DC solution.
+# of both supplies, a forced dead state and the zero-current state, each against the live DC
+# solution.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
@@ -14,11 +15,24 @@ set header [bench::preamble spice/bias_gen.spice]
 # at their off rail
 set dead_nodes {xbias.vg vdda vm vdda vgb vdda xbias.xoa.pb vdda xbias.xtr.ns vssa}
 
+# the zero-current state that a .dc code sweep once reported (both outputs at -2.3 mV): every bias
+# node at its off rail, the op-amp's inner nodes too, the array's drains at VSSA and the outputs
+# at -2.3 mV
+set zero_nodes {xbias.vg vdda xbias.fb vssa vm vdda vgb vdda
+    xbias.xoa.pb vdda xbias.xoa.s vssa xbias.xoa.d1 vssa xbias.xoa.x vssa xbias.xoa.z vssa
+    xbias.xtr.nc vssa xbias.xtr.ns vssa xbias.xtr.nd vssa xbias.xtr.nm vssa
+    ioutp -2.3e-3 ioutn -2.3e-3}
+for {set p 0} {$p < 4} {incr p} {
+    for {set b 0} {$b < 8} {incr b} {
+        lappend zero_nodes s${p}_$b vssa
+    }
+}
+
 proc run {name supply stop {forced {}}} {
     global header vdd
     set ics {}
     foreach {node rail} $forced {
-        lappend ics "v($node)=[expr {$rail eq "vdda" ? $vdd : 0}]"
+        lappend ics "v($node)=[expr {$rail eq "vdda" ? $vdd : $rail eq "vssa" ? 0 : $rail}]"
     }
     set lines [list "* start-up: $name" $header [bench::dc_netlist $trim::reset_word $supply] "vcode code 0 255"]
     if {[llength $ics]} {
@@ -51,7 +65,8 @@ proc settle {times values} {
 set runs [dict create \
     ramp10us [run ramp10us "dc {vdd} pwl(0 0 10u {vdd})" 200e-6] \
     ramp1ms [run ramp1ms "dc {vdd} pwl(0 0 1m {vdd})" 1.2e-3] \
-    dead [run dead "{vdd}" 200e-6 $dead_nodes]]
+    dead [run dead "{vdd}" 200e-6 $dead_nodes] \
+    zero [run zero "{vdd}" 200e-6 $zero_nodes]]
 
 set end_error 0.0
 set fs_error 0.0
@@ -68,6 +83,9 @@ lassign [dict get $runs ramp10us] times sum live
 bench::report settle_us [expr {1e6 * [settle $times $sum]}]
 lassign [dict get $runs dead] times sum
 bench::report dead_settle_us [expr {1e6 * [settle $times $sum]}]
+lassign [dict get $runs zero] times sum
+bench::report zero_start_ua [expr {[lindex $sum 0] * 1e6}]
+bench::report zero_settle_us [expr {1e6 * [settle $times $sum]}]
 bench::report live_dc_ua [expr {$live * 1e6}]
 bench::report end_error_pct [expr {100.0 * $end_error}]
 bench::report fs_error_pct [expr {100.0 * $fs_error}]

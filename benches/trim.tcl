@@ -12,24 +12,42 @@ set header [bench::preamble spice/bias_gen.spice]
 set result [bench::trim_here $folder $header]
 set word [dict get $result word]
 
-# full scale at every word: the step and its largest deviation
+# The trim characteristic: the master current at every word, whose DNL in steps is that of the
+# full scale (the array mirrors it at a fixed ratio). The deck holds the bias chain and filter of
+# the DC netlist, in the same order and so with the same mismatch draws, and 16 master units at VM
+# in place of the array: a sweep of the whole DC netlist spent 68 to 348 s in gmin stepping at
+# the carries, this one 4 s. The sink's gate voltage at word 16 must equal that of the trim
+# search's own deck, or the draws differ and the bench fails. The bits move from word to word in
+# four sub-steps (the bits that change ramp together), so each DC point starts near the last.
+set substeps 4
 set trim_bits {}
+set whole "floor(v(word) + 1e-6)"
+set part "max(v(word) - $whole, 0)"
 for {set bit 4} {$bit >= 0} {incr bit -1} {
-    lappend trim_bits "btrim$bit trim$bit 0 v = {vdd} * (floor((v(word) + 0.25) / [expr {1 << $bit}]) - 2 * floor((v(word) + 0.25) / [expr {2 << $bit}]))"
+    set here "(floor(($whole) / [expr {1 << $bit}]) - 2 * floor(($whole) / [expr {2 << $bit}]))"
+    set next "(floor(($whole + 1) / [expr {1 << $bit}]) - 2 * floor(($whole + 1) / [expr {2 << $bit}]))"
+    lappend trim_bits "btrim$bit trim$bit 0 v = {vdd} * ($here + $part * ($next - $here))"
 }
-set netlist [regsub -all -line {^vtrim\d.*$} [bench::dc_netlist 0] {}]
-bench::write words.sp [join [list "* full scale against trim word" $header $netlist [join $trim_bits \n] \
-    "vword word 0 0" "vcode code 0 255" \
+set lines [split [regsub -all -line {^vtrim\d.*\n} [bench::dc_netlist 0] {}] \n]
+set bias [lrange $lines 0 [lsearch -glob $lines {xfilter *}]]
+for {set unit 0} {$unit < 16} {incr unit} {
+    lappend bias "xmaster$unit vm vm vmaster vmaster sg13_lv_pmos w=0.5u l=10.0u"
+}
+lappend bias "vmasters vdda vmaster 0"
+bench::write words.sp [join [list "* master current against trim word" $header [join $bias \n] [join $trim_bits \n] \
+    "vword word 0 16" \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-    "dc vword 0 31 1" "wrdata words.txt v(ioutp)" "rusage" ".endc" ".end"] \n]
-bench::ngspice words.sp
-set full_scale [spectrum::column [spectrum::read_columns words.txt] v(ioutp)]
-set span [expr {([lindex $full_scale 31] - [lindex $full_scale 0]) / 31.0}]
-set worst 0.0
-for {set w 1} {$w < 32} {incr w} {
-    set gap [expr {([lindex $full_scale $w] - [lindex $full_scale [expr {$w - 1}]]) / $span - 1.0}]
-    set worst [expr {max($worst, abs($gap))}]
+    "op" "let sink_gate_16 = v(xbias.xtr.ns)" "print sink_gate_16" \
+    "dc vword 0 31 [expr {1.0 / $substeps}]" "wrdata words.txt v(word) i(vmasters)" "rusage" ".endc" ".end"] \n]
+set log [bench::ngspice words.sp]
+set gate [bench::printed $log sink_gate_16]
+set search_gate [bench::printed [bench::read trim_w16.log] sink_gate]
+if {abs($gate - $search_gate) > 1e-5} {
+    error "the characteristic's deck draws other devices: sink gate $gate V at word 16, the search's $search_gate V"
 }
+set sweep [spectrum::read_columns words.txt]
+set full_scale [trim::whole_words [spectrum::column $sweep v(word)] [spectrum::column $sweep i(vmasters)] 32]
+set worst [trim::dnl_steps $full_scale]
 
 # trimmed full scale from -40 to 105 C
 bench::write drift.sp [join [list "* trimmed full scale over temperature" $header [bench::dc_netlist $word] \

@@ -1,107 +1,245 @@
-Design review of the clofold plan
-=================================
+Design review of clofold
+========================
 
-The plan was read against the specification and the locked limits, with concrete cases worked
-through it by hand before any circuit existed, and again in a second round. Each case that held is
-below with its severity, the fix (or why there is none) and the test or run that covers it. The
-state of each fix in this cut is tracked in ``docs/review.md`` and ``signoff/pending``.
+The plan was read against the specification and the locked limits before any circuit existed, with
+concrete cases worked through it by hand (R1 to R12). The first cut was then read again with its CI
+run and the tt sine record in hand (R13 to R18), and the plan of the next steps once more (R19 to
+R23). Two cases of our own were added after the first cut (X1, X2). Each row gives the failing case,
+its severity, the fix (or why there is none), the test or run that covers it, and where it stands.
+Open parts are also rows of ``signoff/pending``, which CI prints.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 30 24
+   :widths: 4 30 7 24 20 15
 
    * - #
      - failing case
      - severity
      - fix
      - covered by
-   * - 1
+     - state
+   * - R1
      - Nothing fixes the output polarity: with Q driving the IOUTP-side gate the macro is inverted,
        every magnitude row still passes, and the tester's trim reads about 0 uA at code 255.
      - high
      - D = 1 steers to IOUTP; gates SP_N and SN_N are active low and QB drives SP_N.
-     - sample_errors with the gain fixed; inverted and half-gain records in ``tests/spectrum.test``
-   * - 2
+     - sample_errors with the gain fixed; ``inverted-record`` and ``half-gain-record`` in
+       ``tests/spectrum.test``
+     - closed: the tests pass and no sine run counts a sample error
+   * - R2
      - A stopped clock, a stuck phase or swapped outputs pass a fit with free gain and offset.
      - high
      - Sample errors at all 256 quarter-sample instants against the four-phase staircase, gain
        fixed by the measured IOUTP + IOUTN, offset free.
-     - stopped, stuck-phase and swapped records in ``tests/spectrum.test``
-   * - 3
+     - ``stopped-record``, ``stuck-phase-record`` and ``inverted-record`` in ``tests/spectrum.test``
+     - closed
+   * - R3
      - Identical cells put V(S) about 170 mV apart from bit 0 to bit 7, so finite unit output
        resistance steps the MSB by about -6 V/V_A LSB.
      - medium
      - Unit g_ds/I at most 2.2 %/V at tt and ss_cold; cells stay identical.
      - linearity bench (DNL at the MSB with nominal devices)
-   * - 4
+     - closed for the row with a change of plan that departs from the specification's 32
+       identical cells (pending ``identical_cells``): bits 6 and 7 switch through two and four
+       copies of the one sw_pair, so no pair carries more than 3.14 uA and V(S) stops at bit 5's
+       level; systematic MSB carry -0.04 LSB at ss_cold (``benches/msb_slice.tcl``), DNL at most
+       0.393 LSB over 16 samples at ss_cold (extracted array). Identical one-pair cells leave
+       -0.14 to -0.41 LSB at ss_cold over seven sizings. The unit's g_ds/I budget is still missed
+       at ss_cold (pending ``budget_unit_gds``)
+   * - R4
      - Latches with no DC state at t = 0 resolve during the record and kick VGB, which relaxes over
        the filter's time constant.
      - high
-     - Latches held at the first code while the operating point is found; a run fails on an
-       undecided latch at t = 0; the drift between the record's halves is a row.
-     - sine and ripple runs (sine_drift, ripple_drift)
-   * - 5
+     - Latches held at the first code with ``.ic`` while the operating point is found; a run fails
+       on a Q or QB between 20 % and 80 % of VDDD, or Q equal to QB, at t = 0; drift between the
+       record's halves is a row.
+     - sine and ripple runs (``sine_drift``, ``ripple_drift``)
+     - closed
+   * - R5
      - The trim cannot hold 1 %: the step grows with rppd at bcs, a one-shot estimate misses by
        1.5 words, and bad readings still return a word.
      - high
-     - Step 1.3 to 1.4 %; measured step from two words, ratio estimate, walk while the error falls;
-       bad, out-of-range and non-finite readings fail.
+     - Step 1.3 to 1.4 %; measured step from two words, ratio estimate, walk while the error
+       falls; bad, out-of-range and non-finite readings fail.
      - ``tests/trim.test``; trim bench
-   * - 6
+     - closed
+   * - R6
      - Supply ripple couples through the S nodes' capacitance to VDDA, n-well and VGB, and the code
        steers it to the output.
      - medium
-     - S nets at most 1.0 pF in all; wire loads on the S nets tied to VDDA.
-     - ripple bench at every corner
-   * - 7
+     - S nets at most 1.0 pF in all; drain tracks kept off the n-well where the layout allows.
+     - ripple bench at every corner, on the extracted array
+     - closed: S nets 576 fF at tt extracted (array bench); ripple on the extracted array (CI run of
+       324915f): spur at most -79.3 dBc, sidebands at most -59.2 dBc (limit -46) at every corner
+   * - R7
      - The start-up bench passes a dead bias: it judges settling against its own end value, and a
        fast ramp can kick a dead loop alive.
      - high
      - A 1 ms ramp and a forced dead state beside the 10 us ramp, each held to the live DC solution
        and to 100 uA within 15 %.
-     - startup bench (startup_end_error, startup_full_scale)
-   * - 8
+     - startup bench (``startup_end_error``, ``startup_full_scale``)
+     - closed
+   * - R8
      - Four master units sink only 0.39 uA, so VGB slews too slowly and start-up misses 100 us at
        ss_cold.
      - medium
-     - 16 master units (1.57 uA) and at most 55 pF on VGB.
+     - 16 master units (1.57 uA) and at most 56 pF on VGB.
      - startup bench at ss_cold
-   * - 9
+     - closed
+   * - R9
      - Plus or minus 100 ps on each phase costs 0.93 dB of image.
      - medium
      - Each PH edge within 50 ps of its place; /Q taps through the same buffer depth as Q.
-     - clock bench (phase_spacing) at every corner
-   * - 10
+     - clock bench (``phase_spacing``) at every corner
+     - closed
+   * - R10
      - No run reaches the headroom case: at ss_cold with the reset word the array runs at 92 uA,
        not the trimmed 100 uA.
      - medium
      - Whole-macro and linearity benches trim at their own corner first; linearity prints the
-       least headroom.
-     - sine, ripple and linearity runs; the ss/bcs/1.08 V/-40 C crossing is listed as open
-   * - 11
+       least headroom; the ss MOS, bcs passives, 1.08 V, -40 C crossing is run.
+     - sine, ripple and linearity runs; ``make crossings`` (``doc/crossings.md``)
+     - closed: ss_bcs crossing (``make crossings`` on commit 5565329): least headroom 426 mV,
+       trimmed full scale 0.21 %, DNL 0.381 LSB (``doc/crossings.md``)
+   * - R11
      - About 2,400 devices at about 24 ms a time point make a 2.8 us run take 12.5 min.
      - medium
      - Budget 13 min a run; every deck logs its CPU time; no planted fault aims at a whole-macro
        bench.
      - CPU times in the README
-   * - 12
+     - budget missed (pending ``simulation_time``)
+   * - R12
      - cs_array has no VSSA port, yet its drawn p+ ring is a VSSA net.
      - medium
      - Ports VDDA VSSA VM VGB S...; the rings as ntap1 and ptap1 in the schematic.
-     - the generated netlist; LVS once the array is drawn
-   * - 13
-     - A dead or miswired low bit (the D pins of the four bit-0 cells tied high) leaves every
-       even code 1 LSB high: at most 0.5 LSB after the free offset, a spread -45 dBc of error
-       under the SFDR row, and the linearity bench never uses this wiring. The macro would ship as
-       a 7-bit DAC.
+     - LVS in ``signoff/cs_array.toml``
+     - closed: LVS match in ``signoff/cs_array.toml``
+   * - R13
+     - Every toggled cell makes the same glitch whatever its weight (-2.8 fC turning on, +2.9 fC
+       turning off, in the first cut's tt record), so the glitch follows the number of toggled
+       cells, a nonlinear function of the code: HD3 -44.7 dBc, SFDR 44.10 dBc at ff_hot, and the
+       low bits' quarter steps miss (``cell_steps``).
      - high
-     - A short whole-macro record alternating code 0 with each single bit; each of the 32 cells'
-       quarter steps more than 25 % off its weight counts.
-     - bits bench (cell_steps); dead-bit and swapped-net records in ``tests/spectrum.test``
-   * - 14
+     - At most 0.7 fC per toggled cell at every corner, with the 32 cells identical; the off-side
+       cascode node and the gate feedthrough mended at their cause.
+     - bits bench (``glitch_per_cell``, ``cell_steps``); sine at every corner (SFDR and its
+       stretch row); glitch read-back tests in ``tests/spectrum.test``
+     - the smaller cell raised the MSB DNL at ss_cold to 0.745 LSB (CI run of a0516ec); with bits 6
+       and 7 made of two and four pairs (R3) the glitch is counted a switch pair, and the budget
+       holds a pair, not a cell (pending ``budget_glitch_cell``). Closed for the rows (CI run of
+       324915f, extracted array): glitch 0.21 / 0.40 / 0.44 fC a pair, cell_steps 0 at every
+       corner, SFDR 55.11 / 54.99 / 52.34 dBc (stretch 50 met), DNL at most 0.393 LSB
+   * - R14
+     - A ``.dc`` sweep at tt once landed on a zero-current state (both outputs at -2.3 mV); the
+       forced-dead start-up run did not reach it, so a dead power-up was not excluded.
+     - high
+     - Find the state; show that a transient from it recovers, or remove the state.
+     - the start-up bench's fourth run, from the zero-current state
+     - closed: the first cut's own ``.dc`` sweep rerun stayed live at every code; a transient from the recorded state recovers (73.7 us at tt) at every corner of the CI run
+   * - R15
+     - Only linearity drew mismatch: clk_gen's phase spacing and the tester's trim were judged on
+       nominal devices, and the trim and pass units were ``m`` copies sharing one draw.
+     - medium
+     - 16 fixed-seed samples on the phase spacing and on the trimmed full-scale error; trim and
+       pass units as separate instances.
+     - ``phase_spacing`` and ``fs_error_trimmed_mismatch`` with 16 samples a corner; trim and pass units as separate instances
+     - closed: phase spacing at most 15.3 ps, trimmed error at most 0.65 % over the samples (trim and clock benches, schematic)
+   * - R16
+     - The crossings had not been run, so the corners could not count as closed.
+     - medium
+     - Each block's shortest bench at ss/1.08 V/105 C, ff/1.32 V/-40 C, sf, fs, and passives
+       against transistors, from a configuration outside ``signoff/``.
+     - ``make crossings``; the table in ``doc/crossings.md``
+     - partly run: ``doc/crossings.md``
+   * - R17
+     - The pending list held a garbled row and duplicate keys, and the documents sat in two folders.
+     - low
+     - One row a key; one ``doc/`` folder.
+     - CI's printed list
+     - closed
+   * - R18
+     - The model's agreement cannot read another bench's figure, and the model fault reruns the
+       model row at every corner, so a full sine record inside the model bench would cost an hour
+       of CPU a fault run.
+     - medium
+     - The model bench runs its own short record (one 1.5 MHz cycle in 16 samples) on transistors
+       and on the model, on the same codes.
+     - ``model_image_agreement`` at every corner
+     - closed: the model bench's short record agrees within 0.02 / 0.11 / 0.01 dB at tt /
+       ss_cold / ff_hot (-46.28 / -46.37 / -46.24 dBc on transistors; ``signoff sim`` of the model
+       bench, array extracted). The bench took 1020 / 1534 / 1022 CPU seconds of ngspice, 560 /
+       800 / 548 of them the short record, and about 6 minutes of model runs
+   * - R19
+     - The transistors' image sits 0.07 dB from the ideal formula, so a model with no skew, glitch
+       or settling still agrees within 2 dB, and without the per-cell glitch its SFDR is about
+       10 dB optimistic.
+     - high
+     - The model carries each toggled cell's glitch charge, signed by direction; a project row
+       holds the largest in-band spur of model and transistors within 2 dB on the same record.
+     - spur agreement row at every corner; the model's parameters in its log
+     - closed: ``model_spur_agreement`` 0.06 / 1.82 / 0.55 dB at tt / ss_cold / ff_hot (SFDR
+       58.64 / 57.98 / 56.22 dBc on transistors). The 1.82 dB at ss_cold is met by a small margin
+       and is read as a finding: the largest spur of the 16-sample record (bin 7, -58 dBc) is the
+       codes' own quantisation, and the model's and transistors' spectra differ by at most
+       -65.0 dBc of the carrier at any in-band bin (-68.0 at tt, -56.6 at ff_hot, printed as
+       ``spur_distance_dbc``), so two spurs of nearly equal size move 2 dB apart with small phase
+       differences. With no glitch at all the model reads 57.54 dBc at ss_cold. On the same parameters with the first cut's 2.8 fC a cell the model reads
+       49.95 dBc, 8.7 dB off, so the row catches a model or a circuit with that glitch; with no
+       glitch at all it reads 57.62, 1.0 dB off, because today's glitch (0.2 fC a pair) is small
+       beside the record's own quantisation (``doc/model_sweeps.tcl`` parameters, model runs)
+   * - R20
+     - The kit's mismatch has no position term and LVS ignores placement, so a map with every bit-7
+       unit in one half passes every check, while a 0.3 %/100 um gradient adds -0.40 LSB at
+       127 to 128 on silicon.
+     - high
+     - Tests on the map: each group's centroid and second moment, and the DNL from linear and
+       quadratic gradients (at most 0.1 LSB); the layout script reads its placed origins back
+       against the map.
+     - ``tests/array_map.test``; ``make layout`` reads the 1206 placed origins back
+     - closed: gradient DNL 0.0041 LSB at most
+   * - R21
+     - A bit-7 unit moved to the neighbouring sub-DAC's bit-7 track moves a group by 0.78 %, inside
+       LVS's 1 % after parallel merging, and leaves the DC transfer unchanged.
+     - medium
+     - The planted layout fault changes the topology or moves a group by more than 1 %.
+     - the ``[[fault]]`` of ``signoff/cs_array.toml``
+     - closed: a bit-1 unit on the bit-2 track, caught by lvs in the CI run of 324915f (cs_array
+       faults 1 of 1, SIGNOFF PASS)
+   * - R22
+     - PH2 and PH3 crossed moves no model figure, since the four sub-DACs carry equal weights and
+       capture the same code.
+     - medium
+     - The model-moving fault changes the set of capture times (PH3 from /Q1).
+     - the model fault, failing ``model_image_long``
+     - closed: ``tests/faults/ph3_from_q1.patch`` (PH3's buffer fed from /Q1). Applied to a copy,
+       the model bench at tt reads PH3 at 21.23 ns, with PH2, and ``model_image_long`` misses at
+       -29.01 dBc (the 2 MHz image -28.29 dBc, the short transistor record 16 sample errors), while
+       model and transistors still agree within 0.01 dB on the faulty circuit's image (-31.33
+       against -31.34 dBc) (``signoff sim``, extracted array)
+   * - R23
+     - A TRIM write settles with a time constant near 12 us, so a reading 10 us after the write
+       sees about half the 8-word probe step and rejects a good part.
+     - medium
+     - ``trim::search`` waits a stated time after each write; a transient bench steps TRIM 16 to 24
+       and its settling time is a project row.
+     - ``trim_settling`` row (``benches/trim_settle.tcl``); trim tests with a 12 us and a 12.8 us
+       part, the stated wait against a 10 us one
+     - closed: 84.4 us at tt and 88.6 us at ss_cold (tau 12.2 and 12.8 us) against the 150 us
+       wait (signoff sim, array extracted)
+   * - X1
+     - A dead or miswired low bit (the four bit-0 D pins tied high) leaves every even code 1 LSB
+       high: at most 0.5 LSB after the free offset, under the SFDR row, and the linearity bench
+       never uses that wiring. The macro would ship as a 7-bit DAC.
+     - high
+     - A short whole-macro record alternating code 0 with each single bit; a cell's quarter step
+       more than 25 % off its weight counts.
+     - bits bench (``cell_steps``); dead-bit and swapped-net records in ``tests/spectrum.test``
+     - row met at every corner
+   * - X2
      - The image is checked only at 1.875 MHz. The same added error that just meets -38 dBc there
        gives -37.2 dBc at 2 MHz, which the excitation range allows.
      - medium
      - A 2 MHz record (5 cycles in 60 samples) whose 22 MHz image is held to -38 dBc at every
-       corner.
-     - not built yet (listed in ``signoff/pending`` as image_2mhz)
+       corner, on the model's long records.
+     - the model's 2 MHz row
+     - open: waits for the model (pending ``image_2mhz``)

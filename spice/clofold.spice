@@ -18,8 +18,8 @@ xcell0_2 VDDA VSSA VDDD VSSD D2 PH0 S0_2 IOUTP IOUTN sw_cell
 xcell0_3 VDDA VSSA VDDD VSSD D3 PH0 S0_3 IOUTP IOUTN sw_cell
 xcell0_4 VDDA VSSA VDDD VSSD D4 PH0 S0_4 IOUTP IOUTN sw_cell
 xcell0_5 VDDA VSSA VDDD VSSD D5 PH0 S0_5 IOUTP IOUTN sw_cell
-xcell0_6 VDDA VSSA VDDD VSSD D6 PH0 S0_6 IOUTP IOUTN sw_cell
-xcell0_7 VDDA VSSA VDDD VSSD D7 PH0 S0_7 IOUTP IOUTN sw_cell
+xcell0_6 VDDA VSSA VDDD VSSD D6 PH0 S0_6 IOUTP IOUTN sw_cell2
+xcell0_7 VDDA VSSA VDDD VSSD D7 PH0 S0_7 IOUTP IOUTN sw_cell4
 
 xcell1_0 VDDA VSSA VDDD VSSD D0 PH1 S1_0 IOUTP IOUTN sw_cell
 xcell1_1 VDDA VSSA VDDD VSSD D1 PH1 S1_1 IOUTP IOUTN sw_cell
@@ -27,8 +27,8 @@ xcell1_2 VDDA VSSA VDDD VSSD D2 PH1 S1_2 IOUTP IOUTN sw_cell
 xcell1_3 VDDA VSSA VDDD VSSD D3 PH1 S1_3 IOUTP IOUTN sw_cell
 xcell1_4 VDDA VSSA VDDD VSSD D4 PH1 S1_4 IOUTP IOUTN sw_cell
 xcell1_5 VDDA VSSA VDDD VSSD D5 PH1 S1_5 IOUTP IOUTN sw_cell
-xcell1_6 VDDA VSSA VDDD VSSD D6 PH1 S1_6 IOUTP IOUTN sw_cell
-xcell1_7 VDDA VSSA VDDD VSSD D7 PH1 S1_7 IOUTP IOUTN sw_cell
+xcell1_6 VDDA VSSA VDDD VSSD D6 PH1 S1_6 IOUTP IOUTN sw_cell2
+xcell1_7 VDDA VSSA VDDD VSSD D7 PH1 S1_7 IOUTP IOUTN sw_cell4
 
 xcell2_0 VDDA VSSA VDDD VSSD D0 PH2 S2_0 IOUTP IOUTN sw_cell
 xcell2_1 VDDA VSSA VDDD VSSD D1 PH2 S2_1 IOUTP IOUTN sw_cell
@@ -36,8 +36,8 @@ xcell2_2 VDDA VSSA VDDD VSSD D2 PH2 S2_2 IOUTP IOUTN sw_cell
 xcell2_3 VDDA VSSA VDDD VSSD D3 PH2 S2_3 IOUTP IOUTN sw_cell
 xcell2_4 VDDA VSSA VDDD VSSD D4 PH2 S2_4 IOUTP IOUTN sw_cell
 xcell2_5 VDDA VSSA VDDD VSSD D5 PH2 S2_5 IOUTP IOUTN sw_cell
-xcell2_6 VDDA VSSA VDDD VSSD D6 PH2 S2_6 IOUTP IOUTN sw_cell
-xcell2_7 VDDA VSSA VDDD VSSD D7 PH2 S2_7 IOUTP IOUTN sw_cell
+xcell2_6 VDDA VSSA VDDD VSSD D6 PH2 S2_6 IOUTP IOUTN sw_cell2
+xcell2_7 VDDA VSSA VDDD VSSD D7 PH2 S2_7 IOUTP IOUTN sw_cell4
 
 xcell3_0 VDDA VSSA VDDD VSSD D0 PH3 S3_0 IOUTP IOUTN sw_cell
 xcell3_1 VDDA VSSA VDDD VSSD D1 PH3 S3_1 IOUTP IOUTN sw_cell
@@ -45,8 +45,8 @@ xcell3_2 VDDA VSSA VDDD VSSD D2 PH3 S3_2 IOUTP IOUTN sw_cell
 xcell3_3 VDDA VSSA VDDD VSSD D3 PH3 S3_3 IOUTP IOUTN sw_cell
 xcell3_4 VDDA VSSA VDDD VSSD D4 PH3 S3_4 IOUTP IOUTN sw_cell
 xcell3_5 VDDA VSSA VDDD VSSD D5 PH3 S3_5 IOUTP IOUTN sw_cell
-xcell3_6 VDDA VSSA VDDD VSSD D6 PH3 S3_6 IOUTP IOUTN sw_cell
-xcell3_7 VDDA VSSA VDDD VSSD D7 PH3 S3_7 IOUTP IOUTN sw_cell
+xcell3_6 VDDA VSSA VDDD VSSD D6 PH3 S3_6 IOUTP IOUTN sw_cell2
+xcell3_7 VDDA VSSA VDDD VSSD D7 PH3 S3_7 IOUTP IOUTN sw_cell4
 
 * wire loads until drawn: each phase line spans its eight cells (about 250 um of Metal2),
 * each output bus all 32 cells and the route to the pin (about 600 um)

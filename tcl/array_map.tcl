@@ -4,15 +4,22 @@
 #   {U p b}  unit of sub-DAC p, bit b      (drain S{p}_{b}, gate VGB)
 #   {M}      master, diode connected       (gate = drain = VM)
 #   {D}      dummy                         (gate, drain, source at VDDA)
-# The same dict is meant to drive the layout generator later.
+# The same dict drives the layout generator layout/cs_array.tcl, so netlist and layout cannot drift.
+#
+# Drawn orientation: a map row is a column of the layout (x), a map column a row of the layout (y);
+# every unit lies with its channel along x.
 
 namespace eval csmap {
     # unit device (see the header of the written netlist for the sizing)
     variable W 0.5          ;# um
     variable L 10.0         ;# um
-    # site pitch assumed for the wire estimate: L runs along y
-    variable PX 1.6         ;# um, diffusion 0.5 + contacts and spacing
-    variable PY 11.6        ;# um, gate 10 + two contacted ends
+    # drawn site pitch, from the kit's generated cell (11.3 x 1.24 um, channel along x)
+    variable PROW 11.3      ;# um from one map row to the next (layout x): cells abut end to end
+    variable PCOL 1.42      ;# um from one map column to the next (layout y): 1.24 + 0.18 poly space
+    # n-well tap strips between layout columns, before these map rows (LU.a: no p+ more than
+    # 20 um from a tie); placed symmetrically, so the centroids stay where the map puts them
+    variable TAPS {3 6 9 12 15}
+    variable TAPGAP 1.5     ;# um added at each strip
     # grid inside the dummy ring
     variable NROW 16        ;# four rows per sub-DAC, mirrored about the centre
     variable NCOL 65        ;# 64 unit columns + one master column
@@ -21,9 +28,10 @@ namespace eval csmap {
     variable NMAST 16
     # row pattern of the upper half; palindromic, so the lower half is its point image
     variable ROWPAT {0 1 2 3 3 2 1 0}
-    # wire load: metal2 over n-well, 0.2 um wide, kit extraction data
-    # 18.18 aF/um2 area, 34.80 aF/um fringe each edge -> 0.073 fF/um
-    variable CWIRE 0.073e-15 ;# F/um
+    # tap rings in the layout: ring centre lines 1.5 um (n-well tap) and 3.8 um (substrate tap)
+    # outside the site grid, each 1 um wide
+    variable RING_N 1.5
+    variable RING_P 3.8
 }
 
 # trailing zeros of n > 0
@@ -83,6 +91,108 @@ proc csmap::build {} {
     return $map
 }
 
+# Drawn centre of site (r,c) in um, lower left site grid corner at 0,0: {x y}
+proc csmap::site_xy {r c} {
+    variable PROW; variable PCOL; variable TAPS; variable TAPGAP
+    set n 0
+    foreach t $TAPS { if {$r >= $t} { incr n } }
+    return [list [expr {($r + 0.5) * $PROW + $n * $TAPGAP}] [expr {($c + 0.5) * $PCOL}]]
+}
+
+# Drawn size of the site grid, rings excluded: {width height} in um
+proc csmap::grid_size {} {
+    variable PROW; variable PCOL; variable TAPS; variable TAPGAP; variable NROW; variable NCOL
+    return [list [expr {($NROW + 2) * $PROW + [llength $TAPS] * $TAPGAP}] [expr {($NCOL + 2) * $PCOL}]]
+}
+
+# Drawn unit centres of every group, relative to the centre of the site grid:
+# dict {p b} -> list of {x y} in um
+proc csmap::group_xy {map} {
+    lassign [grid_size] gx gy
+    set out [dict create]
+    dict for {rc s} $map {
+        if {[lindex $s 0] ne "U"} continue
+        lassign [split $rc ,] r c
+        lassign [site_xy $r $c] x y
+        dict lappend out [lrange $s 1 2] [list [expr {$x - $gx / 2.0}] [expr {$y - $gy / 2.0}]]
+    }
+    return $out
+}
+
+# Centroid and second moment of a list of {x y}: {xc yc mxx myy}, the moments about the grid centre
+proc csmap::moments {pts} {
+    set n [llength $pts]
+    if {$n == 0} { error "moments of no points" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set syy 0.0
+    foreach pt $pts {
+        lassign $pt x y
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set syy [expr {$syy + $y * $y}]
+    }
+    return [list [expr {$sx / $n}] [expr {$sy / $n}] [expr {$sxx / $n}] [expr {$syy / $n}]]
+}
+
+# The DC transfer (256 codes) of the whole DAC when each unit carries 1 + g(x, y): every code
+# sets the same bits in all four sub-DACs. kind linear: g = k (x + y); quadratic: g = k (x^2 / ex +
+# y^2 / ey), the same size at the grid's edge (ex, ey: half width and half height); k = slope
+# (fraction per um). Returns the list of 256 outputs in units.
+proc csmap::gradient_transfer {map kind slope} {
+    variable NBIT
+    lassign [grid_size] gx gy
+    set ex [expr {$gx / 2.0}]; set ey [expr {$gy / 2.0}]
+    set weight [lrepeat $NBIT 0.0]
+    dict for {key pts} [group_xy $map] {
+        lassign $key p b
+        set sum 0.0
+        foreach pt $pts {
+            lassign $pt x y
+            switch -- $kind {
+                linear { set g [expr {$slope * ($x + $y)}] }
+                quadratic { set g [expr {$slope * ($x * $x / $ex + $y * $y / $ey)}] }
+                default { error "gradient kind '$kind' is neither linear nor quadratic" }
+            }
+            set sum [expr {$sum + 1.0 + $g}]
+        }
+        lset weight $b [expr {[lindex $weight $b] + $sum}]
+    }
+    set values {}
+    for {set code 0} {$code < (1 << $NBIT)} {incr code} {
+        set v 0.0
+        for {set b 0} {$b < $NBIT} {incr b} {
+            if {($code >> $b) & 1} { set v [expr {$v + [lindex $weight $b]}] }
+        }
+        lappend values $v
+    }
+    return $values
+}
+
+# Weight error of every bit (all four sub-DACs together, as the DAC sums them) under the linear and
+# the quadratic gradient of gradient_transfer at the given slope, in LSB (4 units): from the
+# bit's centroid and second moment against those of all units. dict b -> {lin quad n xc yc mxx myy}
+proc csmap::bit_errors {map slope} {
+    variable NBIT
+    lassign [grid_size] gx gy
+    set ex [expr {$gx / 2.0}]; set ey [expr {$gy / 2.0}]
+    set bits [dict create]
+    set all {}
+    dict for {key pts} [group_xy $map] {
+        dict lappend bits [lindex $key 1] {*}$pts
+        lappend all {*}$pts
+    }
+    lassign [moments $all] ax ay axx ayy
+    set out [dict create]
+    for {set b 0} {$b < $NBIT} {incr b} {
+        if {![dict exists $bits $b]} { error "bit $b has no units" }
+        set pts [dict get $bits $b]
+        set n [llength $pts]
+        lassign [moments $pts] xc yc mxx myy
+        set lin [expr {$n * $slope * (($xc - $ax) + ($yc - $ay)) / 4.0}]
+        set quad [expr {$n * $slope * (($mxx - $axx) / $ex + ($myy - $ayy) / $ey) / 4.0}]
+        dict set out $b [list $lin $quad $n $xc $yc $mxx $myy]
+    }
+    return $out
+}
+
 # Count the sites of every group and report each group's centroid offset from
 # the array centre, in site pitches. Returns the number of groups whose count is wrong.
 proc csmap::check {map {chan stdout}} {
@@ -115,44 +225,14 @@ proc csmap::check {map {chan stdout}} {
     return $bad
 }
 
-# Wire estimate of every S net: along each of its rows from the first to the
-# last unit, plus one vertical strap over the rows it uses. Returns dict net -> um.
-proc csmap::wires {map} {
-    variable PX; variable PY
-    set span [dict create]
-    dict for {rc s} $map {
-        if {[lindex $s 0] ne "U"} continue
-        lassign [split $rc ,] r c
-        set net "S[lindex $s 1]_[lindex $s 2]"
-        dict lappend span $net [list $r $c]
-    }
-    set len [dict create]
-    dict for {net pts} $span {
-        set rows [dict create]
-        foreach pt $pts { dict lappend rows [lindex $pt 0] [lindex $pt 1] }
-        set l 0.0
-        dict for {r cs} $rows {
-            set cs [lsort -integer $cs]
-            set l [expr {$l + ([lindex $cs end] - [lindex $cs 0] + 1) * $PX}]
-        }
-        set rs [lsort -integer [dict keys $rows]]
-        set l [expr {$l + ([lindex $rs end] - [lindex $rs 0] + 1) * $PY}]
-        dict set len $net $l
-    }
-    return $len
-}
-
-proc csmap::fmtc {c} { return [format "%.1ff" [expr {$c * 1e15}]] }
-
 # Write the netlist. cmd is the command line recorded in the header.
 proc csmap::write {map fname cmd} {
-    variable W; variable L; variable PX; variable PY; variable NROW; variable NCOL
-    variable NSUB; variable NBIT; variable CWIRE
+    variable W; variable L; variable PROW; variable PCOL; variable NROW; variable NCOL
+    variable NSUB; variable NBIT; variable RING_N; variable RING_P
     set ports {VDDA VSSA VM VGB}
     for {set p 0} {$p < $NSUB} {incr p} {
         for {set b 0} {$b < $NBIT} {incr b} { lappend ports "S${p}_$b" }
     }
-    set len [wires $map]
     set f [open $fname w]
     puts $f "* cs_array: 1020 unit PMOS current sources, 16 masters, dummy ring, tap rings"
     puts $f "* Generated by tcl/array_map.tcl, do not edit; command: $cmd"
@@ -165,8 +245,10 @@ proc csmap::write {map fname cmd} {
     puts $f "*   out of VGB for the array at tt (13 nA ff_hot): a VGB filter resistor R shifts the"
     puts $f "*   full scale by about -0.06 % per 10 kOhm of R at tt."
     puts $f "* Each unit is its own instance so that the kit draws its own mismatch."
-    puts $f "* Grid [expr {$NROW + 2}] x [expr {$NCOL + 2}] sites, pitch $PX x $PY um (L along y), instance names"
-    puts $f "* x<kind>_r<row>_c<col>, row 0 / col 0 at the lower left ring corner."
+    puts $f "* Grid [expr {$NROW + 2}] rows x [expr {$NCOL + 2}] columns of sites, instance names x<kind>_r<row>_c<col>."
+    puts $f "* Drawn by layout/cs_array.tcl from the same map: a map row is a layout column ($PROW um"
+    puts $f "* pitch along x, the channel direction, with n-well tap strips between some columns), a map"
+    puts $f "* column a layout row ($PCOL um along y)."
     puts $f "* Sub-DAC rows (inner rows 0..15): 0 1 2 3 3 2 1 0 0 1 2 3 3 2 1 0; masters in the"
     puts $f "* centre column; bits placed in point-mirrored pairs, so every group's centroid"
     puts $f "* is the array centre (bit 0, a single unit, sits beside it)."
@@ -188,35 +270,17 @@ proc csmap::write {map fname cmd} {
         }
     }
     # tap rings: one instance a side; the n-well of all units is net nw
-    set wx [format %.1f [expr {($NCOL + 2) * $PX}]]
-    set wy [format %.1f [expr {($NROW + 2) * $PY}]]
+    # drawn ring sides, 1 um wide: along layout x (map rows) and along layout y (map columns)
+    lassign [grid_size] gx gy
     puts $f "* n-well tap ring to VDDA, one instance a side; R is the kit value for the strip"
-    foreach side {s n} { puts $f "xnt_$side nw VDDA ntap1 R=[format %.2f [expr {262.8 * 0.78 / $wx}]] w=0.78u l=${wx}u \$ ring side $side" }
-    foreach side {w e} { puts $f "xnt_$side nw VDDA ntap1 R=[format %.2f [expr {262.8 * 0.78 / $wy}]] w=0.78u l=${wy}u \$ ring side $side" }
+    foreach side {s n} { set l [format %.1f [expr {$gx + 2 * $RING_N}]]; puts $f "xnt_$side nw VDDA ntap1 R=[format %.2f [expr {262.8 / $l}]] w=1u l=${l}u \$ ring side $side" }
+    foreach side {w e} { set l [format %.1f [expr {$gy + 2 * $RING_N}]]; puts $f "xnt_$side nw VDDA ntap1 R=[format %.2f [expr {262.8 / $l}]] w=1u l=${l}u \$ ring side $side" }
     puts $f "* substrate tap ring to VSSA, outside the n-well"
-    foreach side {s n} { puts $f "xpt_$side sub VSSA ptap1 R=[format %.2f [expr {262.8 * 0.78 / $wx}]] w=0.78u l=${wx}u \$ ring side $side" }
-    foreach side {w e} { puts $f "xpt_$side sub VSSA ptap1 R=[format %.2f [expr {262.8 * 0.78 / $wy}]] w=0.78u l=${wy}u \$ ring side $side" }
-    puts $f "* Wire loads, metal2 over the n-well at [format %.3f [expr {$CWIRE * 1e15}]] fF/um (kit extraction data: 18.18 aF/um2"
-    puts $f "* area, 34.80 aF/um fringe each edge, 0.2 um line). S net: each row run from its first"
-    puts $f "* to its last unit plus one vertical strap over its rows. The wire lies over the n-well,"
-    puts $f "* so the load goes to VDDA."
-    set tot 0.0
-    for {set p 0} {$p < $NSUB} {incr p} {
-        for {set b 0} {$b < $NBIT} {incr b} {
-            set net "S${p}_$b"; set l [dict get $len $net]; set c [expr {$l * $CWIRE}]
-            set tot [expr {$tot + $c}]
-            puts $f "xcw_$net $net VDDA cparasitic c=[fmtc $c] \$ [format %.0f $l] um"
-        }
-    }
-    # VGB: one metal2 line a row over the whole width plus a spine
-    set lg [expr {($NROW + 2) * ($NCOL + 2) * $PX + ($NROW + 2) * $PY}]
-    puts $f "* VGB: one metal2 line a row over the width plus a spine, [format %.0f $lg] um, over the n-well"
-    puts $f "* to VDDA (a VGB load to VDDA follows the supply and keeps V_SG)."
-    puts $f "xcw_VGB VGB VDDA cparasitic c=[fmtc [expr {$lg * $CWIRE}]]"
-    puts $f "* S wire load in all: [fmtc $tot]"
+    foreach side {s n} { set l [format %.1f [expr {$gx + 2 * $RING_P}]]; puts $f "xpt_$side sub VSSA ptap1 R=[format %.2f [expr {262.8 / $l}]] w=1u l=${l}u \$ ring side $side" }
+    foreach side {w e} { set l [format %.1f [expr {$gy + 2 * $RING_P}]]; puts $f "xpt_$side sub VSSA ptap1 R=[format %.2f [expr {262.8 / $l}]] w=1u l=${l}u \$ ring side $side" }
+    puts $f "* No wire loads here: the drawn array is extracted (signoff/cs_array.toml)."
     puts $f ".ends cs_array"
     close $f
-    return $tot
 }
 
 proc csmap::main {argv} {
@@ -226,9 +290,9 @@ proc csmap::main {argv} {
     set bad [check $map]
     set cmd "tclsh tcl/array_map.tcl"
     if {[llength $argv] > 0} { append cmd " [join $argv { }]" }
-    set tot [write $map $out $cmd]
+    write $map $out $cmd
     set n [dict size $map]
-    puts "sites $n, S wire load in all [fmtc $tot], written [file normalize $out]"
+    puts "sites $n, written [file normalize $out]"
     if {$bad} { puts stderr "map check failed: $bad groups"; exit 1 }
 }
 

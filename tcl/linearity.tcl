@@ -47,3 +47,50 @@ proc linearity::worst {values} {
     }
     return [list $best_index $best]
 }
+
+# Differential output of every code from the group currents of two operating points: a group adds
+# its current into IOUTP (read at the all-ones code) when its bit is set, and takes away its
+# current into IOUTN (read at code 0) when not. on, off: dicts group -> A, groups named P_B for
+# sub-DAC P and bit B; every bit from 0 up must be there, each group in both dicts.
+proc linearity::from_groups {on off} {
+    set bits {}
+    dict for {group value} $on {
+        if {![regexp {^\d+_(\d+)$} $group -> bit]} {
+            error "group '$group' is not named P_B"
+        }
+        if {![dict exists $off $group]} {
+            error "no current into IOUTN for group $group"
+        }
+        foreach v [list $value [dict get $off $group]] {
+            if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} {
+                error "group $group current '$v' is not a finite number"
+            }
+        }
+        lappend bits [scan $bit %d]
+    }
+    if {[dict size $off] != [dict size $on]} {
+        error "[dict size $off] groups into IOUTN against [dict size $on] into IOUTP"
+    }
+    set width [expr {[llength $bits] ? [tcl::mathfunc::max {*}$bits] + 1 : 0}]
+    for {set bit 0} {$bit < $width} {incr bit} {
+        if {$bit ni $bits} {
+            error "no group of bit $bit"
+        }
+    }
+    if {$width < 2} {
+        error "a transfer needs groups of two bits or more"
+    }
+    set values {}
+    for {set code 0} {$code < (1 << $width)} {incr code} {
+        set total 0.0
+        dict for {group value} $on {
+            if {($code >> [scan [lindex [split $group _] 1] %d]) & 1} {
+                set total [expr {$total + $value}]
+            } else {
+                set total [expr {$total - [dict get $off $group]}]
+            }
+        }
+        lappend values $total
+    }
+    return $values
+}

@@ -9,6 +9,9 @@ namespace eval trim {
     variable highest_reading 200e-6
     variable step_range {1.0 2.0}
     variable tolerance_pct 1.0
+    # wait after each TRIM write before a reading, in us, and the trim_settling row's limit:
+    # a write settles to 0.1 % of its step in 88.6 us at ss_cold, the slowest corner
+    variable settle_us 150
 }
 
 # A reading must be a finite current inside the meter's window.
@@ -32,8 +35,9 @@ proc trim::error_pct {value} {
     return [expr {100.0 * ($value / $target - 1.0)}]
 }
 
-# Search the trim word. measure is a command prefix called with a word (0..31); it returns the
-# current into IOUTP's termination at code 255, in amperes. -start forces the walk's first word.
+# Search the trim word. measure is a command prefix called with a word (0..31) and the wait in us
+# (settle_us): it writes the word, waits, and returns the current into IOUTP's termination at
+# code 255, in amperes. -start forces the walk's first word.
 # Returns a dict: word error_pct untrimmed_pct step_pct readings.
 proc trim::search {measure args} {
     variable target
@@ -42,16 +46,17 @@ proc trim::search {measure args} {
     variable last_word
     variable step_range
     variable tolerance_pct
+    variable settle_us
     set options [dict merge {-start {}} $args]
 
     set readings [dict create]
-    set read [list apply {{measure word} {
+    set read [list apply {{measure wait word} {
         upvar readings readings
         if {![dict exists $readings $word]} {
-            dict set readings $word [trim::check_reading $word [{*}$measure $word]]
+            dict set readings $word [trim::check_reading $word [{*}$measure $word $wait]]
         }
         return [dict get $readings $word]
-    }} $measure]
+    }} $measure $settle_us]
 
     # reset word, then the word 8 away towards the error
     set reset [{*}$read $reset_word]
@@ -101,8 +106,9 @@ proc trim::search {measure args} {
 }
 
 # One ngspice run. write_deck is a command prefix called with (path, word) that writes a deck which
-# prints `ifs = <A>`: the current into IOUTP's termination. Any failure to run or read fails.
-proc trim::ngspice_measure {folder write_deck word} {
+# prints `ifs = <A>`: the current into IOUTP's termination. A DC operating point has nothing to
+# wait for, so wait_us goes unused. Any failure to run or read fails.
+proc trim::ngspice_measure {folder write_deck word wait_us} {
     set deck [file join $folder trim_w$word.sp]
     set log [file join $folder trim_w$word.log]
     {*}$write_deck $deck $word
@@ -139,4 +145,58 @@ proc trim::read_current {log word} {
         error "trim: unparsed reading at word $word: '$value'"
     }
     return $value
+}
+
+# The readings at whole words 0..count-1 out of a sweep with sub-steps: one point a word, within
+# 0.01 of it. A missing or repeated word, or lists of unequal length, fail.
+proc trim::whole_words {sweep values count} {
+    if {[llength $sweep] != [llength $values]} {
+        error "trim: [llength $sweep] sweep points against [llength $values] readings"
+    }
+    set found [dict create]
+    foreach x $sweep value $values {
+        if {![string is double -strict $x] || ![string is double -strict $value]} {
+            error "trim: unparsed sweep point '$x' '$value'"
+        }
+        set word [expr {round($x)}]
+        if {abs($x - $word) > 0.01 || $word < 0 || $word >= $count} {
+            continue
+        }
+        if {[dict exists $found $word]} {
+            error "trim: word $word appears twice in the sweep"
+        }
+        dict set found $word $value
+    }
+    set readings {}
+    for {set word 0} {$word < $count} {incr word} {
+        if {![dict exists $found $word]} {
+            error "trim: the sweep holds no reading at word $word"
+        }
+        lappend readings [dict get $found $word]
+    }
+    return $readings
+}
+
+# Largest |DNL| of the trim characteristic, in steps of its end-point line (readings at words 0, 1,
+# ...). A characteristic that does not rise from its first word to its last fails.
+proc trim::dnl_steps {readings} {
+    set count [llength $readings]
+    if {$count < 3} {
+        error "trim: a characteristic needs 3 words or more, not $count"
+    }
+    foreach value $readings {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "trim: unparsed reading '$value' in the characteristic"
+        }
+    }
+    set span [expr {([lindex $readings end] - [lindex $readings 0]) / double($count - 1)}]
+    if {$span <= 0} {
+        error "trim: the characteristic does not rise from word 0 to word [expr {$count - 1}]"
+    }
+    set worst 0.0
+    for {set word 1} {$word < $count} {incr word} {
+        set gap [expr {([lindex $readings $word] - [lindex $readings [expr {$word - 1}]]) / $span - 1.0}]
+        set worst [expr {max($worst, abs($gap))}]
+    }
+    return $worst
 }

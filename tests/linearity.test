@@ -53,4 +53,43 @@ test short-transfer {two codes are not a transfer} -body {
     linearity::transfer {0 1}
 } -returnCodes error -match glob -result {*at least three*}
 
+# two sub-DACs of 3 bits, half a weight each; group 1_2 gives 5 % more into IOUTP
+proc known_groups {} {
+    set on {}
+    set off {}
+    foreach p {0 1} {
+        foreach b {0 1 2} {
+            dict set on ${p}_$b [expr {(1 << $b) / 2.0}]
+            dict set off ${p}_$b [expr {(1 << $b) / 2.0}]
+        }
+    }
+    dict set on 1_2 2.1
+    return [list $on $off]
+}
+
+test groups-known {the transfer of known group currents, IOUTN side taken away} {
+    set values [linearity::from_groups {*}[known_groups]]
+    list [llength $values] [format %.3f [lindex $values 0]] [format %.3f [lindex $values 3]] \
+        [format %.3f [lindex $values 4]] [format %.3f [lindex $values 7]]
+} {8 -7.000 -1.000 1.100 7.100}
+
+test groups-dnl {the MSB group's excess shows as DNL at the carry} {
+    lassign [linearity::worst [dict get [linearity::transfer [linearity::from_groups {*}[known_groups]]] dnl]] at dnl
+    list $at [format %.4f $dnl]
+} [list 3 [format %.4f [expr {2.1 / (14.1 / 7) - 1}]]]
+
+test groups-missing {a group with no IOUTN current fails} -body {
+    lassign [known_groups] on off
+    linearity::from_groups $on [dict remove $off 0_1]
+} -returnCodes error -match glob -result {*no current into IOUTN for group 0_1*}
+
+test groups-garbled {a current that is not a number fails} -body {
+    lassign [known_groups] on off
+    linearity::from_groups [dict replace $on 1_0 nan] $off
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test groups-bit-missing {a bit with no group fails} -body {
+    linearity::from_groups {0_0 1 0_2 4} {0_0 1 0_2 4}
+} -returnCodes error -match glob -result {*no group of bit 1*}
+
 cleanupTests

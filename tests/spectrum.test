@@ -3,8 +3,10 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches common.tcl]
 source [file join $root benches spectrum.tcl]
 source [file join $root tests cases records.tcl]
+source [file join $root tests cases glitch_records.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -93,12 +95,15 @@ test write-read {a written record reads back} {
     lindex [dict get $data v(ioutn)] 2
 } 0.07
 
+# switch pairs of each bit's cell, as the circuit has them
+set pairs [bench::pairs]
+
 proc steps_mode {mode} {
     set record [codes::bits_record]
     set stop [codes::stop_time [expr {[llength $record] + 1}]]
     set first [expr {$codes::record_first + 1}]
     spectrum::analyse_steps [records::macro $record $mode $stop] -record $record -first $first \
-        -length [expr {[llength $record] - $first}] \
+        -length [expr {[llength $record] - $first}] -pairs $::pairs \
         -capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
 }
 
@@ -117,6 +122,72 @@ test steps-swapped-nets {sub-DAC 0 with the S nets of bits 0 and 1 exchanged cou
 
 test steps-short {a record with too few instants fails} -body {
     spectrum::step_errors {0 1 2} {0 0 1} 1 1 100e-6
+} -returnCodes error -match glob -result {*need 5 instants*}
+
+proc glitch_of {data} {
+    set record [codes::bits_record]
+    set first [expr {$codes::record_first + 1}]
+    spectrum::analyse_steps $data -record $record -first $first \
+        -length [expr {[llength $record] - $first}] -pairs $::pairs \
+        -capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
+}
+
+test glitch-ideal {a record without glitch reads no charge and its own 0.25 ns delay} {
+    set f [glitch_of [records::glitched [codes::bits_record] 0 0 $::pairs]]
+    list [near [dict get $f glitch_fc] 0 0.01] [near [dict get $f glitch_delay_ns] 0.25 0.01] \
+        [near [dict get $f glitch_cell_max_fc] 0 0.01] [dict get $f step_errors]
+} {1 1 1 0}
+
+test glitch-known {-2 fC a pair turning on and +1 fC a pair turning off read back, signs kept} {
+    set f [glitch_of [records::glitched [codes::bits_record] -2e-15 1e-15 $::pairs]]
+    list [near [dict get $f glitch_on_fc] -2.0 0.05] [near [dict get $f glitch_off_fc] 1.0 0.05] \
+        [near [dict get $f glitch_fc] 2.0 0.05] [near [dict get $f glitch_delay_ns] 0.25 0.01] \
+        [near [dict get $f glitch_cell_max_fc] 2.0 0.05]
+} {1 1 1 1 1}
+
+test glitch-known-swapped {+1 fC on and -2 fC off: the larger magnitude is picked in the other order too} {
+    set f [glitch_of [records::glitched [codes::bits_record] 1e-15 -2e-15 $::pairs]]
+    list [near [dict get $f glitch_on_fc] 1.0 0.05] [near [dict get $f glitch_off_fc] -2.0 0.05] \
+        [near [dict get $f glitch_fc] 2.0 0.05]
+} {1 1 1}
+
+test glitch-toggled {switch pairs turned on and off by a code change, bits 6 and 7 of 2 and 4 pairs} {
+    set p {1 1 1 1 1 1 2 4}
+    list [spectrum::toggled 0 255 $p] [spectrum::toggled 128 127 $p] [spectrum::toggled 5 6 $p] [spectrum::toggled 9 9 $p]
+} {{12 0} {8 4} {1 1} {0 0}}
+
+test glitch-one-count-a-pair {a cell of two pairs counted as one gives the fit a wrong charge} {
+    set f [spectrum::analyse_steps [records::glitched [codes::bits_record] -2e-15 1e-15 {1 1 1 1 1 1 2 4}] \
+        -record [codes::bits_record] -first [expr {$codes::record_first + 1}] \
+        -length [expr {[llength [codes::bits_record]] - $codes::record_first - 1}] -pairs {1 1 1 1 1 1 1 1} \
+        -capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}]
+    near [dict get $f glitch_on_fc] -2.0 0.05
+} 0
+
+test glitch-pairs-missing {the step fit needs the pair counts} -body {
+    set record [codes::bits_record]
+    spectrum::analyse_steps [records::glitched $record 0 0 $::pairs] -record $record -first 3 -length 3 \
+        -capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
+} -returnCodes error -match glob -result {*needs -pairs*}
+
+test glitch-no-toggle {a record where no cell toggles fails the fit} -body {
+    set record {0 0 0 0 0 0}
+    spectrum::analyse_steps [records::glitched $record 0 0 $::pairs] -record $record -first 3 -length 3 -pairs $::pairs \
+        -capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
+} -returnCodes error -match glob -result {*glitch fit needs*}
+
+test glitch-short-record {a record that ends before the last capture fails} -body {
+    set record [codes::bits_record]
+    glitch_of [records::glitched $record -2e-15 1e-15 $::pairs [codes::stop_time 10]]
+} -returnCodes error -match glob -result {*outside the record*}
+
+test glitch-garbled-record {a bits record without IOUTN fails} -body {
+    set data [records::glitched [codes::bits_record] -2e-15 1e-15 $::pairs]
+    glitch_of [dict remove $data v(ioutn)]
+} -returnCodes error -match glob -result {*has no vector v(ioutn)*}
+
+test glitch-instants {glitch steps need one instant a quarter step and one more} -body {
+    spectrum::glitch_steps {0 1} {0 0} {0 1 2} {0 0 1} 1 1 0.5e-9 0.8e-9 $::pairs
 } -returnCodes error -match glob -result {*need 5 instants*}
 
 cleanupTests

@@ -1,6 +1,6 @@
 # Writes the README's plots from a sine run at one corner: the spectrum of the 64-sample record and
 # the differential output over three samples beside the four-phase staircase. Needs gnuplot.
-# usage: tclsh docs/plots.tcl ?RUN_FOLDER? (default: the folder that `make sim` leaves)
+# usage: tclsh doc/plots.tcl ?RUN_FOLDER? (default: the folder that `make sim` leaves)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches spectrum.tcl]
@@ -50,16 +50,16 @@ close $out
 set script [file join $work plots.gp]
 set gp [open $script w]
 puts $gp "set terminal pngcairo size 640,360 font 'sans,9'
-set output '[file join $root docs sine_spectrum_tt.png]'
-set title 'clofold sine record at tt, schematic: IOUTP - IOUTN, 64 samples, rectangular window'
+set output '[file join $root doc sine_spectrum_tt.png]'
+set title 'clofold sine record at tt, array extracted: IOUTP - IOUTN, 64 samples, rectangular window'
 set xlabel 'frequency (MHz)'
 set ylabel 'dBc'
 set yrange \[-90:15\]
 set grid
 set key top right
 plot '[file join $work spectrum.dat]' using 1:(-90):(0):(\$2 + 90) with vectors nohead lw 2 title 'DFT bins (carrier 1.875 MHz, image 22.125 MHz)'
-set output '[file join $root docs quarter_steps_tt.png]'
-set title 'clofold at tt, schematic: output over three samples and the four-phase staircase'
+set output '[file join $root doc quarter_steps_tt.png]'
+set title 'clofold at tt, array extracted: output over three samples and the four-phase staircase'
 set xlabel 'time from the launch of sample 2 (ns)'
 set ylabel 'IOUTP - IOUTN (uA)'
 set autoscale y
@@ -67,4 +67,4 @@ plot '[file join $work steps.dat]' using 1:2 with lines lw 1.5 title 'transistor
      '[file join $work staircase.dat]' using 1:2 with lines dt 2 title 'ideal quarter steps'"
 close $gp
 exec gnuplot $script
-puts "wrote docs/sine_spectrum_tt.png and docs/quarter_steps_tt.png from $run"
+puts "wrote doc/sine_spectrum_tt.png and doc/quarter_steps_tt.png from $run"

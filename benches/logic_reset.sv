@@ -1,0 +1,64 @@
+// Reset test of clofold_ctrl alone: serial inputs unknown in reset, every output bit known.
+`timescale 1ns / 1ps
+
+module logic_reset;
+    logic       clk96 = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       sck = 1'bx;
+    logic       sdi = 1'bx;
+    logic       cs_n = 1'bx;
+    logic [7:0] code = 8'bx;
+    wire  [7:0] d;
+    wire  [4:0] trim;
+    wire        rst_n_sync;
+
+    clofold_ctrl ctrl (.clk96, .rst_n, .sck, .sdi, .cs_n, .code, .d, .trim, .rst_n_sync);
+
+    always #5.208 clk96 = ~clk96;
+
+    wire [13:0] outputs = {d, trim, rst_n_sync};
+    logic [13:0] unknown = '0;
+    int checks = 0;
+
+    task automatic look(input string when);
+        checks++;
+        for (int i = 0; i < 14; i++)
+            if ($isunknown(outputs[i]) && !unknown[i]) begin
+                unknown[i] = 1'b1;
+                $display("UNKNOWN output bit %0d (d, trim, rst_n_sync from 13 down) %s", i, when);
+            end
+    endtask
+
+    initial begin
+        // RST_N low from power-up, the code driven, the serial pins unknown
+        #1.0;
+        rst_n = 1'b0;
+        code = 8'h5a;
+        #1.0;
+        look("at reset assert");
+        repeat (4) begin
+            @(negedge clk96);
+            look("in reset");
+        end
+
+        // pins idle at the release
+        sck = 1'b0;
+        sdi = 1'b0;
+        cs_n = 1'b1;
+        @(negedge clk96);
+        rst_n = 1'b1;
+        repeat (2) begin
+            @(posedge clk96);
+            #1.0;
+            look("in the release");
+        end
+        repeat (6) begin
+            @(negedge clk96);
+            code = code + 8'd37;
+            #1.0;
+            look("after the release");
+        end
+        $display("reset test: %0d checks, %0d unknown output bits", checks, $countones(unknown));
+        $finish;
+    end
+endmodule

@@ -1,0 +1,361 @@
+# Model bench: the model's parameters from block runs at this corner and sample, one short
+# whole-macro record on transistors against the model on the same codes, then the model's long
+# records with fixed-seed mismatch draws.
+
+set model_folder [file dirname [file normalize [info script]]]
+source [file join $model_folder model.tcl]
+source [file join $model_folder .. benches common.tcl]
+source [file join $model_folder .. benches codes.tcl]
+source [file join $model_folder .. benches spectrum.tcl]
+source [file join $model_folder .. benches array.tcl]
+
+namespace eval modelbench {
+    variable phases 4
+    variable bits 8
+
+    # short record: one 1.5 MHz cycle in 16 samples after two of pre-roll, read on 4096 points
+    variable short {cycles 1 length 16 before 2 points 256}
+    # long records: 16 draws each of 1.875 MHz (320 cycles in 4096 samples) and 2 MHz (340 in
+    # 4080), 16 windows a sample
+    variable long_points 16
+    variable draws 16
+    variable seed_base 7001
+
+    # VREF step for the bias gain and the unit's g_m/I
+    variable vref_step 0.02
+    # the second trim word of the step
+    variable trim_probe 24
+}
+
+# DC: group currents at code 255, full scale at VREF and VREF (1 + step), and at the probe word
+proc modelbench::dc_parameters {vdd vref} {
+    variable vref_step
+    variable trim_probe
+    set groups [bench::groups]
+    set header [bench::preamble spice/bias_gen.spice]
+    set vectors [concat v(ioutp) v(ioutn) v(vgb) [lmap g $groups {string cat i(vprobe $g )}]]
+    set control [list "op" "wrdata dc_nominal.txt [join $vectors { }]" \
+        "alter vrefsrc = [expr {$vref * (1 + $vref_step)}]" "op" "wrdata dc_vref.txt v(ioutp) v(vgb)" \
+        "alter vrefsrc = $vref"]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend control "alter vtrim$bit = [expr {($trim_probe >> $bit) & 1 ? $vdd : 0}]"
+    }
+    lappend control "op" "wrdata dc_trim.txt v(ioutp) v(vgb)"
+    foreach name {dc_nominal dc_vref dc_trim} {
+        file delete -force $name.txt
+    }
+    bench::write dc.sp [join [list "* model parameters at DC: group currents, bias gain, trim step" $header \
+        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 255" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        {*}$control "rusage" ".endc" ".end"] \n]
+    set log [bench::ngspice dc.sp]
+    set one {apply {{name vector} {
+        set column [spectrum::column [spectrum::read_columns $name.txt] $vector]
+        if {[llength $column] != 1} {
+            error "$name.txt holds [llength $column] points, expected one"
+        }
+        return [lindex $column 0]
+    }}}
+    set nominal [spectrum::read_columns dc_nominal.txt]
+    set fs [expr {[{*}$one dc_nominal v(ioutp)] / $spectrum::termination}]
+    set fs_vref [expr {[{*}$one dc_vref v(ioutp)] / $spectrum::termination}]
+    set fs_trim [expr {[{*}$one dc_trim v(ioutp)] / $spectrum::termination}]
+    set leak [expr {[{*}$one dc_nominal v(ioutn)] / $spectrum::termination}]
+    set dvgb [expr {abs([{*}$one dc_vref v(vgb)] - [{*}$one dc_nominal v(vgb)])}]
+    if {$fs <= 0 || $fs_vref <= $fs || $dvgb <= 0} {
+        error "bias gain: full scale [format %.4g $fs] A at VREF, [format %.4g $fs_vref] A above it, VGB moved [format %.3g $dvgb] V"
+    }
+    set total 0.0
+    set currents {}
+    foreach g $groups {
+        set current [lindex [spectrum::column $nominal i(vprobe$g)] 0]
+        if {$current <= 0} {
+            error "group $g carries [format %.4g $current] A at code 255"
+        }
+        dict set currents $g $current
+        set total [expr {$total + $current}]
+    }
+    set params [dict create full_scale_per_volt [expr {$fs / $vref}] \
+        trim_step [expr {($fs_trim / $fs - 1) / ($trim_probe - $trim::reset_word)}] trim_reset $trim::reset_word]
+    dict for {g current} $currents {
+        lassign [split $g _] p b
+        dict set params weight_${p}_$b [expr {$current / $total}]
+    }
+    set extra [dict create full_scale_ua [expr {$fs * 1e6}] \
+        bias_slope [expr {(($fs_vref - $fs) / ($vref * $vref_step)) / ($fs / $vref)}] \
+        ioutn_at_255_na [expr {$leak * 1e9}] \
+        unit_gm_over_i [expr {log($fs_vref / $fs) / $dvgb}] \
+        cpu [bench::rusage $log]]
+    return [list $params $extra]
+}
+
+# clk_gen with eight sw_ff clock loads and the wire estimate on each phase; rising edges of the
+# four phases in the third sample, against that sample's CLK96 edge at the source
+proc modelbench::phase_parameters {vdd} {
+    variable phases
+    set sample 2
+    set start [codes::clock_edge [expr {$codes::first_ph0 + 4 * $sample}]]
+    set stop [expr {$start + 5 * 4 * $codes::t96}]
+    set lines [list "* model parameters: clk_gen phase edges with their loads" \
+        [bench::preamble {}] \
+        "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
+        [codes::clock_source $stop] [codes::reset_source] \
+        "xclkbuf clk96 clksrc vstim 0 sg13g2_buf_1" "xrstbuf rst_n rstsrc vstim 0 sg13g2_buf_1" \
+        "xclk vddd 0 clk96 rst_n ph0 ph1 ph2 ph3 clk_gen" "vdzero dzero 0 0"]
+    set meas {}
+    for {set p 0} {$p < $phases} {incr p} {
+        # the phase line as clofold.spice has it: eight flip-flop clocks and its wire
+        for {set k 0} {$k < 8} {incr k} {
+            lappend lines "xload${p}_$k vddd 0 dzero ph$p q${p}_$k qb${p}_$k sw_ff"
+        }
+        lappend lines "xcwph$p ph$p 0 cparasitic c=30f"
+        lappend meas "meas tran edge$p when v(ph$p)=[expr {$vdd / 2}] rise=1 td=[format %.6e [expr {$start - 2e-9}]]"
+    }
+    lappend lines ".option method=gear reltol=1e-4" ".tran 20p [format %.6e $stop]" \
+        ".control" "set num_threads=1" "save v(ph0) v(ph1) v(ph2) v(ph3)" "run" {*}$meas "rusage" ".endc" ".end"
+    bench::write clock.sp [join $lines \n]
+    set log [bench::ngspice clock.sp]
+    set params [dict create]
+    for {set p 0} {$p < $phases} {incr p} {
+        set edge [expr {[bench::printed $log edge$p] - $start}]
+        if {$edge < 0 || $edge > 4 * $codes::t96} {
+            error "PH$p rises [format %.3f [expr {$edge * 1e9}]] ns after its sample's CLK96 edge"
+        }
+        dict set params phase_edge_$p $edge
+    }
+    return [list $params [dict create cpu [bench::rusage $log]]]
+}
+
+# One sub-DAC's eight cells of the macro's sw_cell design, fed by kit PMOS units of the array's
+# size from a 16-unit master, each bit turned on and off alone on one buffered phase. Bits 5 to 7
+# give the settling (50 % and 90 % crossings of their step); bits 0 to 4 take bit 5's, since their
+# own small steps are buried in the glitch. The glitch charges q_on and q_off of a switch pair come
+# from the fit of spectrum::glitch_fit over all 16 steps.
+proc modelbench::slice_parameters {vdd} {
+    variable bits
+    set pairs [bench::pairs]
+    set t96 [expr {$codes::t96 * 1e9}]
+    set period [expr {4 * $t96}]
+    set first 10.0
+    set codes {0 0}
+    for {set b 0} {$b < $bits} {incr b} {
+        lappend codes [expr {1 << $b}] 0
+    }
+    lappend codes 0
+    set stop [expr {$first + ([llength $codes] - 0.5) * $period}]
+    set unit [expr {100e-6 / 1020}]
+    set lines [list "* model parameters: switch cell settling and glitch, one sub-DAC" [bench::preamble {spice/sw_cell.spice}] \
+        "vdda vdda 0 {vdd}" "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
+        "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 [expr {16 * $unit}]"]
+    set points {0 0}
+    for {set k 0} {$first + $k * $period < $stop} {incr k} {
+        set r [expr {$first + $k * $period}]
+        set f [expr {$r + $period / 2}]
+        lappend points [format %.4fn [expr {$r - 0.05}]] 0 [format %.4fn [expr {$r + 0.05}]] {{vdd}}
+        lappend points [format %.4fn [expr {$f - 0.05}]] {{vdd}} [format %.4fn [expr {$f + 0.05}]] 0
+    }
+    lappend lines "vclk clksrc 0 pwl([join $points { }])" "xckbuf ck clksrc vstim 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
+    set held {}
+    for {set b 0} {$b < $bits} {incr b} {
+        set points {0 0}
+        set level 0
+        for {set n 1} {$n < [llength $codes]} {incr n} {
+            set next [expr {([lindex $codes $n] >> $b) & 1}]
+            if {$next == $level} continue
+            set t [expr {$first + $n * $period - $period / 2}]
+            lappend points [format %.4fn [expr {$t - 0.05}]] [expr {$level ? "{vdd}" : 0}] \
+                [format %.4fn [expr {$t + 0.05}]] [expr {$next ? "{vdd}" : 0}]
+            set level $next
+        }
+        set cell [expr {[lindex $pairs $b] == 1 ? "sw_cell" : "sw_cell[lindex $pairs $b]"}]
+        lappend lines "vd$b dsrc$b 0 pwl([join $points { }])" "xdbuf$b d$b dsrc$b vstim 0 sg13g2_buf_1" \
+            "xu$b s$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=[expr {1 << $b}]" \
+            "xc$b vdda 0 vddd 0 d$b ck s$b ioutp ioutn $cell"
+        foreach {node level} {m 0 mb 1 s 0 sb 1} {
+            lappend held "v(xc$b.xff.$node)=[expr {$level ? $vdd : 0}]"
+        }
+    }
+    # the other three sub-DACs at mid-scale, and the output buses' wire
+    lappend lines "iothp 0 ioutp [expr {510 * 3 * $unit / 2 + 127.5 * $unit}]" \
+        "iothn 0 ioutn [expr {510 * 3 * $unit / 2 + 127.5 * $unit}]" \
+        "xcwp ioutp 0 cparasitic c=100f" "xcwn ioutn 0 cparasitic c=100f" \
+        "rtermp ioutp 0 1k" "rtermn ioutn 0 1k" ".ic [join $held { }]" \
+        ".option method=gear reltol=1e-4" ".tran 0.02n [format %.4fn $stop]"
+    set meas {}
+    set steps {}
+    for {set n 2} {$n < [llength $codes] - 1} {incr n} {
+        set tc [expr {$first + $n * $period}]
+        set before [lindex $codes [expr {$n - 1}]]
+        set now [lindex $codes $n]
+        set b [expr {$now > $before ? int(round(log($now) / log(2))) : int(round(log($before) / log(2)))}]
+        lappend steps [list $n $b $before $now $tc]
+        set t0 [expr {$tc - 0.5}]
+        set t1 [expr {$tc + $t96 - 0.5}]
+        lappend meas "meas tran yb$n find v(diff) at=[format %.4fn $t0]" \
+            "meas tran ya$n find v(diff) at=[format %.4fn $t1]" \
+            "meas tran ia$n integ v(diff) from=[format %.4fn $t0] to=[format %.4fn $t1]"
+        if {$b >= 5} {
+            lappend meas "let half$n = yb$n + 0.5 * (ya$n - yb$n)" "let ninety$n = yb$n + 0.9 * (ya$n - yb$n)" \
+                "meas tran th$n when v(diff)=\$&half$n cross=1 from=[format %.4fn $tc] to=[format %.4fn $t1]" \
+                "meas tran tn$n when v(diff)=\$&ninety$n cross=1 from=[format %.4fn $tc] to=[format %.4fn $t1]"
+        }
+    }
+    lappend lines "bdiff diff 0 v = v(ioutp) - v(ioutn)" \
+        ".control" "set num_threads=1" "save v(diff)" "run" {*}$meas "rusage" ".endc" ".end"
+    bench::write slice.sp [join $lines \n]
+    set log [bench::ngspice slice.sp]
+
+    # glitch: areas against an ideal step 0.8 ns after each capture, fitted as the bits bench does
+    set rows {}
+    set settle [dict create]
+    foreach step $steps {
+        lassign $step n b before now tc
+        set yb [bench::printed $log yb$n]
+        set ya [bench::printed $log ya$n]
+        set area [expr {([bench::printed $log ia$n] - $yb * 1.3e-9 - $ya * ($t96 - 1.3) * 1e-9) / $spectrum::termination}]
+        lassign [spectrum::toggled $before $now $pairs] on off
+        lappend rows [list $on $off [expr {($ya - $yb) / $spectrum::termination}] $area]
+        if {$b >= 5} {
+            set half [expr {[bench::printed $log th$n] - $tc * 1e-9}]
+            set ninety [expr {[bench::printed $log tn$n] - $tc * 1e-9}]
+            set tau [expr {($ninety - $half) / log(5.0)}]
+            if {$tau <= 0} {
+                error "bit $b settles with tau [format %.3g $tau] s"
+            }
+            dict lappend settle $b [list [expr {$half - $tau * log(2.0)}] $tau]
+        }
+    }
+    lassign [spectrum::glitch_fit $rows] q_on q_off
+    set params [dict create glitch_on $q_on glitch_off $q_off]
+    for {set b 0} {$b < $bits} {incr b} {
+        set from [expr {$b < 5 ? 5 : $b}]
+        set delay 0.0
+        set tau 0.0
+        foreach pair [dict get $settle $from] {
+            set delay [expr {$delay + [lindex $pair 0] / 2.0}]
+            set tau [expr {$tau + [lindex $pair 1] / 2.0}]
+        }
+        dict set params cell_delay_$b [expr {max(0.0, $delay)}]
+        dict set params settle_tau_$b $tau
+        dict set params pairs_$b [lindex $pairs $b]
+    }
+    return [list $params [dict create cpu [bench::rusage $log]]]
+}
+
+# The short record on transistors: the whole macro at trim word 16, as the sine bench runs it
+proc modelbench::transistor_record {vdd codes first length points} {
+    set include [file join [pwd] codes_short.inc]
+    codes::write_include $include $codes "Model bench's short record." [codes::stop_time [expr {$first + $length}]]
+    set held {}
+    set first_code [lindex $codes 0]
+    for {set p 0} {$p < 4} {incr p} {
+        for {set b 0} {$b < 8} {incr b} {
+            set bit [expr {($first_code >> $b) & 1}]
+            foreach {node level} [list m $bit mb [expr {!$bit}] s $bit sb [expr {!$bit}]] {
+                lappend held "v(xdut.xcell${p}_$b.xff.$node)=[expr {$level ? $vdd : 0}]"
+            }
+        }
+    }
+    set body [bench::read [file join $::root benches macro_tran.sp]]
+    set body [string map [list @latches@ "" @latchprint@ ""] $body]
+    set deck [file join [pwd] short.sp]
+    bench::write $deck [join [list "* model bench's short record at [bench::setting CORNER]" [bench::preamble] \
+        "vdda vdda 0 {vdd}" \
+        ".param tstop=[format %.6e [codes::stop_time [expr {$first + $length}]]]" \
+        [bench::trim_sources $trim::reset_word] ".include $include" ".ic [join $held { }]" $body ".end"] \n]
+    file delete -force record.txt
+    set log [bench::ngspice $deck]
+    set window [list [codes::launch $first] [codes::launch [expr {$first + $length}]]]
+    set capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
+    set figures [spectrum::analyse [spectrum::read_columns record.txt] -record $codes -first $first -length $length \
+        -window $window -capture $capture -vdd $vdd -carrier 1 -image [expr {$length - 1}] \
+        -inband [list 1 [expr {$length / 2}]] -points [expr {$length * $points}]]
+    dict set figures cpu [bench::rusage $log]
+    set data [spectrum::read_columns record.txt]
+    set diff [lmap vp [spectrum::column $data v(ioutp)] vn [spectrum::column $data v(ioutn)] {
+        expr {($vp - $vn) / $spectrum::termination}
+    }]
+    dict set figures samples [spectrum::resample [spectrum::column $data time] $diff {*}$window [expr {$length * $points}]]
+    return $figures
+}
+
+proc modelbench::print_parameters {params} {
+    dict for {name value} $params {
+        puts [format "parameter %-20s %.6g" $name $value]
+    }
+}
+
+proc modelbench::main {} {
+    variable phases
+    variable bits
+    variable short
+    variable long_points
+    variable draws
+    variable seed_base
+    set folder [bench::setting DIR]
+    cd $folder
+    set vdd [bench::setting VDD]
+    set vref [bench::setting VREF]
+
+    # parameters from the block runs
+    lassign [dc_parameters $vdd $vref] dc dc_extra
+    lassign [phase_parameters $vdd] phase phase_extra
+    lassign [slice_parameters $vdd] slice slice_extra
+    set params [dict merge $dc $phase $slice]
+    print_parameters $params
+    set sigma [model::unit_sigma [dict get $dc_extra unit_gm_over_i]]
+    puts [format "parameter %-20s %.6g" unit_gm_over_i [dict get $dc_extra unit_gm_over_i]]
+    puts [format "parameter %-20s %.6g" unit_sigma $sigma]
+    set binary [model::build $folder $phases $bits]
+
+    # short record: transistors and the model on the same codes
+    dict with short {}
+    set codes [model::sine_codes $cycles $length $before]
+    set transistors [transistor_record $vdd $codes $before $length $points]
+    set rows [model::run $binary $folder short $params $codes $before $length $points $trim::reset_word $vref]
+    set modelled [model::figures [model::differential $rows] $length $cycles [expr {$length - $cycles}] [list 1 [expr {$length / 2}]]]
+    bench::report short_image_transistors_dbc [dict get $transistors image_dbc]
+    bench::report short_image_model_dbc [dict get $modelled image_dbc]
+    bench::report short_sfdr_transistors_dbc [dict get $transistors sfdr_dbc]
+    bench::report short_sfdr_model_dbc [dict get $modelled sfdr_dbc]
+    bench::report short_sample_errors [dict get $transistors sample_errors]
+    bench::report spur_distance_dbc [model::spur_distance [dict get $transistors samples] \
+        [model::differential $rows] $cycles 1 [expr {$length / 2}]]
+    bench::report image_error_db [expr {abs([dict get $modelled image_dbc] - [dict get $transistors image_dbc])}]
+    bench::report spur_error_db [expr {abs([dict get $modelled sfdr_dbc] - [dict get $transistors sfdr_dbc])}]
+
+    # long records with mismatch draws: the worst of every draw
+    set image -400.0
+    set sfdr 400.0
+    set image_2mhz -400.0
+    set long [model::sine_codes 320 4096 2]
+    set long_2mhz [model::sine_codes 340 4080 2]
+    for {set k 0} {$k < $draws} {incr k} {
+        set drawn [model::draw $params $phases $bits $sigma [expr {$seed_base + $k}]]
+        set rows [model::run $binary $folder long $drawn $long 2 4096 $long_points $trim::reset_word $vref]
+        set figures [model::figures [model::differential $rows] 4096 320 3776 {1 2048}]
+        set image [expr {max($image, [dict get $figures image_dbc])}]
+        set sfdr [expr {min($sfdr, [dict get $figures sfdr_dbc])}]
+        set rows [model::run $binary $folder long_2mhz $drawn $long_2mhz 2 4080 $long_points $trim::reset_word $vref]
+        set figures_2mhz [model::figures [model::differential $rows] 4080 340 3740]
+        set image_2mhz [expr {max($image_2mhz, [dict get $figures_2mhz image_dbc])}]
+        puts [format "draw %2d seed %d: image %.2f dBc, SFDR %.2f dBc (bin %d), 2 MHz image %.2f dBc" $k \
+            [expr {$seed_base + $k}] [dict get $figures image_dbc] [dict get $figures sfdr_dbc] \
+            [dict get $figures sfdr_bin] [dict get $figures_2mhz image_dbc]]
+    }
+    bench::report image_dbc $image
+    bench::report sfdr_dbc $sfdr
+    bench::report image_2mhz_dbc $image_2mhz
+    dict for {name value} $dc_extra {
+        if {$name ne "cpu"} {
+            bench::report $name $value
+        }
+    }
+    bench::report record_cpu_s [dict get $transistors cpu]
+    bench::report cpu_s [expr {[dict get $dc_extra cpu] + [dict get $phase_extra cpu] + [dict get $slice_extra cpu] \
+        + [dict get $transistors cpu]}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    modelbench::main
+}

@@ -1,0 +1,351 @@
+# clofold datasheet
+
+clofold is a 1.2 V, 8-bit, 24 MS/s current-steering DAC hard macro on IHP SG13G2. It drives the
+1 to 2 MHz excitation of an inductive position sensor with 100 uA full scale into two 1 kOhm
+terminations to ground, with no reconstruction filter. Four interleaved sub-DACs each carry a
+quarter of every bit weight and capture the code on their own phase of a 96 MHz clock, so the
+output moves in quarter-sample steps and interpolates linearly between samples. That puts the first
+image of a 1.875 MHz sine at 22.125 MHz 42.11 dB under the carrier (ideal, calculated), where a
+zero-order hold alone leaves it 21.43 dB down. A 5-bit word trims full scale at test.
+
+Each figure below names the run that made it and its view:
+
+| view | what was simulated |
+|---|---|
+| extracted array | the whole macro or its DC netlist, with the current-source array extracted from its drawn layout and the other blocks from their schematics |
+| schematic | a block from its schematic alone (op-amp loop, clock generator) |
+| layout | the drawn current-source array alone: DRC, LVS, extraction and its simulation extracted |
+| model | the real-number SystemVerilog model (`model/clofold.sv`) |
+
+The figures are from the CI run of commit e4068d5 (`.ci/run` on a clean clone; clofold and cs_array
+both SIGNOFF PASS) unless stated otherwise. Open
+items, including the budgets that are missed, are listed in `signoff/pending`.
+
+## Pins
+
+Macro pins, in the order of the macro's port list (`spice/clofold.spice`):
+
+| pin | direction | domain | range |
+|---|---|---|---|
+| VDDA | supply | analog | 1.08 to 1.32 V |
+| VSSA | ground | analog | 0 V |
+| VDDD | supply | digital | 1.08 to 1.32 V; the same supply as VDDA, on its own net |
+| VSSD | ground | digital | 0 V |
+| VREF | input | analog, against VSSA | 0.3 V, supplied through about 1 kOhm |
+| CLK96 | input | VDDD | 96 MHz clock |
+| RST_N | input | VDDD | low holds PH0..PH3; released synchronously to CLK96 |
+| D7..D0 | input | VDDD | code 0 to 255, D7 the MSB; D = 1 sends a bit's current to IOUTP |
+| TRIM4..TRIM0 | input | VDDD | full-scale trim word 0 to 31, TRIM4 the MSB; static while in use |
+| IOUTP | output | analog | 0 to 100 uA into 1 kOhm to ground (0 to 0.1 V); full scale at code 255 |
+| IOUTN | output | analog | 0 to 100 uA into 1 kOhm to ground; IOUTP + IOUTN = full scale at every code |
+
+Pins of the control logic beside the macro (`rtl/clofold_ctrl.sv`, all on CLK96), not of the macro:
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| clk96 | input | VDDD | CLK96, the macro's clock |
+| rst_n | input | VDDD | reset from the pad, low active |
+| rst_n_sync | output | VDDD | to RST_N: released synchronously to CLK96 |
+| sck, sdi, cs_n | input | VDDD | serial register for TRIM, the test code and its enable; sampled at CLK96 |
+| code[7:0] | input | VDDD | the synthesizer's code |
+| d[7:0] | output | VDDD | to D7..D0: the synthesizer's code, or the test code while it is enabled |
+| trim[4:0] | output | VDDD | to TRIM4..TRIM0; reset word 16 |
+
+A frame is 14 bits, sent MSB first on SCK's rising edge while CS_N is low; CS_N rising loads it
+into the holding register only after exactly 14 SCK edges, and any other count leaves the register
+as it was. SCK, SDI and CS_N are sampled at CLK96 through two-flop synchronisers, so SCK runs at
+most at CLK96/8 (12 MHz).
+
+| bit (first sent = 13) | field | reset | drives |
+|---|---|---|---|
+| 13 | test_enable | 0 | D = test_code when 1, else the synthesizer's code |
+| 12 to 8 | trim[4:0] | 16 | TRIM4..TRIM0 |
+| 7 to 0 | test_code[7:0] | 0 | D7..D0 while test_enable is 1 |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit | note |
+|---|---|---|---|---|---|
+| VDDA, VDDD | 1.08 | 1.2 | 1.32 | V | one supply on two nets |
+| temperature | -40 | 27 | 105 | C | |
+| VREF | | 0.3 | | V | against VSSA, through about 1 kOhm |
+| CLK96 | | 96 | | MHz | |
+| sample rate | | 24 | | MS/s | CLK96 / 4 |
+| output termination | | 1 | | kOhm | each output to ground |
+| excitation frequency | 1 | | 2 | MHz | signed off at 1.875 MHz |
+| TRIM word | 0 | 16 | 31 | | 16 is the control logic's reset word |
+
+Sign-off corners (`signoff/clofold.limits.toml`; the array's configuration has the same three):
+
+| corner | MOS | rppd, cap_cmim, HBT | VDDA, VDDD | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.2 V | 27 C |
+| ss_cold | ss | wcs | 1.08 V | -40 C |
+| ff_hot | ff | bcs | 1.32 V | 105 C |
+
+The trim rows are taken at 27 C and 1.2 V with each corner's process and passives, as on the
+tester. Rows with mismatch hold 16 fixed-seed samples a corner. More corners, crossing process,
+supply, temperature and passives, are in `doc/crossings.md`.
+
+## Electrical characteristics
+
+min and max are taken over the corners and, where a row has them, its mismatch samples. typ is the
+figure at tt, or the mean of its figures at tt over the samples (the DNL and INL rows print one
+figure untrimmed and one trimmed for each sample, one alone where the two are equal). A row held at one corner gives typ alone. A row
+that no run has measured reads "not run". Full scale is the current at code 255 into IOUTP; LSB is
+the end-point LSB of the 256-code transfer.
+
+<!-- characteristics: generated by doc/datasheet.tcl; do not edit by hand -->
+Generated by `doc/datasheet.tcl` from the CI run of e4068d5; do not edit by hand.
+
+| row | conditions | limit | min | typ | max | unit | view | run |
+|---|---|---|---|---|---|---|---|---|
+| first_image | every corner | at most -38 | -42.18 | -42.11 | -42.11 | dBc | extracted array | CI run of e4068d5 |
+| first_image_stretch | every corner | at most -40 (stretch) | -42.18 | -42.11 | -42.11 | dBc | extracted array | CI run of e4068d5 |
+| sfdr | every corner | at least 44 | 52.54 | 55.12 | 55.12 | dBc | extracted array | CI run of e4068d5 |
+| sfdr_stretch | every corner | at least 50 (stretch) | 52.54 | 55.12 | 55.12 | dBc | extracted array | CI run of e4068d5 |
+| power | tt | at most 500 | - | 167.3 | - | uW | extracted array | CI run of e4068d5 |
+| function_typical | tt | at most 0 | - | 0 | - | samples | extracted array | CI run of e4068d5 |
+| function | every corner | at most 0 | 0 | 0 | 0 | samples | extracted array | CI run of e4068d5 |
+| ripple_spur | every corner | at most -46 | -96.63 | -96.63 | -80.05 | dBc | extracted array | CI run of e4068d5 |
+| ripple_sideband_low | every corner | at most -46 | -62.88 | -60.02 | -59.74 | dBc | extracted array | CI run of e4068d5 |
+| ripple_sideband_high | every corner | at most -46 | -63.06 | -62.13 | -59.23 | dBc | extracted array | CI run of e4068d5 |
+| dnl | every corner, 16 mismatch samples | at most 0.5 | 0.04872 | 0.1265 | 0.3939 | LSB | extracted array | CI run of e4068d5 |
+| inl | every corner, 16 mismatch samples | at most 1.0 | 0.04749 | 0.08957 | 0.2013 | LSB | extracted array | CI run of e4068d5 |
+| fs_error_trimmed | process of every corner, 27 C, 1.2 V | at most 1.0 | 0.2932 | 0.2932 | 0.5411 | % | extracted array | CI run of e4068d5 |
+| fs_error_untrimmed | process of every corner, 27 C, 1.2 V | printed (stretch) | -9.869 | -1.032 | 9.599 | % | extracted array | CI run of e4068d5 |
+| fs_drift | process of every corner, 27 C, 1.2 V | printed (stretch) | 0.5011 | 0.5011 | 0.8624 | % | extracted array | CI run of e4068d5 |
+| opamp_phase_margin | every corner | at least 55 | 67.16 | 69.99 | 71.53 | deg | schematic | CI run of e4068d5 |
+| startup | every corner | at most 100 | 57.85 | 69.9 | 81.87 | us | extracted array | CI run of e4068d5 |
+| model_image_agreement | every corner | at most 2.0 | 0.006385 | 0.02175 | 0.1083 | dB | model | CI run of e4068d5 |
+| model_image_long | every corner | at most -38 | -42.16 | -42.16 | -42.13 | dBc | model | CI run of e4068d5 |
+| model_sfdr_long | every corner | at least 44 | 54.41 | 54.44 | 54.44 | dBc | model | CI run of e4068d5 |
+| logic_bench | corner-free | at most 0 | - | 0 | - | failures | RTL | CI run of e4068d5 |
+| logic_reset | corner-free | at most 0 | - | 0 | - | outputs | RTL | CI run of e4068d5 |
+| logic_setup_slack | corner-free | at least 0 | - | 2.605 | - | ns | routed logic | CI run of e4068d5 |
+| logic_hold_slack | corner-free | at least 0 | - | 0.1935 | - | ns | routed logic | CI run of e4068d5 |
+| logic_routed | corner-free | at most 0 | - | 0 | - | violations | routed logic | CI run of e4068d5 |
+| startup_end_error | every corner | at most 1 | 0.01737 | 0.01737 | 0.02135 | % | extracted array | CI run of e4068d5 |
+| startup_full_scale | every corner | at most 15 | 1.035 | 1.035 | 10.44 | % | extracted array | CI run of e4068d5 |
+| cell_steps | every corner | at most 0 | 0 | 0 | 0 | steps | extracted array | CI run of e4068d5 |
+| glitch_per_cell | every corner | at most 0.7 | 0.2151 | 0.2151 | 0.4458 | fC | extracted array | CI run of e4068d5 |
+| sine_drift | every corner | at most 0.05 | 0.002166 | 0.007798 | 0.01403 | % | extracted array | CI run of e4068d5 |
+| ripple_drift | every corner | at most 0.05 | 0.003107 | 0.003107 | 0.009494 | % | extracted array | CI run of e4068d5 |
+| trim_step | process of every corner, 27 C, 1.2 V | at least 1.0 and at most 2.0 | 1.194 | 1.313 | 1.45 | % | extracted array | CI run of e4068d5 |
+| phase_spacing | every corner, 16 mismatch samples | at most 50 | 1.083 | 4.719 | 15.28 | ps | schematic | CI run of e4068d5 |
+| fs_error_trimmed_mismatch | process of every corner, 27 C, 1.2 V, 16 mismatch samples | at most 1.0 | 0.02447 | 0.3815 | 0.6282 | % | extracted array | CI run of e4068d5 |
+| model_spur_agreement | every corner | at most 2.0 | 0.06261 | 0.06261 | 1.819 | dB | model | CI run of e4068d5 |
+| model_short_function | every corner | at most 0 | 0 | 0 | 0 | samples | model | CI run of e4068d5 |
+| model_image_2mhz | every corner | at most -38 | -40.94 | -40.94 | -40.9 | dBc | model | CI run of e4068d5 |
+| trim_settling | every corner | at most 150 | 79.49 | 84.41 | 88.56 | us | extracted array | CI run of e4068d5 |
+| array_dnl | every corner, 16 mismatch samples | at most 0.5 | 0.04872 | 0.1238 | 0.3939 | LSB | layout | CI run of e4068d5 |
+
+Rows:
+
+- `first_image` (sine.image_dbc): first image at 22.125 MHz, with the array extracted.
+- `first_image_stretch` (sine.image_dbc): first image at 22.125 MHz (stretch).
+- `sfdr` (sine.sfdr_dbc): in-band SFDR up to 12 MHz.
+- `sfdr_stretch` (sine.sfdr_dbc): in-band SFDR up to 12 MHz (stretch).
+- `power` (sine.power_uw): power from VDDA and VDDD, clock generator and flip-flops included.
+- `function_typical` (sine.sample_errors): recorded samples whose settled output is off its code by more than 1 LSB, after a gain and offset fit.
+- `function` (sine.sample_errors): recorded samples whose settled output is off its code by more than 1 LSB, after a gain and offset fit.
+- `ripple_spur` (ripple.spur_dbc): differential spur at 5.25 MHz with 10 mV peak of 5.25 MHz ripple on VDDA.
+- `ripple_sideband_low` (ripple.sideband_low_dbc): sideband at 3.375 MHz with the same ripple.
+- `ripple_sideband_high` (ripple.sideband_high_dbc): sideband at 7.125 MHz with the same ripple.
+- `dnl` (linearity.dnl_lsb): |DNL|, end-point LSB, before and after trim, every mismatch sample.
+- `inl` (linearity.inl_lsb): |INL| from the end-point line, before and after trim, every mismatch sample.
+- `fs_error_trimmed` (trim.fs_error_pct): |full-scale error| at code 255 after trim.
+- `fs_error_untrimmed` (trim.fs_untrimmed_pct): full-scale error at the reset trim word, signed: the untrimmed spread.
+- `fs_drift` (trim.fs_drift_pct): largest change of trimmed full scale from -40 to 105 C, trim word kept.
+- `opamp_phase_margin` (opamp.pm_deg): phase margin of the V-to-I loop around the two-stage Miller op-amp.
+- `startup` (startup.settle_us): full-scale current within 1 % of its final value, from the start of a 10 us ramp of both supplies.
+- `model_image_agreement` (model.image_error_db): |model first image - transistor first image|, same corner and record.
+- `model_image_long` (model.image_dbc): model: worst first image over long records with mismatch draws.
+- `model_sfdr_long` (model.sfdr_dbc): model: worst in-band SFDR over long records with mismatch draws.
+- `logic_bench` (logic.failures): failed checks of the logic's self-checking bench.
+- `logic_reset` (logic.unknown_outputs): outputs unknown after reset in Icarus.
+- `logic_setup_slack` (flow.setup_slack_ns): worst setup slack at the slow and fast corners, 5 % derate.
+- `logic_hold_slack` (flow.hold_slack_ns): worst hold slack at the slow and fast corners, 5 % derate.
+- `logic_routed` (flow.violations): violations in the routed control logic.
+- `startup_end_error` (startup.end_error_pct): largest distance of the 10 us ramp, 1 ms ramp, forced dead start and zero-current start from the live DC full scale.
+- `startup_full_scale` (startup.fs_error_pct): largest |full scale - 100 uA| at the end of the start-up runs, untrimmed word.
+- `cell_steps` (bits.step_errors): quarter steps of the 32 cells more than 25 % off their weight, code 0 alternating with each bit.
+- `glitch_per_cell` (bits.glitch_fc): larger of the charges a switch pair turning on and a pair turning off adds to IOUTP - IOUTN (bits 6 and 7 switch two and four pairs), fitted over the bits record against an ideal step 0.8 ns after each capture, with the output's delay fitted apart.
+- `sine_drift` (sine.drift_pct): change of mean(IOUTP + IOUTN) between the two halves of the record.
+- `ripple_drift` (ripple.drift_pct): change of mean(IOUTP + IOUTN) between the two halves of the ripple record.
+- `trim_step` (trim.step_pct): trim step measured by the tester's procedure (words 16 and 16 +- 8).
+- `phase_spacing` (clock.phase_err_ps): largest PH rising-edge error against its place relative to the mean of the four phases, every mismatch sample.
+- `fs_error_trimmed_mismatch` (trim.fs_error_pct): |full-scale error| at code 255 after the tester's trim, on each mismatch sample.
+- `model_spur_agreement` (model.spur_error_db): |model SFDR - transistor SFDR| on the model bench's short record (one 1.5 MHz cycle in 16 samples), same corner and codes.
+- `model_short_function` (model.short_sample_errors): quarter-sample instants of the model bench's short transistor record more than 1 LSB off the staircase, as the sine bench counts them.
+- `model_image_2mhz` (model.image_2mhz_dbc): model: worst 22 MHz image of a 2 MHz record over the 16 mismatch draws.
+- `trim_settling` (trim_settle.settle_us): time for a TRIM write (16 to 24) to settle to 0.1 % of its step, against the trim procedure's wait.
+- `array_dnl` (array.dnl_lsb): |DNL| of the transfer built from the 32 group currents, end-point LSB, every mismatch sample.
+<!-- end of characteristics -->
+
+Further figures of the same run, printed by its benches beside the rows:
+
+- Power at ss_cold and ff_hot: 145.1 and 193.7 uW (sine bench, extracted array); of it, the clock
+  generator draws 16.7 uA from VDDD at tt (clock bench, schematic, mismatch sample 1).
+- Trim range at tt: word 0 gives 21.4 % less full scale than word 16 and word 31 gives 20.0 % more
+  (trim bench, the characteristic's deck: bias chain from its schematic with 16 master units); the
+  characteristic's DNL is at most 0.005 of a step at every corner.
+- Headroom: VDDA stays at least 422 mV above every array drain (S node) at ss_cold, 653 mV at tt
+  and 892 mV at ff_hot, over the 16 samples (linearity bench, extracted array).
+- The extracted array at tt, sample 1 (array bench, layout): S nets 575 fF to VDDA, n-well and VGB;
+  S nets to VGB 307 fF; VGB 58.9 pF with bias_filter, 192 times the S nets' coupling to it.
+
+## Interface timing
+
+All times are from CLK96 at 96 MHz (period 10.417 ns; sample period 41.667 ns).
+
+- **Reset.** The clock generator is a two-stage Johnson counter with a synchronous reset: while
+  RST_N is low and CLK96 runs, PH0 and PH1 are held low and PH2 and PH3 high. PH0 rises on the first
+  CLK96 rising edge after RST_N rises and on every fourth edge after that; PH1, PH2 and PH3 rise on
+  the three edges between. Each phase is high for two CLK96 periods.
+- **Code launch.** The synthesizer launches code n on the CLK96 falling edge half a cycle (5.21 ns)
+  before the PH0 rising edge of sample n.
+- **Capture.** Sub-DAC p (0 to 3) captures the code on PHp, (5.21 + 10.42 p) ns after the launch:
+  at 5.21, 15.63, 26.04 and 36.46 ns. The next code is launched at 41.67 ns, so every capture is
+  5.21 ns from a code change, the first after the launch and the last before the next one.
+- **Capture window.** D7..D0 must hold each code from the PH0 capture to the PH3 capture. A code
+  must reach every D pin within 5.21 ns of its launching edge, plus the CLK96 to PH delay, less the
+  switch cell's setup time; it stays until the next launch, 5.21 ns after the PH3 edge at CLK96,
+  which leaves that much hold margin less the CLK96 to PH delay. CLK96 to PH0 is 304 ps at tt,
+  486 ps at ss_cold and 216 ps at ff_hot (clock bench, schematic, mismatch sample 1); the phases
+  sit within 15.3 ps of their places over all samples and corners (phase_spacing). The setup and
+  hold times of the switch cells' flip-flops are not characterised; the benches drive every D pin
+  through a kit buffer (`sg13g2_buf_1`) with 100 ps edges at the launching edge.
+- **Output.** Each capture moves IOUTP and IOUTN by that sub-DAC's quarter of the code step. The
+  step follows the CLK96 rising edge of its capture by 0.77 ns at tt, 1.13 ns at ss_cold and
+  0.63 ns at ff_hot, counted from the bench's clock source ahead of its kit buffer (bits bench,
+  extracted array: the output delay fitted with glitch_per_cell).
+
+```
+CLK96   ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__
+D       ==X=== code n ====X=== code n+1 ========
+PH0     ____‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾________‾‾‾‾
+PH1     ________‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾________
+PH2     ‾‾‾‾________‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾____
+PH3     ‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾________‾‾‾‾‾‾‾‾
+          ^ launch on the falling edge; PH0, PH1, PH2, PH3 capture 5.21 ns later, then every 10.42 ns
+```
+
+## Trim at test
+
+The tester trims full scale at 27 C and 1.2 V with the procedure of `tcl/trim.tcl` (`trim::search`),
+the same code that the trim and whole-macro benches run:
+
+1. Set code 255, so that full scale flows into IOUTP, and measure the current into IOUTP's
+   termination after each TRIM write.
+2. After every TRIM write, wait 150 us (`trim::settle_us`) before reading. A write from 16 to 24
+   settles to 0.1 % of its step in at most 88.6 us (ss_cold; 84.4 us at tt, 79.5 us at ff_hot;
+   time constant 11.5 to 12.8 us, trim_settle bench, `signoff sim`, extracted array), and a
+   reading taken 10 us after the write sees only about 0.56 of the step, so the step of point 4
+   would fall outside its window and a good part would fail. Each word is read once; a word read before is
+   not written again.
+3. Write the reset word 16 and read it. Its error against 100 uA is the untrimmed error.
+4. Write the word 8 away from 16 towards the target (8 when the reading is high, 24 when low) and
+   read it. The step is the difference of the two readings over 8 words, as a share of 100 uA; a
+   step outside 1.0 to 2.0 % fails the part.
+5. Estimate the word whose reading reaches 100 uA, round(16 + (100 uA - I16) / (step x 100 uA)),
+   limited to 0 to 31, write it and read it.
+6. Walk one word at a time towards 100 uA while each new word reads closer, and keep the last word
+   that did; the walk also stops at word 0 and word 31.
+7. The part passes with the last word if it reads within 1 % of 100 uA. A part at word 0 or 31
+   still outside 1 % is out of trim range, and any other part outside 1 % fails.
+8. Any reading that is not a finite positive current between 50 and 200 uA fails the part.
+
+The search took 3 readings at tt and ss_cold and 4 at ff_hot (trim bench). Trimmed, full scale is
+within 0.29 % (tt), 0.32 % (ss_cold) and 0.54 % (ff_hot) of 100 uA, and within 0.63 % over the 16
+mismatch samples of every corner (trim bench, extracted array). The word is kept over temperature:
+full scale then moves by at most 0.86 % from -40 to 105 C (fs_drift, extracted array).
+
+## The model
+
+`model/clofold.sv` is a real-number model of the macro for Verilator, for the logic around it and
+for long records. Its interface:
+
+```
+module clofold #(P = 4, B = 8) (clk96, rst_n, d[B-1:0], trim[4:0], real vref, strobe,
+                                output real ioutp, ioutn)
+```
+
+P is the number of sub-DACs and B the code width. The model reads its parameters (unit weights,
+phase edges, bias gain and trim step, from block simulations at one corner) from the file named by
+`+clofold_params=FILE` on the simulation's command line.
+
+The outputs are in amperes and VREF in volts. `strobe` is an observation input: on each rising
+edge, ioutp and ioutn take the exact mean of the output currents since the previous rising edge,
+so a bench that strobes 16 times a sample reads the first image within 0.05 dB of the continuous
+waveform. The parameter file holds one `name value` a line (`#` starts a comment):
+`full_scale_per_volt`, `trim_step`, `trim_reset`, `weight_P_B` (share of full scale of each
+group), `phase_edge_P` (seconds from the CLK96 rising edge that starts a sample), `cell_delay_B`,
+`settle_tau_B` (seconds), `glitch_on`, `glitch_off` (coulombs a switch pair adds to IOUTP - IOUTN)
+and `pairs_B`. A missing, unknown or unreadable parameter stops the run. `model/nominal.params`
+holds design values. The model bench (`make model CORNER=tt`) writes the parameters of its corner
+and prints them in its log. A build and a run of the record bench around it:
+
+```
+verilator --binary --timing -O2 --top-module record model/record.sv model/clofold.sv
+obj_dir/Vrecord +clofold_params=model/nominal.params +codes=CODES +out=OUT \
+    +first=2 +length=64 +points=16
+```
+
+## Layout
+
+The current-source array is drawn (`layout/cs_array.tcl`, from the map in `tcl/array_map.tcl`):
+1020 PMOS units of 0.5/10 um, 16 masters and 170 dummies in a common-centroid map with tap rings,
+219.5 by 103.7 um. In the cs_array run of the CI run of 6a46f2d (layout): DRC finds no violation
+(density and antenna rules not run on the block), LVS matches 1206 devices and 36 ports, the cell
+covers 22,790 um2 and extraction finds 4,852 fF of wiring capacitance. The rest of the macro is not
+drawn yet.
+
+## Curves
+
+Output spectrum of the 64-sample 1.875 MHz full-scale record at tt (CI run of 324915f, extracted
+array):
+
+![Spectrum of the 64-sample record at tt](sine_spectrum_tt.png)
+
+Output over three samples against the ideal four-phase staircase at tt (CI run of 324915f,
+extracted array):
+
+![Output over three samples against the four-phase staircase at tt](quarter_steps_tt.png)
+
+DNL and INL against code at tt, mismatch sample 1, untrimmed and trimmed, rebuilt from the 32 group
+currents as the linearity bench builds them (CI run of 6a46f2d, extracted array):
+
+![DNL against code at tt](dnl_tt.png)
+
+![INL against code at tt](inl_tt.png)
+
+Full scale against TRIM word at 27 C and 1.2 V for each corner's process (CI run of 6a46f2d). The
+lines are the characteristic's deck (bias chain from its schematic with 16 master units, so
+schematic), scaled to the trim search's reading at word 16; the points are the trim search's own
+readings (extracted array), within 0.1 % of the lines:
+
+![Full scale against TRIM word](trim_words.png)
+
+First image against excitation frequency from 1 to 2 MHz, full-scale coherent records of 4096
+samples (model, with the parameters of the model bench at tt, `signoff sim` of commit ced4d2b, and
+with ideal parameters), written by `tclsh doc/model_sweeps.tcl RUN_FOLDER RUN_NAME`:
+
+![Model: first image against excitation frequency](model_image.png)
+
+At the top of the range, a 2 MHz record on transistors (5 cycles in 60 samples, `make sine-2mhz`,
+`signoff sim` at tt, extracted array) gives -40.93 dBc of first image at 22 MHz and 54.36 dBc of
+in-band SFDR; the model gives -40.94 dBc at tt and at worst -40.94 dBc over its corners and 16
+mismatch draws (model_image_2mhz row).
+
+The drawn array (layout of commit 20d6b04, unchanged since; `doc/layout_png.py`):
+
+![The drawn cs_array](cs_array_layout.png)
+
+Regenerate the table and the plots from a sign-off run:
+
+```
+tclsh doc/datasheet.tcl build/signoff/clofold/spec/values.csv "CI run of COMMIT" \
+    build/signoff/cs_array/spec/values.csv "CI run of COMMIT"
+tclsh doc/datasheet_plots.tcl "CI run of COMMIT" build/signoff/clofold/spec
+```

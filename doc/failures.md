@@ -1,0 +1,250 @@
+# Design failures
+
+Each failure met while building clofold, with its cause and the fix. Figures are schematic
+simulations at the corner named.
+
+## Bias chain
+
+- **Op-amp offset of 1.65 mV at ff_hot** (0.55 % of I_REF). The NMOS loads were 1 um long and the
+  NMOS threshold is 0.12 V at 105 C, so node X sat at 0.14 V and M4 left saturation; the first stage
+  gain fell to about 11. Fix: loads and M6 at 0.5/8 um, X now at 0.23 to 0.35 V, offset 0.28 mV.
+- **Phase margin fell to 64 deg after that change**, from the longer devices' capacitance on X.
+  Fix: zero-nulling resistor raised from 8k to 37k, giving 74 to 79 deg.
+- **A plain L = 8 um NMOS sink moved 9.7 % over VM = 0.25 to 0.75 V.** Drain-induced barrier
+  lowering moves a weak-inversion current exponentially, and it also compressed the trim step to
+  1.245 %. Fix: a cascoded sink mirror.
+- **The first cascode lost saturation at VM = 0.25 V at 105 C (-4.6 %).** Fix: bottom devices at
+  W/L = 1 in deep weak inversion, cascodes at W/L = 4, cascode bias drop cut to 4.2k.
+- **Trim step below 1.3 %** with a 60-unit base, because the mirror gain compresses as the word
+  rises. Fix: a 58-unit base (1.338 % at tt) and R set so that word 16 gives 1.5686 uA at tt.
+- **Start-up took 108.6 us at tt** (limit 100 us). The filter's 33.8 pF of cap_cmim was sized
+  for 5 to 10 pF of array gates, but the 1020 units add 39 pF, so the 1.57 uA sink slewed about
+  75 pF at 21 mV/us. Fix: two cap_cmim (16.8 pF, 56 pF on VGB in all) and R cut to 142k for the same
+  20 kHz corner: 67.8 us at tt, 79.3 us at ss_cold.
+
+## Array and switch cells
+
+- **Full scale 5.4 % low in the first DC run.** The long unit gates leak about 6 pA each (5.9 nA
+  out of VGB at tt) and the bench's 1 MOhm VGB resistor turned that into a gate offset. Fix in the
+  block bench: 100 kOhm. In the macro the filter resistor carries the same leakage; the trim
+  absorbs the resulting offset at 27 C, and the trim bench prints what is left as drift.
+- **Flip-flop with plain output inverters crossed at 0.73 V**, above VDDD/2, because the falling
+  slave node led the rising one by 20 to 50 ps. Fix: output inverters with a strong pull-down
+  (NMOS 1.0 um) and a weak pull-up (PMOS 0.25 um), so the falling gate leads.
+- **Cross-coupled NOR outputs** crossed low enough but skewed 75 to 146 ps (two PMOS in series and
+  the cross-coupling load). Rejected.
+
+## Clock generator
+
+- **Output edges too slow** (266 ps at tt, CLK96 to PH0 1.1 ns at ss_cold). The slave nodes were
+  written through the master keeper's two-transistor stack and 0.3 um transmission gates, and the
+  output stages were small for 72 fF. Fix: static master output inverters write the slave through
+  0.6 um gates; pre-driver 0.8/1.6 um, output 2.5/5.0 um with two fingers: 175 ps at ss_cold.
+- **Bench clock period 50 ps long.** ngspice's `PWL(...) r=0` repeats from time r to the last
+  listed point. Fix: the clock list runs from 0 to exactly one period.
+
+## Whole macro
+
+- **Full scale 118.8 uA instead of 100 uA, drifting 1.2 % across the record, 41 sample errors**
+  (sine at tt, first run). The operating point with `.nodeset` on the sw_ff latches left the slave
+  latches of sub-DACs 2 and 3 (clock low at t = 0) metastable, with Q = QB = 1.06 V: both switches
+  off, their S nodes at VDDA and the units in triode. When the first clock edges resolved them, the
+  units' channel charge kicked VGB down by 21.5 mV, which the 8 us filter then carried through the
+  record as +19 % of full scale. The 20 % to 80 % check on Q and QB did not see it, because the skewed
+  output inverters put a metastable slave at 88 % of VDDD. Fix: the latch nodes are held with `.ic`
+  while the transient's operating point is found, Q and QB are read at the transient's first point,
+  and a run also fails when Q equals QB. The bits run at tt then measured 100.32 uA.
+- **Low-bit cells settle slowly** (bits run at tt: 6 of 64 quarter steps more than 25 % off, bit 0
+  reaching 0.24 to 0.45 of its step 10 ns after its capture, bit 2 overshooting to 3.3 units). The
+  same switch pair serves every bit, so a 98 nA bit-0 cell must charge the source node of an
+  8 um isolation cascode (about 20 fF through 0.3 V) while the node it leaves discharges into the
+  other output: tens of ns. Not fixed in this cut; the row `cell_steps` stays open.
+
+## Benches
+
+- **DC code sweep at 2.4 s a code.** With the switch gates driven through kit inverters, every code
+  step left Newton short of convergence and ngspice fell back to dynamic gmin stepping (about 370
+  iterations a code; 9.5 min a sweep at tt). Fix: the DC netlist sets the switch gates straight at
+  the rails, which is the inverters' own DC output; a code then takes tens of iterations.
+- **A transient staircase as a quasi-DC sweep** did not settle in 10 ns a code (steps off by more
+  than an LSB), so it was dropped. The same slow settling of the low bits shows in the bits run.
+- **The full 256-code sweep found a dead DC solution.** At tt, trimmed (word 17), from code 101 on
+  both outputs sat at -2.3 mV: ngspice's gmin stepping landed on a zero-current solution and the
+  sweep stayed there. The CI linearity bench reads three DC points a sweep and fails on a flat
+  transfer; the start-up bench (ramps and forced dead state) found only the live solution. The cause
+  is not found yet.
+- **One linearity sample hung in gmin stepping for 16 minutes** (ss_cold, seed 7, the trimmed
+  three-point `.dc` sweep from code 0 to 255 to 127). Fix: one fresh operating point a code
+  (`alter` and `op`), 20 to 45 s a sample at every corner and seed.
+- **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
+  with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
+  decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
+
+## cs_array layout
+
+Drawn by `layout/cs_array.tcl` (`make layout`); DRC and LVS by `signoff run signoff/cs_array.toml`,
+capacitances from `signoff extract signoff/cs_array.toml` (extracted) and the array bench at tt.
+
+- **M3.c1, 36 errors: metal3 endcap over via2.** The S buses and the VGB headers stopped flush with
+  their last via. Fix: every metal line ends 0.05 um past its last via.
+- **LU.a, 656 errors: p+ more than 20 um from an n-well tie.** The n-well tap ring alone leaves the
+  middle columns of a 212 um wide array too far. Fix: five n-well tap strips between unit columns
+  (before map rows 3, 6, 9, 12 and 15, 1.5 um each), placed symmetrically so that every group's
+  centroid stays at the grid centre; the map's `site_xy` carries the gaps, so netlist, layout and
+  the placement tests use the same coordinates.
+- **S nets coupled 0.6 pF to VGB in the first cut** (extracted wiring, S to VDDA and VGB 663 fF in
+  all). The eight metal2 drain tracks of each column ran over the unit gates' poly and gate
+  contacts. Moving them to metal3 gained only 4 % (636 fF). Fix: a VSSA metal2 shield band under
+  the tracks (348 fF); then each drain's metal1 stub over its channel, about 0.24 fF/um to the gate
+  contacts beside it, became a metal2 stub from a via on the drain contact (215 fF). The array
+  bench then read 582 fF from the S nets to VDDA, n-well and VGB with devices, against 408 fF for
+  the schematic.
+- **M2.a, 260 errors, and M2.e, 1016 errors: slivers and spacing of the shield.** The holes around
+  the drain stubs left 0.02 to 0.1 um of band at their ends, and a 0.2 um stub beside the band
+  needs 0.24 um over a run longer than 1 um. Fix: band edges at -5.385 and -0.95 um from the cell
+  centre, holes 0.24 um clear of each stub.
+- **VGB against drain-gate coupling at 191 x, not 200 x** (array bench at tt, extracted: VGB 58.9 pF
+  with bias_filter, S to VGB 308 fF, of which the schematic's devices give 241 fF, 245 x). What is
+  left of the wiring, about 0.08 fF a unit whatever its bit, is the kit cell's own drain contact
+  and gate contact metal beside the gate poly; the VGB headers were moved onto the ring rows, off
+  the drain tracks (188 x before). Not fixed further.
+
+## Switch cell glitch
+
+The charge a switch cell adds to IOUTP - IOUTN when it turns on or off, from
+`benches/glitch_slice.tcl` (bits 0, 2, 5 and 7 of one sub-DAC fed by real units from a 16-unit
+master, schematic; q_on and q_off fitted over the eight steps with the output's delay fitted apart,
+window as in the bits bench).
+
+- **First cut: -2.99 fC a cell turning on, +2.62 fC a cell turning off** (slice at tt; the CI run of
+  8767ff7 read -2.8 and +2.9 fC from the tt sine record, HD3 -44.7 dBc, and 6 / 6 / 4 missed
+  `cell_steps`). The isolation cascode (8 um, ng=2) gives its source node several fF, and that node
+  swings from the cascode's V_SG when on to the output level when off (0.27 to 0.48 V at tt); the
+  switch (2 um) adds its channel and overlap charge. The side turning on takes that charge out of
+  its own bit current (bit 0 reached 0.36 of its step 10 ns after the capture), the side turning off
+  gives its charge to the other output.
+- **Smaller devices alone: -1.44 / +1.59 fC** (switch 1 um, cascode 2/0.13 um, slice at tt). A
+  4/0.13 um cascode with the 2 um switch left -3.1 fC at bit 2. Halving the node capacitance halves
+  the part that follows the node's swing; the switch's own charge stays. Not enough.
+- **Cross-gated dummies with the 2 um switch and 4/0.13 um cascode** (dummy 4 um, gate at the other
+  side's switch gate, drain and source on the drain node): -0.09 / -0.14 fC at tt, but -0.69 / +0.05
+  at ss_cold and +1.18 / -0.73 at ff_hot, where bit 0 overshot to 1.32 of its step (a miss of
+  `cell_steps`). The dummy's charge follows the gate swing (VDDD), the charge it cancels follows
+  the node's swing, which is 0.43 V at ss_cold and 0.13 V at ff_hot: with more node capacitance the
+  two part more across corners.
+- **Fix: switch 1 um, cascode 2/0.13 um, dummy 2 um**: slice -0.11 / -0.05 fC at tt, -0.40 / +0.13
+  at ss_cold, +0.52 / -0.33 at ff_hot; bit 0 at 1.00, 1.02 and 1.08 to 1.15 of its step 10 ns after
+  the capture. A 1 um dummy left -0.36 / +0.18 at tt. The cost is V(S): bit 7 at 0.762 V at ss_cold
+  (slice) against 0.68 V before, inside the headroom limit of 0.81 V.
+- **Whole macro with the fix** (schematic, `signoff sim signoff/clofold.toml BENCH --corner C` on
+  commit 9a21b87): bits at tt 0 missed steps, glitch -0.127 / +0.022 fC (output delay 0.70 ns,
+  worst single cell 0.25 fC); at ss_cold 0 missed steps, -0.291 / +0.064 fC (delay 1.06 ns, worst
+  cell 0.57 fC). Sine SFDR 54.82 dBc at tt and 54.23 dBc at ff_hot (44.87 and 44.10 before), first
+  image -42.12 and -42.16 dBc, power 166.9 and 193.2 uW, 0 sample errors.
+  bits at ff_hot: 0 missed steps (worst 0.22 of a step), +0.356 / -0.303 fC (delay 0.55 ns, worst
+  cell 0.60 fC). Sine at ss_cold: SFDR 54.41 dBc, first image -42.20 dBc, power 144.8 uW, 0 sample
+  errors. Linearity at ss_cold, 2 samples: DNL 0.27 to 0.40 LSB, INL 0.14 to 0.25 LSB, least
+  headroom 305 mV. Startup at tt: 67.8 us, end error 0.012 %. Ripple not rerun yet.
+
+## Trim mismatch, the zero-current state and the crossings
+
+- **Trim DNL up to 0.33 step with unit mismatch** (trim bench, 16 fixed-seed samples at tt,
+  schematic; budget 0.2 step). Drawn one instance a unit, the 0.5/4 um units at 84 nA mismatch by
+  about 1.7 %, and a carry swaps up to 15 units for 16. The trimmed full scale still met 1 % (worst
+  0.65 %). Fix: each segment unit is four base units, two legs of two in series (same W/L and
+  current, half the mismatch); the base stays single units, as its mismatch only moves the
+  untrimmed full scale. Then 0.021 to 0.100 step at tt over the same 16 seeds, step 1.284 to
+  1.336 %, phase margin 70 deg at tt. Rejected first: segment units of one 1/8 um device, whose step
+  fell to 1.22 % (the wider device carries less than four 0.5/4 units), and all trim and pass units
+  at 1/8 um, which left the op-amp 49 to 52 deg of phase margin (limit 55).
+- **The trim characteristic on the whole DC netlist took 68 to 348 s a sweep**, in gmin stepping
+  at the carries, even with the bits ramped in four sub-steps a word. Fix: the characteristic is
+  the master current of the bias chain and filter with 16 master units at VM, in the DC netlist's
+  own order so that the mismatch draws are the same (the bench fails unless the sink's gate voltage
+  at word 16 equals that of the trim search's deck): 4 s. At tt (nominal, single units) its range
+  (-21.44 % / +20.05 %) agrees with the whole netlist's sweep (-21.31 % / +19.93 %) within 0.13 %.
+- **One trimmed sample read 5.09 % of drift over temperature** (tt, seed 4, single trim units):
+  the `.dc temp` sweep jumped by up to 7 % between neighbouring 5 C points below 0 C, so this is
+  not a drift. Not explained; with the segment units of four, the 16 samples at tt read 0.15 to
+  0.81 % and smooth.
+- **The zero-current DC state (both outputs at -2.3 mV) did not come back.** The first cut's own
+  sweep (tt, word 17, 0 V ammeters, index-to-code PWL, `.dc` from code 0 to 255 on the unchanged
+  cells) stayed on the live solution at all 256 codes (2105 s of CPU); operating points from
+  `.nodeset` at the dead guesses (bias loop off; op-amp bias off too; outputs at -2.3 mV) at code
+  101 both converged to the live state (VG 0.762 V, FB 0.300 V, op-amp PB 0.770 V, S 0.728 V, D1
+  0.300 V, X 0.293 V, NC 0.287 V, NS 0.262 V, VM 0.668 V, VGB 0.669 V). No DC state of this
+  circuit can hold both outputs below ground: 4.6 uA would have to leave the terminations into the
+  macro, and no node of it lies below VSSA to take it, so the reported state was a false
+  convergence of gmin stepping. A transient started from it (every bias node at its off rail, the
+  op-amp's inner nodes, the 32 array drains at VSSA and both outputs at -2.3 mV) is the start-up
+  bench's fourth run: it starts at -4.6 uA and settles at 98.946 uA in 73.7 us at tt, the same end
+  as the ramps (startup at tt, schematic).
+
+## Whole macro with the new switch cell and the extracted array
+
+- **MSB DNL 0.745 LSB at ss_cold** (linearity, 16 samples, `.ci/run` on commit a0516ec,
+  10 of 48 ss_cold values and one tt value over 0.5 LSB, all at code 127). The smaller switch and
+  2/0.13 um isolation cascode of the glitch fix raise V(S) of bit 7 and give less output
+  resistance, so the systematic MSB step of R3 grows; the two-sample check at ss_cold had read
+  0.40 LSB. `benches/msb_slice.tcl` (one sub-DAC at DC, nominal devices, every pair on) puts the
+  systematic carry to code 128 at -0.41 LSB at ss_cold, -0.21 at tt and -0.13 at ff_hot (the first
+  cut's 2 um switch and 8 um cascode: -0.23 at ss_cold). V(S) runs from 0.49 V (bit 0) to 0.76 V
+  (bit 7) at ss_cold: the switch's drop (0.11 V at 12.55 uA) and the cascode's V_SG both grow
+  with the current of one pair, and the unit's g_ds/I (2.59 %/V) turns the 12.55 uA bit's higher
+  V(S) into a current 0.4 LSB short. No pair of identical cells can hold both: the glitch wants
+  small devices, an even V(S) wants devices scaled to the current. A longer cascode, the idea
+  noted first, raises V_SG and does not help.
+  Fix: the cell of bit 6 holds two and that of bit 7 four identical sw_pair segments in
+  parallel on their S net (`sw_cell2`, `sw_cell4`), so no pair carries more than bit 5's 3.14 uA and
+  V(S) stops at 0.64 V at ss_cold. Systematic carry -0.042 / -0.026 / -0.019 LSB at ss_cold / tt /
+  ff_hot, -0.025 and -0.027 at the sf and fs crossings (msb_slice). Linearity at ss_cold over 16
+  samples with the array extracted (`signoff sim ... linearity --corner ss_cold --samples 16` on
+  commit 5565329): DNL 0.054 to 0.393 LSB, INL 0.058 to 0.201 LSB, least headroom 422 mV. The
+  flip-flop drives the four pairs of bit 7 with no delay of its own: in the glitch slice
+  (`benches/glitch_slice.tcl`, now with bit 7's four pairs) the fit of one charge a pair and one
+  delay leaves at most 0.1 fC on any step. The glitch is now counted a pair (bits 6 and 7 turn
+  two and four on or off): bits at ff_hot 0.454 fC, at ss_cold 0.388 fC, at tt 0.208 fC, with
+  trtol=15 (below); 0 missed steps at all three.
+  The copies were first an `m=` on the sw_pair instance, which the specification rules out for a
+  subcircuit of our own (ngspice can drop it silently). Here ngspice kept it (V(S) of a 4-pair cell
+  at 12.55 uA read 0.534 V, bit 5's level, against 0.668 V for one pair, tt), so the CI run of
+  324915f stands for the circuit; the copies are now repeated instances (commit 7f4dafe), and
+  msb_slice gives the same carries to four digits.
+- **sine and ripple did not finish in 40 minutes** in the same CI run, with the array extracted and
+  two crossings runs beside CI on the 8 cores. bits took 733 / 1027 / 746 s of CPU (355 / 412 /
+  345 s on the first cut's schematic). Over the first 0.3 us of the sine record at ss_cold the
+  extracted array costs no more than its schematic (233 against 225 s, `rusage` of ngspice, two
+  runs side by side): the matrix load is 93 % of the time, 1,206 array devices are 60 % of the load,
+  and the extracted netlist adds only 622 capacitors. The long CPU times in CI came from ten
+  simulations sharing eight cores and 8 MB of L3. Tried: KLU instead of Sparse 1.3 (225 against
+  272 s, the saving in the factor and solve), trap instead of gear (168 s) and trtol=15 (154 s).
+  trtol=15 stopped the sine at tt on 'timestep too small' at 0.78 us (signoff sim on commit
+  5565329); gear stays, as it is what SG13G2's 'timestep too small' asks for; KLU is not taken
+  until a whole record has run with it. Fix: the whole-macro benches get 75 minutes (bits 40),
+  and CI runs alone on the machine. The clean-clone CI run of 324915f then finished every record,
+  but the sine and ripple at ss_cold took 67 minutes of their 75 (4047 and 4082 s of CPU, against
+  2689 s at tt: the same 15,600 time points, more work at each at -40 C), so they now get 100.
+
+## Control logic
+
+- **The logic bench stopped on the model's parameter file**, which opens with a comment line: read
+  as name-value pairs, '#' became a name and 'Design' its value. Fix: the bench reads whole lines,
+  skips blank and '#' lines, and still fails unless all 35 values it needs were found.
+- **Hold slack 0.096 ns at the fast corner in the first routed block**, on the shift register's own
+  paths: the flow repaired to a 0.1 ns margin on its pre-extraction estimate, which the extracted
+  block missed by 4 ps. Fix: HOLD_SLACK_MARGIN 0.2, then 0.19 ns at the fast corner.
+
+## Model
+
+- **Eight phases ran at half the sample rate.** The model first started a sample every P CLK96
+  edges, so the 10-bit, eight-phase runs of `doc/model_sweeps.tcl` would have sampled at 12 MS/s.
+  Cause: the number of phases stood in for the number of CLK96 periods a sample. Fix: a sample is
+  four CLK96 periods whatever P (`EDGES` in `model/clofold.sv`, and the launch times of
+  `model/record.sv`); seen in the code before the eight-phase runs were made.
+- **The model's glitch is larger than the macro's at ff_hot** (open). The switch slice of the
+  model bench reads +0.73 fC for a pair turning on at ff_hot, against +0.45 fC from the bits bench
+  on the whole macro (-0.43 against -0.39 at ss_cold, -0.04 against -0.22 at tt). Cause: the slice
+  is one sub-DAC on kit units from an ideal master current, without the extracted array's drain
+  wiring or the clock generator. The spur agreement row still holds (0.55 dB at ff_hot), so the
+  model is pessimistic there. Fix, not made yet: run the slice on the extracted array with the
+  real bias chain, about 300 CPU seconds more a run.
