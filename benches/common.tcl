@@ -46,8 +46,23 @@ proc bench::read {path} {
 
 # Run ngspice on a deck; any error line, an abort or a missing log fails the bench
 proc bench::ngspice {deck} {
+    return [ngspice_finish [ngspice_start $deck]]
+}
+
+# Start ngspice on a deck in the background (one thread, its own log); ngspice_finish waits for it.
+# The pipeline is opened for writing, so that its output can go to the log; ngspice -b reads no input.
+proc bench::ngspice_start {deck} {
     set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    file delete -force $log
+    return [list $deck [open |[list ngspice -b $deck >& $log] w]]
+}
+
+# Wait for a run that ngspice_start began and return its log; any error line, an abort, a non-zero
+# exit or a missing log fails the bench
+proc bench::ngspice_finish {job} {
+    lassign $job deck channel
+    set log [file rootname $deck].log
+    set status [catch {close $channel} message]
     if {![file exists $log]} {
         error "ngspice wrote no log for $deck"
     }
@@ -61,6 +76,20 @@ proc bench::ngspice {deck} {
         error "ngspice failed on $deck: [string range $message 0 300]"
     }
     return $text
+}
+
+# Stop runs that ngspice_start began and that are still going (after another part of the bench failed)
+proc bench::ngspice_stop {jobs} {
+    foreach job $jobs {
+        set channel [lindex $job 1]
+        if {[catch {pid $channel} pids]} {
+            continue
+        }
+        foreach id $pids {
+            catch {exec kill $id}
+        }
+        catch {close $channel}
+    }
 }
 
 # ngspice's `print` lines name = value of a log, by name

@@ -8,6 +8,11 @@ R23). Two cases of our own were added after the first cut (X1, X2). Each row giv
 its severity, the fix (or why there is none), the test or run that covers it, and where it stands.
 Open parts are also rows of ``signoff/pending``, which CI prints.
 
+Commits named in this table other than 44b6cec to c2fb569 and 9c1594a (a0516ec, 5565329, 324915f, 7f4dafe,
+6a46f2d, e4068d5) were development commits folded into 9c1594a when the work landed; they are not in
+this repository's history, and their runs cannot be repeated from it. Their figures are kept as
+the record of the run that made them.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 7 24 20 15

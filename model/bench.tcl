@@ -27,8 +27,9 @@ namespace eval modelbench {
     variable trim_probe 24
 }
 
-# DC: group currents at code 255, full scale at VREF and VREF (1 + step), and at the probe word
-proc modelbench::dc_parameters {vdd vref} {
+# DC: group currents at code 255, full scale at VREF and VREF (1 + step), and at the probe word.
+# dc_deck writes dc.sp, dc_parameters reads its run.
+proc modelbench::dc_deck {vdd vref} {
     variable vref_step
     variable trim_probe
     set groups [bench::groups]
@@ -48,7 +49,13 @@ proc modelbench::dc_parameters {vdd vref} {
         [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 255" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         {*}$control "rusage" ".endc" ".end"] \n]
-    set log [bench::ngspice dc.sp]
+    return dc.sp
+}
+
+proc modelbench::dc_parameters {log vref} {
+    variable vref_step
+    variable trim_probe
+    set groups [bench::groups]
     set one {apply {{name vector} {
         set column [spectrum::column [spectrum::read_columns $name.txt] $vector]
         if {[llength $column] != 1} {
@@ -90,8 +97,9 @@ proc modelbench::dc_parameters {vdd vref} {
 }
 
 # clk_gen with eight sw_ff clock loads and the wire estimate on each phase; rising edges of the
-# four phases in the third sample, against that sample's CLK96 edge at the source
-proc modelbench::phase_parameters {vdd} {
+# four phases in the third sample, against that sample's CLK96 edge at the source. phase_deck
+# writes clock.sp and returns that edge's time, phase_parameters reads the run.
+proc modelbench::phase_deck {vdd} {
     variable phases
     set sample 2
     set start [codes::clock_edge [expr {$codes::first_ph0 + 4 * $sample}]]
@@ -114,7 +122,11 @@ proc modelbench::phase_parameters {vdd} {
     lappend lines ".option method=gear reltol=1e-4" ".tran 20p [format %.6e $stop]" \
         ".control" "set num_threads=1" "save v(ph0) v(ph1) v(ph2) v(ph3)" "run" {*}$meas "rusage" ".endc" ".end"
     bench::write clock.sp [join $lines \n]
-    set log [bench::ngspice clock.sp]
+    return $start
+}
+
+proc modelbench::phase_parameters {log start} {
+    variable phases
     set params [dict create]
     for {set p 0} {$p < $phases} {incr p} {
         set edge [expr {[bench::printed $log edge$p] - $start}]
@@ -130,8 +142,9 @@ proc modelbench::phase_parameters {vdd} {
 # size from a 16-unit master, each bit turned on and off alone on one buffered phase. Bits 5 to 7
 # give the settling (50 % and 90 % crossings of their step); bits 0 to 4 take bit 5's, since their
 # own small steps are buried in the glitch. The glitch charges q_on and q_off of a switch pair come
-# from the fit of spectrum::glitch_fit over all 16 steps.
-proc modelbench::slice_parameters {vdd} {
+# from the fit of spectrum::glitch_fit over all 16 steps. slice_deck writes slice.sp and returns
+# its steps, slice_parameters reads the run.
+proc modelbench::slice_deck {vdd} {
     variable bits
     set pairs [bench::pairs]
     set t96 [expr {$codes::t96 * 1e9}]
@@ -203,7 +216,13 @@ proc modelbench::slice_parameters {vdd} {
     lappend lines "bdiff diff 0 v = v(ioutp) - v(ioutn)" \
         ".control" "set num_threads=1" "save v(diff)" "run" {*}$meas "rusage" ".endc" ".end"
     bench::write slice.sp [join $lines \n]
-    set log [bench::ngspice slice.sp]
+    return $steps
+}
+
+proc modelbench::slice_parameters {log steps} {
+    variable bits
+    set pairs [bench::pairs]
+    set t96 [expr {$codes::t96 * 1e9}]
 
     # glitch: areas against an ideal step 0.8 ns after each capture, fitted as the bits bench does
     set rows {}
@@ -242,8 +261,9 @@ proc modelbench::slice_parameters {vdd} {
     return [list $params [dict create cpu [bench::rusage $log]]]
 }
 
-# The short record on transistors: the whole macro at trim word 16, as the sine bench runs it
-proc modelbench::transistor_record {vdd codes first length points} {
+# The short record on transistors: the whole macro at trim word 16, as the sine bench runs it.
+# transistor_deck writes transistors.sp, transistor_record reads the run.
+proc modelbench::transistor_deck {vdd codes first length} {
     set include [file join [pwd] codes_short.inc]
     codes::write_include $include $codes "Model bench's short record." [codes::stop_time [expr {$first + $length}]]
     set held {}
@@ -258,20 +278,23 @@ proc modelbench::transistor_record {vdd codes first length points} {
     }
     set body [bench::read [file join $::root benches macro_tran.sp]]
     set body [string map [list @latches@ "" @latchprint@ ""] $body]
-    set deck [file join [pwd] short.sp]
+    set deck [file join [pwd] transistors.sp]
     bench::write $deck [join [list "* model bench's short record at [bench::setting CORNER]" [bench::preamble] \
         "vdda vdda 0 {vdd}" \
         ".param tstop=[format %.6e [codes::stop_time [expr {$first + $length}]]]" \
         [bench::trim_sources $trim::reset_word] ".include $include" ".ic [join $held { }]" $body ".end"] \n]
     file delete -force record.txt
-    set log [bench::ngspice $deck]
+    return $deck
+}
+
+proc modelbench::transistor_record {log vdd codes first length points} {
     set window [list [codes::launch $first] [codes::launch [expr {$first + $length}]]]
     set capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
-    set figures [spectrum::analyse [spectrum::read_columns record.txt] -record $codes -first $first -length $length \
+    set data [spectrum::read_columns record.txt]
+    set figures [spectrum::analyse $data -record $codes -first $first -length $length \
         -window $window -capture $capture -vdd $vdd -carrier 1 -image [expr {$length - 1}] \
         -inband [list 1 [expr {$length / 2}]] -points [expr {$length * $points}]]
     dict set figures cpu [bench::rusage $log]
-    set data [spectrum::read_columns record.txt]
     set diff [lmap vp [spectrum::column $data v(ioutp)] vn [spectrum::column $data v(ioutn)] {
         expr {($vp - $vn) / $spectrum::termination}
     }]
@@ -279,52 +302,14 @@ proc modelbench::transistor_record {vdd codes first length points} {
     return $figures
 }
 
-proc modelbench::print_parameters {params} {
-    dict for {name value} $params {
-        puts [format "parameter %-20s %.6g" $name $value]
-    }
-}
-
-proc modelbench::main {} {
+# Long records with mismatch draws: the worst image and SFDR at 1.875 MHz and the worst 2 MHz image
+# over every draw
+proc modelbench::long_records {binary folder params sigma vref} {
     variable phases
     variable bits
-    variable short
     variable long_points
     variable draws
     variable seed_base
-    set folder [bench::setting DIR]
-    cd $folder
-    set vdd [bench::setting VDD]
-    set vref [bench::setting VREF]
-
-    # parameters from the block runs
-    lassign [dc_parameters $vdd $vref] dc dc_extra
-    lassign [phase_parameters $vdd] phase phase_extra
-    lassign [slice_parameters $vdd] slice slice_extra
-    set params [dict merge $dc $phase $slice]
-    print_parameters $params
-    set sigma [model::unit_sigma [dict get $dc_extra unit_gm_over_i]]
-    puts [format "parameter %-20s %.6g" unit_gm_over_i [dict get $dc_extra unit_gm_over_i]]
-    puts [format "parameter %-20s %.6g" unit_sigma $sigma]
-    set binary [model::build $folder $phases $bits]
-
-    # short record: transistors and the model on the same codes
-    dict with short {}
-    set codes [model::sine_codes $cycles $length $before]
-    set transistors [transistor_record $vdd $codes $before $length $points]
-    set rows [model::run $binary $folder short $params $codes $before $length $points $trim::reset_word $vref]
-    set modelled [model::figures [model::differential $rows] $length $cycles [expr {$length - $cycles}] [list 1 [expr {$length / 2}]]]
-    bench::report short_image_transistors_dbc [dict get $transistors image_dbc]
-    bench::report short_image_model_dbc [dict get $modelled image_dbc]
-    bench::report short_sfdr_transistors_dbc [dict get $transistors sfdr_dbc]
-    bench::report short_sfdr_model_dbc [dict get $modelled sfdr_dbc]
-    bench::report short_sample_errors [dict get $transistors sample_errors]
-    bench::report spur_distance_dbc [model::spur_distance [dict get $transistors samples] \
-        [model::differential $rows] $cycles 1 [expr {$length / 2}]]
-    bench::report image_error_db [expr {abs([dict get $modelled image_dbc] - [dict get $transistors image_dbc])}]
-    bench::report spur_error_db [expr {abs([dict get $modelled sfdr_dbc] - [dict get $transistors sfdr_dbc])}]
-
-    # long records with mismatch draws: the worst of every draw
     set image -400.0
     set sfdr 400.0
     set image_2mhz -400.0
@@ -343,9 +328,77 @@ proc modelbench::main {} {
             [expr {$seed_base + $k}] [dict get $figures image_dbc] [dict get $figures sfdr_dbc] \
             [dict get $figures sfdr_bin] [dict get $figures_2mhz image_dbc]]
     }
-    bench::report image_dbc $image
-    bench::report sfdr_dbc $sfdr
-    bench::report image_2mhz_dbc $image_2mhz
+    return [dict create image_dbc $image sfdr_dbc $sfdr image_2mhz_dbc $image_2mhz]
+}
+
+proc modelbench::print_parameters {params} {
+    dict for {name value} $params {
+        puts [format "parameter %-20s %.6g" $name $value]
+    }
+}
+
+proc modelbench::main {} {
+    variable phases
+    variable bits
+    variable short
+    set folder [bench::setting DIR]
+    cd $folder
+    set vdd [bench::setting VDD]
+    set vref [bench::setting VREF]
+
+    # the four ngspice runs go side by side, one thread each: the three block runs that give the
+    # parameters, and the short record on transistors
+    dict with short {}
+    set codes [model::sine_codes $cycles $length $before]
+    set decks [list dc [dc_deck $vdd $vref] clock clock.sp slice slice.sp transistors ""]
+    set start [phase_deck $vdd]
+    set steps [slice_deck $vdd]
+    dict set decks transistors [transistor_deck $vdd $codes $before $length]
+    set jobs [dict create]
+    if {[catch {
+        dict for {name deck} $decks {
+            dict set jobs $name [bench::ngspice_start $deck]
+        }
+        # parameters from the block runs
+        lassign [dc_parameters [bench::ngspice_finish [dict get $jobs dc]] $vref] dc dc_extra
+        lassign [phase_parameters [bench::ngspice_finish [dict get $jobs clock]] $start] phase phase_extra
+        lassign [slice_parameters [bench::ngspice_finish [dict get $jobs slice]] $steps] slice slice_extra
+        dict unset jobs dc
+        dict unset jobs clock
+        dict unset jobs slice
+        set params [dict merge $dc $phase $slice]
+        print_parameters $params
+        set sigma [model::unit_sigma [dict get $dc_extra unit_gm_over_i]]
+        puts [format "parameter %-20s %.6g" unit_gm_over_i [dict get $dc_extra unit_gm_over_i]]
+        puts [format "parameter %-20s %.6g" unit_sigma $sigma]
+        set binary [model::build $folder $phases $bits]
+        # the long records run while the transistors' record is still going
+        set long_figures [long_records $binary $folder $params $sigma $vref]
+        set transistors [transistor_record [bench::ngspice_finish [dict get $jobs transistors]] \
+            $vdd $codes $before $length $points]
+        dict unset jobs transistors
+    } message options]} {
+        bench::ngspice_stop [dict values $jobs]
+        return -options $options $message
+    }
+
+    # short record: transistors and the model on the same codes
+    set rows [model::run $binary $folder short $params $codes $before $length $points $trim::reset_word $vref]
+    set modelled [model::figures [model::differential $rows] $length $cycles [expr {$length - $cycles}] [list 1 [expr {$length / 2}]]]
+    bench::report short_image_transistors_dbc [dict get $transistors image_dbc]
+    bench::report short_image_model_dbc [dict get $modelled image_dbc]
+    bench::report short_sfdr_transistors_dbc [dict get $transistors sfdr_dbc]
+    bench::report short_sfdr_model_dbc [dict get $modelled sfdr_dbc]
+    bench::report short_sample_errors [dict get $transistors sample_errors]
+    bench::report spur_distance_dbc [model::spur_distance [dict get $transistors samples] \
+        [model::differential $rows] $cycles 1 [expr {$length / 2}]]
+    bench::report image_error_db [expr {abs([dict get $modelled image_dbc] - [dict get $transistors image_dbc])}]
+    bench::report spur_error_db [expr {abs([dict get $modelled sfdr_dbc] - [dict get $transistors sfdr_dbc])}]
+
+    # long records with mismatch draws
+    dict for {name value} $long_figures {
+        bench::report $name $value
+    }
     dict for {name value} $dc_extra {
         if {$name ne "cpu"} {
             bench::report $name $value

@@ -33,6 +33,8 @@ and `tclsh crossings/table.tcl` writes the table below from their logs.
 Every run below was made on commit 5565329 (bits 6 and 7 of two and four switch pairs, the array
 extracted from `build/cs_array.gds`), with `make crossings`' commands above, six simulations at a
 time, on 23 December 2026. All 34 runs ended with exit code 0.
+Commit 5565329 was a development commit folded into 9c1594a; it is not in this repository's
+history, and the crossings have not been run again on 9c1594a.
 
 Each cell is the worst figure over the run's samples, with signoff's verdict for a row; other
 figures are printed by the bench (least..greatest over the samples). Every figure is schematic.
