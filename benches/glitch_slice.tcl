@@ -39,10 +39,6 @@ foreach {b units} $bits {
 lappend codes 0
 set stop [expr {$first + ([llength $codes] - 0.5) * $period}]
 
-proc pwl {points} {
-    return "pwl([join $points { }])"
-}
-
 set lines {}
 lappend lines "* glitch slice at $corner" {*}[slice::models $mos $res $cap] \
     ".include $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
@@ -53,27 +49,10 @@ lappend lines "* glitch slice at $corner" {*}[slice::models $mos $res $cap] \
 # master: 16 units as diode, 16 x 98.04 nA drawn out by the bench
 lappend lines "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 1.5686u"
 # clock through a kit buffer, 100 ps source edges, one 24 MHz phase
-set points {0 0}
-for {set k 0} {$first + $k * $period < $stop} {incr k} {
-    set r [expr {$first + $k * $period}]
-    set f [expr {$r + $period / 2}]
-    lappend points [format %.4fn [expr {$r - 0.05}]] 0 [format %.4fn [expr {$r + 0.05}]] {{vdd}}
-    lappend points [format %.4fn [expr {$f - 0.05}]] {{vdd}} [format %.4fn [expr {$f + 0.05}]] 0
-}
-lappend lines "vclk clksrc 0 [pwl $points]" "xckbuf ck clksrc vddd 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
+lappend lines "vclk clksrc 0 [slice::pwl [slice::clock_points $first $period $stop]]" "xckbuf ck clksrc vddd 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
 set held {}
 foreach {b units} $bits {
-    set points {0 0}
-    set level 0
-    for {set n 1} {$n < [llength $codes]} {incr n} {
-        set next [expr {([lindex $codes $n] >> $b) & 1}]
-        if {$next == $level} continue
-        set t [expr {$first + $n * $period - $period / 2}]
-        lappend points [format %.4fn [expr {$t - 0.05}]] [expr {$level ? "{vdd}" : 0}] \
-            [format %.4fn [expr {$t + 0.05}]] [expr {$next ? "{vdd}" : 0}]
-        set level $next
-    }
-    lappend lines "vd$b dsrc$b 0 [pwl $points]" "xdbuf$b d$b dsrc$b vddd 0 sg13g2_buf_1"
+    lappend lines "vd$b dsrc$b 0 [slice::pwl [slice::data_points $codes $b $first $period]]" "xdbuf$b d$b dsrc$b vddd 0 sg13g2_buf_1"
     lappend lines "xu$b s$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=$units"
     lappend lines "xcws$b s$b vdda cparasitic c=[dict get $wire $b]"
     lappend lines "xc$b vdda 0 vddd 0 d$b ck s$b ioutp ioutn sw_cell[expr {[dict get $pairs $b] == 1 ? "" : [dict get $pairs $b]}]"

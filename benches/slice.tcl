@@ -1,5 +1,6 @@
-# Shared parts of the design-aid decks (glitch_slice.tcl, msb_slice.tcl): the kit's corners as
-# these decks name them, the run folder with its .spiceinit, the ngspice run and its printed values.
+# Shared parts of the switch-slice decks: the kit's corners as the design-aid decks
+# (glitch_slice.tcl, msb_slice.tcl) name them, the run folder with its .spiceinit, the ngspice run
+# and its printed values, and the slice stimulus that the model bench's slice shares.
 
 namespace eval slice {
     variable kit $::env(PDK_ROOT)/ihp-sg13g2
@@ -65,4 +66,37 @@ proc slice::value {log name} {
         error "no value of $name in the log"
     }
     return $value
+}
+
+# PWL points of the slice's clock source, in ns: one 24 MHz phase (period in ns) rising at first,
+# first + period, ... up to stop, 100 ps source edges
+proc slice::clock_points {first period stop} {
+    set points {0 0}
+    for {set k 0} {$first + $k * $period < $stop} {incr k} {
+        set r [expr {$first + $k * $period}]
+        set f [expr {$r + $period / 2}]
+        lappend points [format %.4fn [expr {$r - 0.05}]] 0 [format %.4fn [expr {$r + 0.05}]] {{vdd}}
+        lappend points [format %.4fn [expr {$f - 0.05}]] {{vdd}} [format %.4fn [expr {$f + 0.05}]] 0
+    }
+    return $points
+}
+
+# PWL points of bit b's data source for a list of codes, one a period: each change half a period
+# before the capture edge of its code, 100 ps source edges
+proc slice::data_points {codes b first period} {
+    set points {0 0}
+    set level 0
+    for {set n 1} {$n < [llength $codes]} {incr n} {
+        set next [expr {([lindex $codes $n] >> $b) & 1}]
+        if {$next == $level} continue
+        set t [expr {$first + $n * $period - $period / 2}]
+        lappend points [format %.4fn [expr {$t - 0.05}]] [expr {$level ? "{vdd}" : 0}] \
+            [format %.4fn [expr {$t + 0.05}]] [expr {$next ? "{vdd}" : 0}]
+        set level $next
+    }
+    return $points
+}
+
+proc slice::pwl {points} {
+    return "pwl([join $points { }])"
 }

@@ -8,6 +8,7 @@ source [file join $model_folder .. benches common.tcl]
 source [file join $model_folder .. benches codes.tcl]
 source [file join $model_folder .. benches spectrum.tcl]
 source [file join $model_folder .. benches array.tcl]
+source [file join $model_folder .. benches slice.tcl]
 
 namespace eval modelbench {
     variable phases 4
@@ -160,28 +161,11 @@ proc modelbench::slice_deck {vdd} {
     set lines [list "* model parameters: switch cell settling and glitch, one sub-DAC" [bench::preamble {spice/sw_cell.spice}] \
         "vdda vdda 0 {vdd}" "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
         "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 [expr {16 * $unit}]"]
-    set points {0 0}
-    for {set k 0} {$first + $k * $period < $stop} {incr k} {
-        set r [expr {$first + $k * $period}]
-        set f [expr {$r + $period / 2}]
-        lappend points [format %.4fn [expr {$r - 0.05}]] 0 [format %.4fn [expr {$r + 0.05}]] {{vdd}}
-        lappend points [format %.4fn [expr {$f - 0.05}]] {{vdd}} [format %.4fn [expr {$f + 0.05}]] 0
-    }
-    lappend lines "vclk clksrc 0 pwl([join $points { }])" "xckbuf ck clksrc vstim 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
+    lappend lines "vclk clksrc 0 [slice::pwl [slice::clock_points $first $period $stop]]" "xckbuf ck clksrc vstim 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
     set held {}
     for {set b 0} {$b < $bits} {incr b} {
-        set points {0 0}
-        set level 0
-        for {set n 1} {$n < [llength $codes]} {incr n} {
-            set next [expr {([lindex $codes $n] >> $b) & 1}]
-            if {$next == $level} continue
-            set t [expr {$first + $n * $period - $period / 2}]
-            lappend points [format %.4fn [expr {$t - 0.05}]] [expr {$level ? "{vdd}" : 0}] \
-                [format %.4fn [expr {$t + 0.05}]] [expr {$next ? "{vdd}" : 0}]
-            set level $next
-        }
         set cell [expr {[lindex $pairs $b] == 1 ? "sw_cell" : "sw_cell[lindex $pairs $b]"}]
-        lappend lines "vd$b dsrc$b 0 pwl([join $points { }])" "xdbuf$b d$b dsrc$b vstim 0 sg13g2_buf_1" \
+        lappend lines "vd$b dsrc$b 0 [slice::pwl [slice::data_points $codes $b $first $period]]" "xdbuf$b d$b dsrc$b vstim 0 sg13g2_buf_1" \
             "xu$b s$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=[expr {1 << $b}]" \
             "xc$b vdda 0 vddd 0 d$b ck s$b ioutp ioutn $cell"
         foreach {node level} {m 0 mb 1 s 0 sb 1} {
