@@ -8,10 +8,10 @@ R23). Two cases of our own were added after the first cut (X1, X2). Each row giv
 its severity, the fix (or why there is none), the test or run that covers it, and where it stands.
 Open parts are also rows of ``signoff/pending``, which CI prints.
 
-Commits named in this table other than 44b6cec to c2fb569 and 9c1594a (a0516ec, 5565329, 324915f, 7f4dafe,
-6a46f2d, e4068d5) were development commits folded into 9c1594a when the work landed; they are not in
-this repository's history, and their runs cannot be repeated from it. Their figures are kept as
-the record of the run that made them.
+Commits named in this table other than 44b6cec to c2fb569 and 9c1594a (9a21b87, a0516ec, 5565329,
+324915f, 7f4dafe, 20d6b04, 6a46f2d, ced4d2b, e4068d5) were development commits folded into 9c1594a
+when the work landed; they are not in this repository's history, and their runs cannot be repeated
+from it. Their figures are kept as the record of the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,9 @@ the record of the run that made them.
      - Each block's shortest bench at ss/1.08 V/105 C, ff/1.32 V/-40 C, sf, fs, and passives
        against transistors, from a configuration outside ``signoff/``.
      - ``make crossings``; the table in ``doc/crossings.md``
-     - partly run: ``doc/crossings.md``
+     - closed: all 34 runs of ``make crossings`` (commit 5565329) ended with exit code 0, and every
+       row with a limit is met at every crossing (62 results, ``doc/crossings.md``); not rerun on
+       9c1594a
    * - R17
      - The pending list held a garbled row and duplicate keys, and the documents sat in two folders.
      - low

@@ -7,6 +7,7 @@
 package require csv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl datasheet.tcl]
 if {[llength $argv] < 2 || [llength $argv] % 2} {
     error "usage: tclsh doc/results.tcl VALUES_CSV RUN_NAME ?VALUES_CSV RUN_NAME ...?"
 }
@@ -70,7 +71,15 @@ foreach {values_path run_name} $argv {
     }
 }
 
-set table [list "| row | limit | tt | ss_cold | ff_hot | unit | view | run |" "|---|---|---|---|---|---|---|---|"]
+# the view each row's figure comes from, as the datasheet names it (extracted array, schematic,
+# layout, model, RTL, routed logic), beside signoff's own tag of the run
+set config [datasheet::configuration $root]
+set design_views [dict create]
+foreach row [dict get $config rows] {
+    dict set design_views [dict get $row name] [datasheet::view $row [dict get $config benches]]
+}
+
+set table [list "| row | limit | tt | ss_cold | ff_hot | unit | view | signoff's tag | run |" "|---|---|---|---|---|---|---|---|---|"]
 foreach spec $rows {
     set name [dict get $spec name]
     set limit [string trim "[expr {[dict get $spec min] ne "" ? "at least [dict get $spec min]" : ""}] [expr {[dict get $spec max] ne "" ? "at most [dict get $spec max]" : ""}]"]
@@ -85,14 +94,15 @@ foreach spec $rows {
         lappend cells [expr {[dict exists $worst [list $name $corner]] ? [format %.4g [dict get $worst [list $name $corner]]] : "-"}]
     }
     if {[dict exists $views $name]} {
-        set view [dict get $views $name]
+        set tag [dict get $views $name]
     } elseif {[regexp {^(model|logic|flow)\.} [dict get $spec figure]]} {
-        set view "not built"
+        set tag "not built"
     } else {
-        set view "no figure"
+        set tag "no figure"
     }
+    set view [expr {[dict exists $design_views $name] ? [dict get $design_views $name] : "-"}]
     set run [expr {[dict exists $runs $name] ? [dict get $runs $name] : "-"}]
-    lappend table "| $name | $limit | [join $cells { | }] | [dict get $spec unit] | $view | $run |"
+    lappend table "| $name | $limit | [join $cells { | }] | [dict get $spec unit] | $view | $tag | $run |"
 }
 
 set readme [read_text [file join $root README.md]]

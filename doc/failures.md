@@ -3,10 +3,10 @@
 Each failure met while building clofold, with its cause and the fix. Figures are schematic
 simulations at the corner named.
 
-Commits named here other than 44b6cec to c2fb569 and 9c1594a (a0516ec, 5565329, 324915f, 7f4dafe,
-6a46f2d, e4068d5) were development commits folded into 9c1594a when the work landed; they are not in
-this repository's history, and their runs cannot be repeated from it. Their figures are kept as
-the record of the run that made them.
+Commits named here other than 44b6cec to c2fb569 and 9c1594a (9a21b87, a0516ec, 5565329, 324915f,
+7f4dafe, 20d6b04, 6a46f2d, ced4d2b, e4068d5) were development commits folded into 9c1594a when the
+work landed; they are not in this repository's history, and their runs cannot be repeated from it.
+Their figures are kept as the record of the run that made them.
 
 ## Bias chain
 
