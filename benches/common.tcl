@@ -92,6 +92,61 @@ proc bench::ngspice_stop {jobs} {
     }
 }
 
+# The switch-cell latches of the whole macro at a code: sw_cell (p, b) is xdut.xcell{p}_{b}, and its
+# sw_ff holds a bit in master m and slave s, with mb and sb their complements. Returns the .ic
+# settings that hold every latch at the code while the operating point is found (a .nodeset was not
+# enough: the slave latches of sub-DACs 2 and 3, whose clock is low then, came out metastable with
+# Q = QB = 0.88 VDDD), the vectors Q and QB of every cell to save, and their t = 0 prints.
+proc bench::latch_hold {code vdd} {
+    set ic {}
+    set saves {}
+    set prints {}
+    for {set p 0} {$p < 4} {incr p} {
+        for {set b 0} {$b < 8} {incr b} {
+            set bit [expr {($code >> $b) & 1}]
+            set cell xdut.xcell${p}_$b
+            foreach {node level} [list m $bit mb [expr {!$bit}] s $bit sb [expr {!$bit}]] {
+                lappend ic "v($cell.xff.$node)=[expr {$level ? $vdd : 0}]"
+            }
+            foreach node {q qb} {
+                lappend saves "v($cell.$node)"
+                lappend prints "print v($cell.$node)\[0\]"
+            }
+        }
+    }
+    return [dict create ic $ic saves $saves prints $prints]
+}
+
+# The whole-macro transient body (a deck that includes benches/macro_tran.sp, or that file) with
+# its placeholders filled: the latches' Q and QB saved and printed at t = 0
+proc bench::latch_body {body hold} {
+    return [string map [list @latches@ [join [dict get $hold saves] { }] \
+        @latchprint@ [join [dict get $hold prints] \n]] $body]
+}
+
+# Fails the run if any Q or QB printed at t = 0 lies between 20 % and 80 % of VDDD, or a Q equals
+# its QB
+proc bench::latch_check {log hold vdd} {
+    set midrail {}
+    foreach {q qb} [dict get $hold prints] {
+        set values {}
+        foreach line [list $q $qb] {
+            set name [lindex $line 1]
+            set value [printed $log $name]
+            lappend values $value
+            if {$value > 0.2 * $vdd && $value < 0.8 * $vdd} {
+                lappend midrail "$name = $value"
+            }
+        }
+        if {abs([lindex $values 0] - [lindex $values 1]) < 0.6 * $vdd} {
+            lappend midrail "[lindex $q 1] and [lindex $qb 1] not complementary"
+        }
+    }
+    if {[llength $midrail]} {
+        error "latches undecided at t = 0: [join $midrail {, }]"
+    }
+}
+
 # ngspice's `print` lines name = value of a log, by name
 proc bench::printed {text name} {
     set pattern [string map {( \\( ) \\) . \\. [ \\[ ] \\] + \\+ * \\*} [string tolower $name]]

@@ -16,16 +16,6 @@ set folder [bench::setting DIR]
 cd $folder
 set vdd [bench::setting VDD]
 
-# sw_cell instance names in clofold and the latch nodes of sw_ff holding a bit: master m and
-# slave s follow the bit, mb and sb are their complements
-proc cell_path {p b} {
-    return xdut.xcell${p}_$b
-}
-
-proc sw_ff_levels {bit} {
-    return [list m $bit mb [expr {!$bit}] s $bit sb [expr {!$bit}]]
-}
-
 # Expand the deck's own includes, so that one file holds the run
 proc expand {path} {
     set lines {}
@@ -59,59 +49,23 @@ if {![regexp {(?m)^\* codes: (.*)$} [bench::read $include] -> committed] || $com
     error "$include is not what benches/codes.tcl writes: run `tclsh benches/codes.tcl`"
 }
 
-# every latch of the switch cells held at the first code while the operating point is found (.ic;
-# a .nodeset was not enough: the slave latches of sub-DACs 2 and 3, whose clock is low then, came
-# out metastable with Q = QB = 0.88 VDDD), and the t = 0 print of Q and QB
-set first [lindex $record 0]
-set held_latches {}
-set saves {}
-set prints {}
-for {set p 0} {$p < 4} {incr p} {
-    for {set b 0} {$b < 8} {incr b} {
-        set bit [expr {($first >> $b) & 1}]
-        set cell [cell_path $p $b]
-        foreach {node level} [sw_ff_levels $bit] {
-            lappend held_latches "v($cell.xff.$node)=[expr {$level ? $vdd : 0}]"
-        }
-        foreach node {q qb} {
-            lappend saves "v($cell.$node)"
-            lappend prints "print v($cell.$node)\[0\]"
-        }
-    }
-}
-
-set body [expand $deck_path]
-set body [string map [list @latches@ [join $saves { }] @latchprint@ [join $prints \n]] $body]
+# every latch of the switch cells held at the first code while the operating point is found, and
+# the t = 0 print of Q and QB (bench::latch_hold)
+set hold [bench::latch_hold [lindex $record 0] $vdd]
+set body [bench::latch_body [expand $deck_path] $hold]
 set deck [file join $folder record.sp]
 bench::write $deck [join [list "* [file tail $deck_path] at [bench::setting CORNER]" \
     [bench::preamble] \
     ".param tstop=[format %.6e $stop]" \
     [bench::trim_sources $word] \
     ".include $include" \
-    ".ic [join $held_latches { }]" \
+    ".ic [join [dict get $hold ic] { }]" \
     $body ".end"] \n]
 file delete -force record.txt
 set log [bench::ngspice $deck]
 
 # a Q or QB between 20 % and 80 % of VDDD at t = 0, or a Q equal to its QB, voids the run
-set midrail {}
-foreach {q qb} $prints {
-    set values {}
-    foreach line [list $q $qb] {
-        set name [lindex $line 1]
-        set value [bench::printed $log $name]
-        lappend values $value
-        if {$value > 0.2 * $vdd && $value < 0.8 * $vdd} {
-            lappend midrail "$name = $value"
-        }
-    }
-    if {abs([lindex $values 0] - [lindex $values 1]) < 0.6 * $vdd} {
-        lappend midrail "[lindex $q 1] and [lindex $qb 1] not complementary"
-    }
-}
-if {[llength $midrail]} {
-    error "latches undecided at t = 0: [join $midrail {, }]"
-}
+bench::latch_check $log $hold $vdd
 
 set capture {apply {{n p} {codes::clock_edge [codes::capture_edge $n $p]}}}
 if {$kind eq "sine"} {

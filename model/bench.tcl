@@ -246,29 +246,20 @@ proc modelbench::slice_parameters {log steps} {
 }
 
 # The short record on transistors: the whole macro at trim word 16, as the sine bench runs it.
-# transistor_deck writes transistors.sp, transistor_record reads the run.
+# transistor_deck writes transistors.sp and returns it with its latch hold (bench::latch_hold),
+# transistor_record reads the run.
 proc modelbench::transistor_deck {vdd codes first length} {
     set include [file join [pwd] codes_short.inc]
     codes::write_include $include $codes "Model bench's short record." [codes::stop_time [expr {$first + $length}]]
-    set held {}
-    set first_code [lindex $codes 0]
-    for {set p 0} {$p < 4} {incr p} {
-        for {set b 0} {$b < 8} {incr b} {
-            set bit [expr {($first_code >> $b) & 1}]
-            foreach {node level} [list m $bit mb [expr {!$bit}] s $bit sb [expr {!$bit}]] {
-                lappend held "v(xdut.xcell${p}_$b.xff.$node)=[expr {$level ? $vdd : 0}]"
-            }
-        }
-    }
-    set body [bench::read [file join $::root benches macro_tran.sp]]
-    set body [string map [list @latches@ "" @latchprint@ ""] $body]
+    set hold [bench::latch_hold [lindex $codes 0] $vdd]
+    set body [bench::latch_body [bench::read [file join $::root benches macro_tran.sp]] $hold]
     set deck [file join [pwd] transistors.sp]
     bench::write $deck [join [list "* model bench's short record at [bench::setting CORNER]" [bench::preamble] \
         "vdda vdda 0 {vdd}" \
         ".param tstop=[format %.6e [codes::stop_time [expr {$first + $length}]]]" \
-        [bench::trim_sources $trim::reset_word] ".include $include" ".ic [join $held { }]" $body ".end"] \n]
+        [bench::trim_sources $trim::reset_word] ".include $include" ".ic [join [dict get $hold ic] { }]" $body ".end"] \n]
     file delete -force record.txt
-    return $deck
+    return [list $deck $hold]
 }
 
 proc modelbench::transistor_record {log vdd codes first length points} {
@@ -337,7 +328,8 @@ proc modelbench::main {} {
     set decks [list dc [dc_deck $vdd $vref] clock clock.sp slice slice.sp transistors ""]
     set start [phase_deck $vdd]
     set steps [slice_deck $vdd]
-    dict set decks transistors [transistor_deck $vdd $codes $before $length]
+    lassign [transistor_deck $vdd $codes $before $length] deck hold
+    dict set decks transistors $deck
     set jobs [dict create]
     if {[catch {
         dict for {name deck} $decks {
@@ -358,8 +350,10 @@ proc modelbench::main {} {
         set binary [model::build $folder $phases $bits]
         # the long records run while the transistors' record is still going
         set long_figures [long_records $binary $folder $params $sigma $vref]
-        set transistors [transistor_record [bench::ngspice_finish [dict get $jobs transistors]] \
-            $vdd $codes $before $length $points]
+        set log [bench::ngspice_finish [dict get $jobs transistors]]
+        # as in the sine bench: a latch undecided at t = 0 voids the record
+        bench::latch_check $log $hold $vdd
+        set transistors [transistor_record $log $vdd $codes $before $length $points]
         dict unset jobs transistors
     } message options]} {
         bench::ngspice_stop [dict values $jobs]

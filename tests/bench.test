@@ -49,4 +49,63 @@ test stop {a run still going is stopped, and no process is left} {
     lmap id $pids {file exists /proc/$id}
 } 0
 
+# a log of the t = 0 prints with every Q and QB as the hold puts them, changed by `changes`
+proc latch_log {hold vdd {changes {}}} {
+    set lines {}
+    foreach line [dict get $hold prints] {
+        set name [lindex $line 1]
+        lappend lines "$name = [expr {[dict exists $changes $name] ? [dict get $changes $name] : 0.0}]"
+    }
+    return [join $lines \n]
+}
+
+test latch-hold {the hold sets each cell's latch to its bit of the code} {
+    set hold [bench::latch_hold 0x81 1.2]
+    set ic [dict get $hold ic]
+    list [llength $ic] [llength [dict get $hold saves]] [llength [dict get $hold prints]] \
+        [lindex $ic 0] [lindex $ic 1] [lindex $ic 4] [lindex $ic 28]
+} {128 64 64 v(xdut.xcell0_0.xff.m)=1.2 v(xdut.xcell0_0.xff.mb)=0 v(xdut.xcell0_1.xff.m)=0 v(xdut.xcell0_7.xff.m)=1.2}
+
+test latch-body {the placeholders of the transient body are filled} {
+    set hold [bench::latch_hold 0 1.2]
+    set body [bench::latch_body "save v(ioutp) @latches@\nrun\n@latchprint@" $hold]
+    list [regexp {@} $body] [regexp -all {print v\(xdut\.xcell} $body] [lindex [split $body \n] 0 2]
+} {0 64 v(xdut.xcell0_0.q)}
+
+# Q high and QB low for every cell, as a decided latch leaves them
+proc decided {hold vdd} {
+    set values {}
+    foreach {q qb} [dict get $hold prints] {
+        dict set values [lindex $q 1] $vdd
+        dict set values [lindex $qb 1] 0.0
+    }
+    return $values
+}
+
+test latch-check-pass {decided latches pass} {
+    set hold [bench::latch_hold 0 1.2]
+    bench::latch_check [latch_log $hold 1.2 [decided $hold 1.2]] $hold 1.2
+} {}
+
+test latch-check-midrail {a Q at mid-rail fails the run} {
+    set hold [bench::latch_hold 0 1.2]
+    set values [decided $hold 1.2]
+    dict set values {v(xdut.xcell2_5.q)[0]} 0.6
+    list [catch {bench::latch_check [latch_log $hold 1.2 $values] $hold 1.2} message] \
+        [string match {*xcell2_5.q)*0*= 0.6*} $message]
+} {1 1}
+
+test latch-check-equal {a Q equal to its QB fails the run} {
+    set hold [bench::latch_hold 0 1.2]
+    set values [decided $hold 1.2]
+    dict set values {v(xdut.xcell3_7.qb)[0]} 1.2
+    list [catch {bench::latch_check [latch_log $hold 1.2 $values] $hold 1.2} message] \
+        [string match {*not complementary*} $message]
+} {1 1}
+
+test latch-check-missing {a log without the prints fails the run} {
+    set hold [bench::latch_hold 0 1.2]
+    catch {bench::latch_check "no prints here" $hold 1.2}
+} 1
+
 cleanupTests

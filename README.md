@@ -150,7 +150,9 @@ Every input of the whole-macro benches reaches the macro through a kit buffer (`
 PWL sources with 100 ps edges; codes come from `benches/codes.tcl`, whose output
 (`benches/codes_sine.inc`, `benches/codes_bits.inc`) is committed and checked by the benches.
 The switch-cell latches are held at the first code while the operating point is found, and a run with
-any Q or QB between 20 % and 80 % of VDDD at t = 0, or with Q equal to QB, fails.
+any Q or QB between 20 % and 80 % of VDDD at t = 0, or with Q equal to QB, fails (`bench::latch_hold`
+and `bench::latch_check` in `benches/common.tcl`, for the sine, ripple and bits records and the
+model bench's short record alike).
 
 `sample_errors` counts, of the 256 quarter-sample instants, those whose IOUTP - IOUTN is more than
 one LSB off I_FS (2 s/255 - 1), where s is the staircase of the four sub-DACs' codes and I_FS the
