@@ -47,7 +47,9 @@ D = 1 steers a bit's current to IOUTP (QB drives SP_N), so code 255 puts full sc
 
 Worst figure of every row at each corner, over every mismatch sample where the row has them, from
 the clean-clone `.ci/run` of commit 6daf811 (4575 s, 76 minutes of wall time on 8 cores, exit 0:
-clofold SIGNOFF PASS with 34 of 34 rows and 3 of 3 planted faults, cs_array SIGNOFF PASS). The view
+clofold SIGNOFF PASS with 34 of 34 rows and 3 of 3 planted faults, cs_array SIGNOFF PASS). The
+clean-clone CI run of d71b28d (4706 s, exit 0, both SIGNOFF PASS) gave every value of both
+values.csv files to the last digit again. The view
 column says what made each figure: "extracted array" where the bench lists cs_array (sine, ripple,
 bits, linearity, trim, trim_settle, startup), with the array extracted from `build/cs_array.gds`
 and the other blocks from their schematics; "schematic" where the bench holds no drawn block (opamp,
@@ -270,7 +272,9 @@ CPU time of each whole-macro run with the array extracted, in the CI run of comm
 (`.ci/run` on a clean clone, 8 cores, 4575 s of wall time; clofold's rows 3417 s and its three
 planted faults 902 s): sine 1461 s at tt, 2731 s at ss_cold, 1522 s at ff_hot; ripple 1513, 2681
 and 1473 s; bits 513, 928 and 509 s; the model bench's four ngspice runs 1275, 1750 and 1171 s, of
-which the short transistor record 613, 864 and 554 s. The model bench runs its four ngspice decks
+which the short transistor record 613, 864 and 554 s. The same runs' CPU time moves by up to a
+fifth between CI runs of the same decks: in the CI run of d71b28d (4706 s of wall time, rows 3681 s,
+faults 806 s) the sine took 1787, 3063 and 1789 s. The model bench runs its four ngspice decks
 side by side (one thread each) and its long records while the transistor record runs, so the PH3
 fault's rerun of the model bench at three corners took 902 s of wall time, against 1829 s in the
 CI run of a development commit (e4068d5, the same circuits and benches with the model bench's runs
