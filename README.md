@@ -213,7 +213,8 @@ agrees with the transistors' within 0.02 / 0.11 / 0.01 dB, the largest in-band s
 -56.6 dBc of the carrier (`spur_distance_dbc`). The long records give at worst -42.16 / -42.16 /
 -42.13 dBc of image and 54.44 / 54.41 / 54.43 dBc of SFDR over the 16 draws, and -40.94 / -40.94 /
 -40.90 dBc of image at 2 MHz. The 2 MHz record on transistors (`make sine-2mhz`, 5 cycles in 60
-samples, `signoff sim` at tt, array extracted, 1662 CPU seconds) gives -40.93 dBc of image and
+samples, `signoff sim` at tt on a development commit folded into 9c1594a, array extracted, 1662 CPU
+seconds, not rerun since) gives -40.93 dBc of image and
 54.36 dBc of SFDR, within 0.01 dB of the model's image at tt. The spur agreement at ss_cold is close to its 2 dB: the short record's
 largest spur (-58 dBc) is its codes' own quantisation, so small phase differences between two
 spurs of nearly equal size move it, while the spectra themselves agree within -65 dBc. The slice
@@ -261,7 +262,7 @@ and are left out of the count.
 | hold slack | 0.19 ns | fast corner, shift register |
 | block | 42 flip-flops, 144.6 x 144.6 um die | 39 % utilisation after repair buffers |
 
-From `signoff sim` at the commit that added the logic: the logic bench took 26 s of wall time
+From `signoff sim` on 6a07828, the development commit that added the logic (folded into 9c1594a): the logic bench took 26 s of wall time
 (27 CPU seconds, nearly all Verilator's build), the flow 123 s (172 CPU seconds, two threads). The
 planted fault `tests/faults/trim_reset_zero.patch` (trim register reset to word 0) fails 7 of the
 38 checks.

@@ -240,7 +240,7 @@ the same code that the trim and whole-macro benches run:
    termination after each TRIM write.
 2. After every TRIM write, wait 150 us (`trim::settle_us`) before reading. A write from 16 to 24
    settles to 0.1 % of its step in at most 88.6 us (ss_cold; 84.4 us at tt, 79.5 us at ff_hot;
-   time constant 11.5 to 12.8 us, trim_settle bench, `signoff sim`, extracted array), and a
+   time constant 11.5 to 12.8 us, trim_settle bench, CI run of d71b28d, extracted array), and a
    reading taken 10 us after the write sees only about 0.56 of the step, so the step of point 4
    would fall outside its window and a good part would fail. Each word is read once; a word read before is
    not written again.
@@ -334,7 +334,8 @@ with ideal parameters), written by `tclsh doc/model_sweeps.tcl RUN_FOLDER RUN_NA
 ![Model: first image against excitation frequency](model_image.png)
 
 At the top of the range, a 2 MHz record on transistors (5 cycles in 60 samples, `make sine-2mhz`,
-`signoff sim` at tt, extracted array) gives -40.93 dBc of first image at 22 MHz and 54.36 dBc of
+`signoff sim` at tt on a development commit folded into 9c1594a, not rerun since, extracted array)
+gives -40.93 dBc of first image at 22 MHz and 54.36 dBc of
 in-band SFDR; the model gives -40.94 dBc at tt and at worst -40.94 dBc over its corners and 16
 mismatch draws (model_image_2mhz row).
 
