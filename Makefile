@@ -8,18 +8,22 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs sine-2mhz model logic flow
 
+# Every target that simulates first builds the layouts that the configurations list (signoff reads
+# every cell's layout when it loads a configuration, whichever bench runs).
+LAYOUTS := build/cs_array.gds
+
 # the sine bench at one corner, with its figures
-sim:
+sim: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
 
 # any one bench: make bench BENCH=opamp CORNER=ss_cold
-bench:
+bench: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the control logic: its bench around the model and reset test, then its ORFS flow
-logic:
+logic: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt
-flow:
+flow: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 unit:
@@ -27,9 +31,32 @@ unit:
 
 test: unit layout signoff
 
-# every configuration in signoff/ (the *.limits.toml files are included, not run)
-signoff: layout
-	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
+# Every configuration in signoff/ (the *.limits.toml files are included, not run), side by side.
+# Every bench runs one simulation process at a time, so a configuration's -j is the number of
+# simulations it runs at once, and the -j of all of them adds up to the cores this process may use
+# (nproc follows taskset): one core for each short configuration, the rest for clofold's rows.
+# Each run's output goes to build/signoff-NAME.log and is printed when it ends; the target fails if
+# any run fails.
+NPROC := $(shell nproc)
+SHORT_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+MAIN_JOBS := $(shell n=$$(( $(NPROC) - $(words $(SHORT_CONFIGS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
+jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),1)
+log_of = build/signoff-$(basename $(notdir $(1))).log
+# one configuration in the background, its exit code and wall time at the end of its log
+run_config = ( start=$$(date +%s); $(SIGNOFF) run $(1) -j $(call jobs_of,$(1)) > $(call log_of,$(1)) 2>&1; \
+	code=$$?; echo "$(1): exit $$code after $$(( $$(date +%s) - start )) s" >> $(call log_of,$(1)); exit $$code ) & \
+	pids="$$pids $$!:$(call log_of,$(1))";
+
+signoff: $(LAYOUTS)
+	@mkdir -p build
+	@echo "signoff: $(foreach c,$(CONFIGS),$(c) with -j $(call jobs_of,$(c));) $(NPROC) cores"
+	@pids=""; $(foreach c,$(CONFIGS),$(call run_config,$(c))) \
+	status=0; \
+	for pair in $$pids; do \
+		wait $${pair%%:*} || status=1; \
+		cat $${pair#*:}; echo; \
+	done; \
+	exit $$status
 
 # the drawn array, from the map of tcl/array_map.tcl; the GDS stays in build/
 layout: build/cs_array.gds
@@ -55,15 +82,15 @@ clean:
 	rm -rf build spec
 
 # the full 256-code sweep at one corner, nominal devices; not part of CI
-linearity-full:
+linearity-full: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) linearity_full --corner $(CORNER) --samples 0
 
 # the 2 MHz record on transistors at one corner; not part of CI
-sine-2mhz: layout
+sine-2mhz: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) sine_2mhz --corner $(CORNER)
 
 # the model bench at one corner
-model: layout
+model: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # README plots from the last `make sim` (needs gnuplot)

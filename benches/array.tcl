@@ -85,7 +85,7 @@ proc csbench::op_points {header codes} {
         file delete -force op_$code.txt
     }
     bench::write op.sp [join [list "* cs_array extracted, DC points at trim word $trim::reset_word" $header [netlist] \
-        "vcode code 0 0" \
+        "vcode code 0 0" [bench::dc_options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         {*}$control "rusage" ".endc" ".end"] \n]
     set log [bench::ngspice op.sp]

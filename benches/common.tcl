@@ -299,7 +299,7 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
 # sink's gate voltage (the trim characteristic's deck checks its mismatch draws against it)
 proc bench::write_trim_deck {header path word} {
     write $path [join [list "* full scale at trim word $word" $header [dc_netlist $word] \
-        "vcode code 0 255" \
+        "vcode code 0 255" [dc_options] \
         ".control" "set num_threads=1" "op" "let ifs = v(ioutp) / 1000" "print ifs" "let sink_gate = v(xbias.xtr.ns)" "print sink_gate" "rusage" ".endc" ".end"] \n]
 }
 
@@ -309,6 +309,16 @@ proc bench::trim_here {folder {header {}}} {
         set header [preamble spice/bias_gen.spice]
     }
     return [trim::search [list trim::ngspice_measure $folder [list bench::write_trim_deck $header]]]
+}
+
+# The operating points of the DC decks start with gmin stepping. From zero, ngspice's plain Newton
+# start does not converge on this netlist: every point of the linearity and trim decks fell back to
+# dynamic gmin stepping after it. Skipping it took the untrimmed linearity deck at tt from 38.6 to
+# 21.5 CPU seconds, and the six decks of linearity sample 1 at ss_cold from 123 to 109 s (signoff
+# sim, other work on the machine); the group currents agree within 2e-5 LSB and DNL and INL to their
+# sixth digit (ss_cold samples 1 and 2).
+proc bench::dc_options {} {
+    return ".option noopiter"
 }
 
 proc bench::report {name value} {

@@ -36,7 +36,7 @@ proc sweep {name word codes} {
         file delete -force ${name}_$code.txt
     }
     bench::write $name.sp [join [list "* DC points at trim word $word" $header [bench::dc_netlist $word "{vdd}" 1] \
-        "vcode code 0 0" \
+        "vcode code 0 0" [bench::dc_options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         {*}$control "rusage" ".endc" ".end"] \n]
     set log [bench::ngspice $name.sp]

@@ -37,15 +37,15 @@ file delete -force $work
 file mkdir $work
 
 # self-checking bench around the model
-run [file join $work verilator.log] nice -n 19 verilator --binary --timing --timescale 1ns/1ps \
+run [file join $work verilator.log] verilator --binary --timing --timescale 1ns/1ps \
     -Wno-fatal --build-jobs 1 --top-module logic_bench --Mdir [file join $work obj] -o logic_bench \
     $ctrl $model [file join $root benches logic_bench.sv]
-run [file join $work bench.log] nice -n 19 [file join $work obj logic_bench] +clofold_params=$params
+run [file join $work bench.log] [file join $work obj logic_bench] +clofold_params=$params
 
 # reset test alone
-run [file join $work iverilog.log] nice -n 19 iverilog -g2012 -o [file join $work reset.vvp] \
+run [file join $work iverilog.log] iverilog -g2012 -o [file join $work reset.vvp] \
     $ctrl [file join $root benches logic_reset.sv]
-run [file join $work reset.log] nice -n 19 vvp -n [file join $work reset.vvp]
+run [file join $work reset.log] vvp -n [file join $work reset.vvp]
 
 if {[catch {
     lassign [logic::bench_failures [file join $work bench.log]] checks failures failed

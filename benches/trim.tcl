@@ -35,7 +35,7 @@ for {set unit 0} {$unit < 16} {incr unit} {
 }
 lappend bias "vmasters vdda vmaster 0"
 bench::write words.sp [join [list "* master current against trim word" $header [join $bias \n] [join $trim_bits \n] \
-    "vword word 0 16" \
+    "vword word 0 16" [bench::dc_options] \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
     "op" "let sink_gate_16 = v(xbias.xtr.ns)" "print sink_gate_16" \
     "dc vword 0 31 [expr {1.0 / $substeps}]" "wrdata words.txt v(word) i(vmasters)" "rusage" ".endc" ".end"] \n]
@@ -51,7 +51,7 @@ set worst [trim::dnl_steps $full_scale]
 
 # trimmed full scale from -40 to 105 C
 bench::write drift.sp [join [list "* trimmed full scale over temperature" $header [bench::dc_netlist $word] \
-    "vcode code 0 255" \
+    "vcode code 0 255" [bench::dc_options] \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
     "dc temp -40 105 5" "wrdata drift.txt v(ioutp)" "rusage" ".endc" ".end"] \n]
 bench::ngspice drift.sp

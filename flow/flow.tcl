@@ -32,8 +32,8 @@ file mkdir $work
 set platform [file join $env(FLOW_HOME) platforms ihp-sg13g2]
 set slow_lib [file join $platform lib sg13g2_stdcell_slow_1p08V_125C.lib]
 set fast_lib [file join $platform lib sg13g2_stdcell_fast_1p32V_m40C.lib]
-set make [list env TERM=dumb TMPDIR=/tmp nice -n 19 make -f [file join $env(FLOW_HOME) Makefile] \
-    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=2]
+set make [list env TERM=dumb TMPDIR=/tmp make -f [file join $env(FLOW_HOME) Makefile] \
+    DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=1]
 
 cd $work
 foreach target {finish drc} {
@@ -51,7 +51,7 @@ set logs [file join $work logs ihp-sg13g2 $design base]
 set timing [file join $work timing.rpt]
 if {[catch {exec env RESULTS_DIR=$results SDC=[file join $root flow constraint.sdc] \
         SLOW_LIB=$slow_lib FAST_LIB=$fast_lib \
-        nice -n 19 openroad -no_init -exit [file join $root flow timing.tcl] >& $timing}]} {
+        openroad -no_init -exit [file join $root flow timing.tcl] >& $timing}]} {
     puts stderr [tail_of $timing 30]
     fail "timing script failed (report $timing)"
 }

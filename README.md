@@ -111,14 +111,30 @@ The trimmed full scale at ff_hot (0.54 %) is a third of a trim step away from th
 
 ## Use
 
-`make sim` runs the sine bench at the typical corner and prints its figures. `make test` runs the
-unit tests of the measurement code (`make unit`, ending on 'N passed, N failed'), builds the array's
-layout (`make layout`, Magic, into `build/cs_array.gds`) and then runs `signoff run` on every
-configuration in `signoff/`: `clofold.toml` (the whole macro, kind models) and `cs_array.toml` (the
-drawn array, kind analog). CI (`.ci/run`) does the same and prints the open items.
-`make bench BENCH=opamp CORNER=ss_cold` runs one bench at one corner. Outside CI,
+`make sim` runs the sine bench at the typical corner and prints its figures; like every target that
+simulates, it first builds the layout that the configurations list (`build/cs_array.gds`). `make
+test` runs the unit tests of the measurement code (`make unit`, ending on 'N passed, N failed'),
+builds the array's layout (`make layout`, Magic, into `build/cs_array.gds`) and then runs `signoff
+run` on every configuration in `signoff/`, side by side: `clofold.toml` (the whole macro, kind
+models) and `cs_array.toml` (the drawn array, kind analog). CI (`.ci/run`) does the same and prints
+the open items. `make bench BENCH=opamp CORNER=ss_cold` runs one bench at one corner. Outside CI,
 `make linearity-full` runs the full 256-code DC sweep and `make crossings` the crossings
 (`doc/crossings.md`).
+
+Cores. Every bench runs one simulation process at a time (the model bench runs its ngspice decks
+and its Verilator records one after another; the flow routes on one thread), so a configuration's
+`-j` is the number of simulations it runs at once. `make signoff` gives each short configuration
+(`cs_array.toml`) one core and `clofold.toml` the rest of `nproc` (which follows `taskset`), so the
+machine never has more runnable simulations than cores. No bench runs under `nice`.
+
+Order. signoff queues a configuration's runs in the order of its `[[spec]]` rows, the locked file's
+rows first and the project's after; a bench's runs (corner by corner, each corner's mismatch samples
+in turn) join the queue at the first row that names the bench, and start in that order as `-j` slots
+free up. The planted faults run after every row has been judged, each fault's rerun on `-j` divided
+by the number of faults (two cores of seven here). So the sine and ripple records (the lock's first
+rows) start first, then linearity, trim, opamp, startup, model, logic and flow; then the project's
+rows, of which the bits record comes first, then the clock's and the trim's mismatch samples and
+trim_settle. The order of the locked rows is fixed by the locked file.
 
 The project needs `signoff`, the tested sign-off command of this workplace, with ngspice, Magic,
 netgen, KLayout, Verilator, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` (Yosys,
