@@ -98,13 +98,15 @@ proc modelbench::dc_parameters {log vref} {
 }
 
 # clk_gen with eight sw_ff clock loads and the wire estimate on each phase; rising edges of the
-# four phases in the third sample, against that sample's CLK96 edge at the source. phase_deck
-# writes clock.sp and returns that edge's time, phase_parameters reads the run.
+# four phases in the third sample, against that sample's CLK96 edge at the source. The run ends
+# one sample after that edge, the latest edge that phase_parameters takes; PH3 rises a few tenths
+# of a nanosecond after the sample's fourth CLK96 edge. phase_deck writes clock.sp and returns
+# that edge's time, phase_parameters reads the run.
 proc modelbench::phase_deck {vdd} {
     variable phases
     set sample 2
     set start [codes::clock_edge [expr {$codes::first_ph0 + 4 * $sample}]]
-    set stop [expr {$start + 5 * 4 * $codes::t96}]
+    set stop [expr {$start + 4 * $codes::t96}]
     set lines [list "* model parameters: clk_gen phase edges with their loads" \
         [bench::preamble {}] \
         "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
@@ -156,7 +158,9 @@ proc modelbench::slice_deck {vdd} {
         lappend codes [expr {1 << $b}] 0
     }
     lappend codes 0
-    set stop [expr {$first + ([llength $codes] - 0.5) * $period}]
+    # the run ends half a period after the last measured capture; a step's measures end 0.5 ns
+    # short of a CLK96 period after its capture
+    set stop [expr {$first + ([llength $codes] - 1.5) * $period}]
     set unit [expr {100e-6 / 1020}]
     set lines [list "* model parameters: switch cell settling and glitch, one sub-DAC" [bench::preamble {spice/sw_cell.spice}] \
         "vdda vdda 0 {vdd}" "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
@@ -321,44 +325,28 @@ proc modelbench::main {} {
     set vdd [bench::setting VDD]
     set vref [bench::setting VREF]
 
-    # the four ngspice runs go side by side, one thread each: the three block runs that give the
-    # parameters, and the short record on transistors
+    # one simulation at a time, so that the bench takes one core: the three block runs that give
+    # the parameters, the model's build and long records, then the short record on transistors
     dict with short {}
     set codes [model::sine_codes $cycles $length $before]
-    set decks [list dc [dc_deck $vdd $vref] clock clock.sp slice slice.sp transistors ""]
+    lassign [dc_parameters [bench::ngspice [dc_deck $vdd $vref]] $vref] dc dc_extra
     set start [phase_deck $vdd]
+    lassign [phase_parameters [bench::ngspice clock.sp] $start] phase phase_extra
     set steps [slice_deck $vdd]
+    lassign [slice_parameters [bench::ngspice slice.sp] $steps] slice slice_extra
+    set params [dict merge $dc $phase $slice]
+    print_parameters $params
+    set sigma [model::unit_sigma [dict get $dc_extra unit_gm_over_i]]
+    puts [format "parameter %-20s %.6g" unit_gm_over_i [dict get $dc_extra unit_gm_over_i]]
+    puts [format "parameter %-20s %.6g" unit_sigma $sigma]
+    set binary [model::build $folder $phases $bits]
+    set long_figures [long_records $binary $folder $params $sigma $vref]
+
     lassign [transistor_deck $vdd $codes $before $length] deck hold
-    dict set decks transistors $deck
-    set jobs [dict create]
-    if {[catch {
-        dict for {name deck} $decks {
-            dict set jobs $name [bench::ngspice_start $deck]
-        }
-        # parameters from the block runs
-        lassign [dc_parameters [bench::ngspice_finish [dict get $jobs dc]] $vref] dc dc_extra
-        lassign [phase_parameters [bench::ngspice_finish [dict get $jobs clock]] $start] phase phase_extra
-        lassign [slice_parameters [bench::ngspice_finish [dict get $jobs slice]] $steps] slice slice_extra
-        dict unset jobs dc
-        dict unset jobs clock
-        dict unset jobs slice
-        set params [dict merge $dc $phase $slice]
-        print_parameters $params
-        set sigma [model::unit_sigma [dict get $dc_extra unit_gm_over_i]]
-        puts [format "parameter %-20s %.6g" unit_gm_over_i [dict get $dc_extra unit_gm_over_i]]
-        puts [format "parameter %-20s %.6g" unit_sigma $sigma]
-        set binary [model::build $folder $phases $bits]
-        # the long records run while the transistors' record is still going
-        set long_figures [long_records $binary $folder $params $sigma $vref]
-        set log [bench::ngspice_finish [dict get $jobs transistors]]
-        # as in the sine bench: a latch undecided at t = 0 voids the record
-        bench::latch_check $log $hold $vdd
-        set transistors [transistor_record $log $vdd $codes $before $length $points]
-        dict unset jobs transistors
-    } message options]} {
-        bench::ngspice_stop [dict values $jobs]
-        return -options $options $message
-    }
+    set log [bench::ngspice $deck]
+    # as in the sine bench: a latch undecided at t = 0 voids the record
+    bench::latch_check $log $hold $vdd
+    set transistors [transistor_record $log $vdd $codes $before $length $points]
 
     # short record: transistors and the model on the same codes
     set rows [model::run $binary $folder short $params $codes $before $length $points $trim::reset_word $vref]

@@ -53,7 +53,7 @@ proc model::build {folder {phases 4} {bits 8}} {
     variable here
     set obj [file join $folder obj_${phases}_$bits]
     file delete -force $obj
-    set status [catch {exec verilator --binary --timing -O2 -Wno-fatal -Wno-lint --top-module record \
+    set status [catch {exec verilator --binary -j 1 --timing -O2 -Wno-fatal -Wno-lint --top-module record \
         -GP=$phases -GB=$bits -Mdir $obj [file join $here record.sv] [file join $here clofold.sv] \
         >& [file join $folder verilator_${phases}_$bits.log]} message]
     set binary [file join $obj Vrecord]
@@ -106,17 +106,13 @@ proc model::amplitudes {samples} {
     if {$n < 2 || ($n & ($n - 1)) != 0} {
         error "FFT length $n is not a power of two"
     }
-    set bits [expr {int(round(log($n) / log(2)))}]
-    set re [lrepeat $n 0.0]
-    set im [lrepeat $n 0.0]
-    for {set i 0} {$i < $n} {incr i} {
-        set r 0
-        for {set k 0; set v $i} {$k < $bits} {incr k} {
-            set r [expr {($r << 1) | ($v & 1)}]
-            set v [expr {$v >> 1}]
-        }
-        lset re $r [lindex $samples $i]
+    # the samples in bit-reversed order: that of n/2 points doubled, then the same plus one
+    set order {0}
+    while {[llength $order] < $n} {
+        set order [concat [lmap r $order {expr {2 * $r}}] [lmap r $order {expr {2 * $r + 1}}]]
     }
+    set re [lmap r $order {lindex $samples $r}]
+    set im [lrepeat $n 0.0]
     set pi [expr {acos(-1)}]
     for {set size 2} {$size <= $n} {set size [expr {$size * 2}]} {
         set half [expr {$size / 2}]
@@ -124,8 +120,7 @@ proc model::amplitudes {samples} {
         for {set j 0} {$j < $half} {incr j} {
             set wr [expr {cos($step * $j)}]
             set wi [expr {sin($step * $j)}]
-            for {set a $j} {$a < $n} {incr a $size} {
-                set b [expr {$a + $half}]
+            for {set a $j; set b [expr {$j + $half}]} {$a < $n} {incr a $size; incr b $size} {
                 set br [lindex $re $b]
                 set bi [lindex $im $b]
                 set tr [expr {$wr * $br - $wi * $bi}]
