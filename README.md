@@ -194,11 +194,18 @@ the first image. Parameters are read at time 0 from the file given by `+clofold_
 | glitch_on, glitch_off | charge a switch pair adds to IOUTP - IOUTN turning on and off | the same slice, fitted as the bits bench fits its record |
 | pairs_B | switch pairs in bit B's cell | spice/clofold.spice |
 
-The `model` bench (`tclsh model/bench.tcl`, `make model CORNER=tt`) prints every parameter in its
-log, then runs one short record on transistors (one 1.5 MHz cycle in 16 samples after two of
-pre-roll, trim word 16) and the model on the same codes: `image_error_db` and `spur_error_db` are the
-differences of the first image and of the largest in-band spur. Its long records draw the 32 group
-weights 16 times with fixed seeds by Pelgrom's law (kit lv PMOS A_VT 2.2 mV um and A_beta
+The `model` bench (`tclsh model/bench.tcl`, `make model CORNER=tt`) runs one simulation at a time,
+so that it takes one core beside signoff's own parallel runs: the DC run, the clk_gen run and the
+switch slice that give the parameters (printed in its log), the model's Verilator build (one job)
+and its long records, then one short record on transistors (one 1.5 MHz cycle in 16 samples after
+two of pre-roll, trim word 16) and the model on the same codes: `image_error_db` and
+`spur_error_db` are the differences of the first image and of the largest in-band spur. The
+clk_gen run ends one sample after the CLK96 edge of the sample it measures (the third), the latest
+phase edge the bench takes, and the slice half a period after its last measured step. Runs four
+samples (clk_gen) and half a period (slice) longer gave the same parameters and figures to every
+printed digit (`signoff sim` at tt on 8f9400d against its parent e4ae72b, array extracted), and
+the clk_gen deck alone the same phase edges at ss_cold and ff_hot. Its long records draw the 32
+group weights 16 times with fixed seeds by Pelgrom's law (kit lv PMOS A_VT 2.2 mV um and A_beta
 0.33 % um, the unit's g_m/I from the same DC run, a group of n units moving by sigma_u / sqrt(n)),
 and run 4096 samples of 1.875 MHz (`image_dbc`, `sfdr_dbc`) and 4080 samples of 2 MHz, 340 cycles
 (`image_2mhz_dbc`), each the worst of the draws. The model's own tests (`tests/model.test`) check
@@ -275,11 +282,19 @@ planted faults 902 s): sine 1461 s at tt, 2731 s at ss_cold, 1522 s at ff_hot; r
 and 1473 s; bits 513, 928 and 509 s; the model bench's four ngspice runs 1275, 1750 and 1171 s, of
 which the short transistor record 613, 864 and 554 s. The same runs' CPU time moves by up to a
 fifth between CI runs of the same decks: in the CI run of d71b28d (4706 s of wall time, rows 3681 s,
-faults 806 s) the sine took 1787, 3063 and 1789 s. The model bench runs its four ngspice decks
-side by side (one thread each) and its long records while the transistor record runs, so the PH3
+faults 806 s) the sine took 1787, 3063 and 1789 s. In that run the model bench ran its four ngspice
+decks side by side (one thread each) and its long records while the transistor record ran, so the PH3
 fault's rerun of the model bench at three corners took 902 s of wall time, against 1829 s in the
 CI run of a development commit (e4068d5, the same circuits and benches with the model bench's runs
-one after another, 5797 s in all). On an idle core the sine at tt took 2113 s (`signoff sim`,
+one after another, 5797 s in all). The model bench now runs one simulation at a time again, with
+its clk_gen run a sample past its edges in place of five: `signoff sim` at tt on 8f9400d (array
+extracted, the other cores busy) took 946 s of wall time against 595 s for e4ae72b's bench (its DC
+run first, then its three other decks side by side), with 21, 135, 148 and 551 CPU seconds of
+ngspice for the DC run, clk_gen, the slice and the record (29, 299, 147 and 546 s in e4ae72b's run)
+and 25 and 39 s of wall time for the Verilator build and the long records. The clk_gen deck alone
+took 130, 254 and 140 CPU seconds at tt, ss_cold and ff_hot against 295, 531 and 298 s for
+e4ae72b's; the slice deck alone, run right after e4ae72b's, 154 s against 175 s. The PH3 fault's
+model bench at tt on 8f9400d took 904 s of wall time (`image_dbc` -29.01 dBc). On an idle core the sine at tt took 2113 s (`signoff sim`,
 array extracted, before the bit-6 and bit-7 pairs were repeated instances), against 1180 s for the
 first cut's schematic in its CI run (8767ff7). Over the first 0.3 us of the record the extracted
 array costs no more than its schematic (233 against 225 s); the matrix load is 93 % of the time and
