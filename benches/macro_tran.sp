@@ -32,6 +32,12 @@ rtermn ioutn 0 1k
 * the 50 mV carrier is far below an LSB (0.78 mV differential). trtol stays at its default: 15
 * saved a third of the CPU but stopped the sine at tt on 'timestep too small' (doc/failures.md).
 .option reltol=1e-3
+* pivtol: at ss_cold, diagonal entries of 1e-16 to 1e-13 S fall under ngspice's 1e-13 pivot floor
+* when the matrix is ordered at the start of the transient; Sparse then pivots off the diagonal
+* (35,650 fill-ins against 4,298 at tt) and every LU factorisation costs 5.6 times as much. 1e-20
+* keeps the diagonal pivots: the same time points and iterations, IOUTP - IOUTN within 4 nV, and the
+* ss_cold transient 36 % faster (first 0.3 us of the sine record, doc/failures.md).
+.option pivtol=1e-20
 .tran 1n {tstop}
 
 .control

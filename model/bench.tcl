@@ -47,7 +47,7 @@ proc modelbench::dc_deck {vdd vref} {
         file delete -force $name.txt
     }
     bench::write dc.sp [join [list "* model parameters at DC: group currents, bias gain, trim step" $header \
-        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 255" \
+        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 255" [bench::dc_options] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         {*}$control "rusage" ".endc" ".end"] \n]
     return dc.sp
