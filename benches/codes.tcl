@@ -86,10 +86,79 @@ proc codes::bits_record {} {
     return $record
 }
 
-# One PWL source a bit; the value before launch 0 is the first code
-proc codes::pwl_sources {record vdd_name} {
+# The record's stimulus has no breakpoints. A PWL corner makes ngspice cut its step to a tenth of
+# the corner spacing and grow it back by at most a doubling, about a dozen points an edge whatever
+# the circuit does: 1,056 clock corners set the sine record's step at every corner. Each source is
+# a B source of time instead, whose edge is the 100 ps ramp with its corners rounded over about
+# 1 % of the swing, so that the kit buffer behind it makes the same edge, and the step follows the
+# circuit's own truncation error. The buffer's output moves after its input has reached the rail,
+# so the corners matter: a tanh edge with the ramp's mid-point slope came out of the buffer 5.8 ps
+# late and 15 % slower, corners rounded over 2.5 % 1 ps late and up to 10 % slower.
+#   ramp(x) = w ln((1 + e^((x + 1/2)/w)) / (1 + e^((x - 1/2)/w))), 0 to 1 over x = -1/2 .. 1/2
+# x is time in edges from the ramp's mid-point, first squeezed to x / (1 + (x/x_max)^8)^(1/8), at
+# most x_max: ngspice clips exp's argument at 227.96 (which made both terms equal and the clock
+# drop to 0 in its high half), and (x_max + 1/2) / w = 200 stays under it at any time. The squeeze
+# moves the ramp's ends by 2e-5 of an edge.
+namespace eval codes {
+    variable corner 0.01
+    variable x_max 1.5
+    # The records still run on the reference: with the smooth sources every whole-macro transient
+    # tried stopped on 'timestep too small' within its first 0.2 us (doc/failures.md)
+    variable record_kind reference
+}
+
+# the 0-to-1 ramp of `x` (an expression, in edges)
+proc codes::ramp {x} {
+    variable corner
+    variable x_max
+    set squeezed "($x)/pow(1+pow(($x)/[format %g $x_max],8),0.125)"
+    return "[format %g $corner]*ln((1+exp(($squeezed+0.5)/[format %g $corner]))/(1+exp(($squeezed-0.5)/[format %g $corner])))"
+}
+
+# a 0-to-1 step of the record's edge, centred on t
+proc codes::smooth_step {t} {
     variable edge
+    return "([ramp "(time-[format %.9e $t])/[format %.4e $edge]"])"
+}
+
+# One source a bit; the value before launch 0 is the first code
+proc codes::bit_sources {record vdd_name} {
+    set lines {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        set level [expr {([lindex $record 0] >> $bit) & 1}]
+        set terms [list $level]
+        for {set n 1} {$n < [llength $record]} {incr n} {
+            set next [expr {([lindex $record $n] >> $bit) & 1}]
+            if {$next == $level} continue
+            lappend terms "[expr {$next > $level ? "+" : "-"}][smooth_step [launch $n]]"
+            set level $next
+        }
+        lappend lines "bd$bit dsrc$bit 0 v=\{$vdd_name\}*([join $terms {}])"
+    }
+    return [join $lines \n]
+}
+
+# CLK96 at the source: the ramp of a 96 MHz sine, rising through VDD/2 at clock_edge k and falling
+# half a cycle later; the sine's gain t96 / (2 pi edge) gives the ramp's 100 ps there (the sine bends
+# 0.015 % over the edge). It runs past any stop time; `stop` is kept for the reference's interface.
+proc codes::clock_source {{stop {}}} {
     variable t96
+    variable first_edge
+    variable edge
+    set omega [expr {2.0 * acos(-1) / $t96}]
+    set gain [expr {$t96 / (2.0 * acos(-1) * $edge)}]
+    return "bclk clksrc 0 v=\{vdd\}*[ramp "[format %.6f $gain]*sin([format %.10e $omega]*(time-[format %.9e $first_edge]))"]"
+}
+
+proc codes::reset_source {} {
+    variable release_edge
+    return "brst rstsrc 0 v=\{vdd\}*[smooth_step [clock_edge $release_edge]]"
+}
+
+# The reference stimulus: the plain PWL sources with 100 ps edges that the records used before, the
+# stimulus bench's yardstick for the one above
+proc codes::reference_bits {record vdd_name} {
+    variable edge
     set lines {}
     for {set bit 7} {$bit >= 0} {incr bit -1} {
         set level [expr {([lindex $record 0] >> $bit) & 1}]
@@ -107,8 +176,7 @@ proc codes::pwl_sources {record vdd_name} {
     return [join $lines \n]
 }
 
-# CLK96 and RST_N at the source, 100 ps edges
-proc codes::clock_source {stop} {
+proc codes::reference_clock {stop} {
     variable t96
     variable edge
     set points [list 0 0]
@@ -121,23 +189,36 @@ proc codes::clock_source {stop} {
     return "vclk clksrc 0 pwl([join $points { }])"
 }
 
-proc codes::reset_source {} {
+proc codes::reference_reset {} {
     variable release_edge
     variable edge
     set release [clock_edge $release_edge]
     return "vrst rstsrc 0 pwl(0 0 [format %.6e [expr {$release - $edge / 2}]] 0 [format %.6e [expr {$release + $edge / 2}]] \{vdd\})"
 }
 
-proc codes::write_include {path record comment {stop {}}} {
+# Every source of a record: `smooth` (breakpoint-free) or `reference` (the 100 ps PWL); the records
+# take record_kind
+proc codes::sources {record stop {kind {}}} {
+    variable record_kind
+    if {$kind eq ""} {
+        set kind $record_kind
+    }
+    if {$kind eq "smooth"} {
+        return [join [list [clock_source $stop] [reset_source] [bit_sources $record vdd]] \n]
+    } elseif {$kind eq "reference"} {
+        return [join [list [reference_clock $stop] [reference_reset] [reference_bits $record vdd]] \n]
+    }
+    error "codes::sources: kind is smooth or reference, not $kind"
+}
+
+proc codes::write_include {path record comment {stop {}} {kind {}}} {
     if {$stop eq ""} {
         set stop [stop_time]
     }
     set out [open $path w]
     puts $out "* Generated by benches/codes.tcl; do not edit. $comment"
     puts $out "* codes: [join $record { }]"
-    puts $out [clock_source $stop]
-    puts $out [reset_source]
-    puts $out [pwl_sources $record vdd]
+    puts $out [sources $record $stop $kind]
     close $out
 }
 

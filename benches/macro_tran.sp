@@ -10,7 +10,7 @@ vstim vstim 0 {vdd}
 vrefsrc vrefsrc 0 {vref}
 rref vrefsrc vref 1k
 
-* every input through a kit buffer with 100 ps source edges
+* every input through a kit buffer with 100 ps source edges (benches/codes.tcl)
 xclkbuf clk96 clksrc vstim 0 sg13g2_buf_1
 xrstbuf rst_n rstsrc vstim 0 sg13g2_buf_1
 xdbuf7 d7 dsrc7 vstim 0 sg13g2_buf_1
@@ -43,5 +43,6 @@ save v(ioutp) v(ioutn) i(vdda) i(vddd) @latches@
 run
 @latchprint@
 wrdata record.txt v(ioutp) v(ioutn) i(vdda) i(vddd)
-rusage
+* all of rusage: time points, rejected steps and iterations beside the CPU time
+rusage all
 .endc

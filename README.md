@@ -139,6 +139,7 @@ run ends SIGNOFF OPEN with them.
 | opamp | the V-to-I loop broken with an L-C at the op-amp's input, bias_trim's gates as load | pm_deg |
 | startup | 10 us and 1 ms supply ramps, a forced dead state and a start from the zero-current state (outputs at -2.3 mV), each against the live DC solution | settle_us, end_error_pct, fs_error_pct |
 | clock | clk_gen with its eight-cell loads, 16 mismatch samples a corner | phase_err_ps |
+| stimulus | the breakpoint-free sources and the records' 100 ps PWL, each through the kit buffers into clk_gen and the 32 flip-flops' D and CK loads, codes 0, 255, 0 | clk_rise_change_pct, clk_fall_change_pct, clk_shift_ps, arrival_change_ps |
 | model | block runs for the model's parameters, a 16-sample record on transistors and on the model, 16 mismatch draws of long records on the model | image_error_db, spur_error_db, short_sample_errors, image_dbc, sfdr_dbc, image_2mhz_dbc |
 | array (`cs_array.toml`) | the extracted array at DC, drains into their cells' switch pairs and the terminations, VM fed by the bias chain, VGB through bias_filter; 16 mismatch samples a corner | dnl_lsb, the S nets' and VGB's capacitance |
 | logic | `benches/logic.tcl`: clofold_ctrl around the model in Verilator (`benches/logic_bench.sv`), then clofold_ctrl alone in Icarus (`benches/logic_reset.sv`); no corners | failures, unknown_outputs |
@@ -150,7 +151,17 @@ benches' meter has nothing to wait for.
 
 Every input of the whole-macro benches reaches the macro through a kit buffer (`sg13g2_buf_1`) from
 PWL sources with 100 ps edges; codes come from `benches/codes.tcl`, whose output
-(`benches/codes_sine.inc`, `benches/codes_bits.inc`) is committed and checked by the benches.
+(`benches/codes_sine.inc`, `benches/codes_sine_2mhz.inc`, `benches/codes_bits.inc`) is committed
+and checked by the benches. The PWL corners, four a CLK96 period, set the records' time step
+(15,352 time points in the sine record at tt, about the same at every corner): ngspice cuts its
+step to a tenth of the last one at each corner. `codes.tcl` also writes breakpoint-free sources
+(`codes::sources ... smooth`: B sources of time whose edges are the 100 ps ramp with its corners
+rounded over 1 % of the swing); the `stimulus` bench runs them and the PWL through the same buffers
+into clk_gen and the 32 flip-flops' D and CK loads and prints the largest change of CLK96's 10-90 %
+times (`clk_rise_change_pct`, `clk_fall_change_pct`), of its VDD/2 crossings (`clk_shift_ps`) and
+of the code's arrival before each phase edge (`arrival_change_ps`). The records do not take them
+yet: every whole-macro transient tried with them stopped on 'timestep too small'
+(`doc/failures.md`).
 The switch-cell latches are held at the first code while the operating point is found, and a run with
 any Q or QB between 20 % and 80 % of VDDD at t = 0, or with Q equal to QB, fails (`bench::latch_hold`
 and `bench::latch_check` in `benches/common.tcl`, for the sine, ripple and bits records and the

@@ -84,6 +84,22 @@ Their figures are kept as the record of the run that made them.
 - **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
   with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
   decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
+- **Breakpoint-free stimulus stopped the whole-macro transient on 'timestep too small'** (open).
+  The sine record's 15,352 time points at tt are set by the CLK96 PWL's 1,056 corners, so sources
+  without breakpoints were tried over the first 0.3 us of the sine deck at tt (hand runs of the
+  record.sp that `signoff sim` writes, extracted array, stimulus alone changed; ngspice `rusage all`,
+  PWL: 1,631 points, 292 rejected, 242 s with the operating point). Every one stopped between 26
+  and 187 ns, each time 0.1 to 0.4 ns before a CLK96 or D edge, with the step cut to 1e-21 s on a
+  buffer node: a tanh edge with the ramp's slope (62 ns); the ramp with corners rounded over 2.5 %
+  (26 ns), and with itl4=40 (72 ns), trtol=1 (31 ns), a 0.5 ns (104 ns) or 0.25 ns step limit
+  (187 ns, and only 35 % fewer points there); the 1 % corners with a 0.25 ns limit (67 ns); a
+  96 MHz sine through two more kit buffers (64 ns). Cause, as read from the logs: with no breakpoint
+  the step runs up to its 1 ns limit between edges and lands inside the next one; Newton then fails
+  and no smaller step recovers, where a PWL corner resets the integration order and cuts the step
+  before the edge. One breakpoint 150 ps before each edge (a PWL of zeros on its own node) beside
+  the smooth sources ran the window: 1,080 points, 322 rejected, 208 s. Fix, not made yet: the
+  records keep the PWL (`codes::record_kind reference`); the smooth sources and the `stimulus`
+  bench that holds them to the PWL's edges are in `benches/codes.tcl` and `benches/stimulus.tcl`.
 
 ## cs_array layout
 
