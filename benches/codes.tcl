@@ -86,7 +86,7 @@ proc codes::bits_record {} {
     return $record
 }
 
-# The record's stimulus has no breakpoints. A PWL corner makes ngspice cut its step to a tenth of
+# The smooth stimulus has no breakpoints. A PWL corner makes ngspice cut its step to a tenth of
 # the corner spacing and grow it back by at most a doubling, about a dozen points an edge whatever
 # the circuit does: 1,056 clock corners set the sine record's step at every corner. Each source is
 # a B source of time instead, whose edge is the 100 ps ramp with its corners rounded over about
@@ -140,8 +140,8 @@ proc codes::bit_sources {record vdd_name} {
 
 # CLK96 at the source: the ramp of a 96 MHz sine, rising through VDD/2 at clock_edge k and falling
 # half a cycle later; the sine's gain t96 / (2 pi edge) gives the ramp's 100 ps there (the sine bends
-# 0.015 % over the edge). It runs past any stop time; `stop` is kept for the reference's interface.
-proc codes::clock_source {{stop {}}} {
+# 0.015 % over the edge). It runs past any stop time.
+proc codes::smooth_clock {{stop {}}} {
     variable t96
     variable first_edge
     variable edge
@@ -150,12 +150,12 @@ proc codes::clock_source {{stop {}}} {
     return "bclk clksrc 0 v=\{vdd\}*[ramp "[format %.6f $gain]*sin([format %.10e $omega]*(time-[format %.9e $first_edge]))"]"
 }
 
-proc codes::reset_source {} {
+proc codes::smooth_reset {} {
     variable release_edge
     return "brst rstsrc 0 v=\{vdd\}*[smooth_step [clock_edge $release_edge]]"
 }
 
-# The reference stimulus: the plain PWL sources with 100 ps edges that the records used before, the
+# The reference stimulus: the plain PWL sources with 100 ps edges that the records take, the
 # stimulus bench's yardstick for the one above
 proc codes::reference_bits {record vdd_name} {
     variable edge
@@ -204,11 +204,22 @@ proc codes::sources {record stop {kind {}}} {
         set kind $record_kind
     }
     if {$kind eq "smooth"} {
-        return [join [list [clock_source $stop] [reset_source] [bit_sources $record vdd]] \n]
+        return [join [list [smooth_clock $stop] [smooth_reset] [bit_sources $record vdd]] \n]
     } elseif {$kind eq "reference"} {
         return [join [list [reference_clock $stop] [reference_reset] [reference_bits $record vdd]] \n]
     }
     error "codes::sources: kind is smooth or reference, not $kind"
+}
+
+# CLK96 and RST_N at the source as the records take them (the model bench's clk_gen run)
+proc codes::clock_source {stop} {
+    variable record_kind
+    return [expr {$record_kind eq "smooth" ? [smooth_clock $stop] : [reference_clock $stop]}]
+}
+
+proc codes::reset_source {} {
+    variable record_kind
+    return [expr {$record_kind eq "smooth" ? [smooth_reset] : [reference_reset]}]
 }
 
 proc codes::write_include {path record comment {stop {}} {kind {}}} {

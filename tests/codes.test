@@ -44,7 +44,7 @@ test no-breakpoints {the smooth sources are B sources of time, no PWL corner} {
 } {10 10 0}
 
 test clock-mid {CLK96 crosses VDD/2 at each reference edge, rising then falling half a cycle later} {
-    set clock [codes::clock_source]
+    set clock [codes::smooth_clock]
     set worst 0.0
     foreach k {0 1 100 270} {
         set rise [codes::clock_edge $k]
@@ -57,7 +57,7 @@ test clock-mid {CLK96 crosses VDD/2 at each reference edge, rising then falling 
 
 test clock-shape {CLK96 follows the 100 ps PWL within 1 % of VDD over the edge, rails elsewhere} {
     set stop [codes::stop_time]
-    set clock [codes::clock_source]
+    set clock [codes::smooth_clock]
     set reference [codes::reference_clock $stop]
     set worst 0.0
     foreach k {0 3 200} {
@@ -95,10 +95,15 @@ test bits-follow-reference {every bit's source matches the reference PWL at and 
 } 1
 
 test reset-release {RST_N is low at t = 0 and high from a cycle after its release} {
-    set reset [codes::reset_source]
+    set reset [codes::smooth_reset]
     set release [codes::clock_edge $codes::release_edge]
     list [expr {[value $reset 0] < 1e-9}] [near [value $reset $release] 0.6 1e-6] [expr {abs([value $reset 3e-6] - 1.2) < 1e-9}]
 } {1 1 1}
+
+test clock-source {the clock and reset sources are the records' (the model bench's clk_gen run)} {
+    set stop [codes::stop_time]
+    list [expr {[codes::clock_source $stop] eq [codes::reference_clock $stop]}] [expr {[codes::reset_source] eq [codes::reference_reset]}]
+} {1 1}
 
 test reference-kind {codes::sources reference is the plain PWL of 100 ps edges} {
     set lines [split [codes::sources {0 255 0} [codes::stop_time 3] reference] \n]
