@@ -97,7 +97,8 @@ Their figures are kept as the record of the run that made them.
   the step runs up to its 1 ns limit between edges and lands inside the next one; Newton then fails
   and no smaller step recovers, where a PWL corner resets the integration order and cuts the step
   before the edge. One breakpoint 150 ps before each edge (a PWL of zeros on its own node) beside
-  the smooth sources ran the window: 1,080 points, 322 rejected, 208 s. Fix, not made yet: the
+  the smooth sources ran the window (1,080 points, 322 rejected, 208 s), but the whole record
+  stopped the same way at 0.90 us (3,335 points, 1,027 rejected, 606 s). Fix, not made yet: the
   records keep the PWL (`codes::record_kind reference`); the smooth sources and the `stimulus`
   bench that holds them to the PWL's edges are in `benches/codes.tcl` and `benches/stimulus.tcl`.
 
