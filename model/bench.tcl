@@ -122,7 +122,9 @@ proc modelbench::phase_deck {vdd} {
         lappend lines "xcwph$p ph$p 0 cparasitic c=30f"
         lappend meas "meas tran edge$p when v(ph$p)=[expr {$vdd / 2}] rise=1 td=[format %.6e [expr {$start - 2e-9}]]"
     }
-    lappend lines ".option method=gear reltol=1e-4" ".tran 20p [format %.6e $stop]" \
+    # pivtol as in benches/macro_tran.sp: at ss_cold it took this run from 203 to 126 CPU seconds with
+    # the same four edges to every printed digit (hand runs of the deck)
+    lappend lines ".option method=gear reltol=1e-4 pivtol=1e-20" ".tran 20p [format %.6e $stop]" \
         ".control" "set num_threads=1" "save v(ph0) v(ph1) v(ph2) v(ph3)" "run" {*}$meas "rusage" ".endc" ".end"
     bench::write clock.sp [join $lines \n]
     return $start
