@@ -183,18 +183,10 @@ proc arrivals {data vdd samples what} {
     return $arrival
 }
 
-set jobs {}
+# the two decks one after another, so the bench takes one core
+set cpu 0.0
 foreach kind {reference smooth} {
-    lappend jobs [bench::ngspice_start [deck $kind $record $stop $buffers]]
-}
-if {[catch {
-    set cpu 0.0
-    foreach job $jobs {
-        set cpu [expr {$cpu + [bench::rusage [bench::ngspice_finish $job]]}]
-    }
-} message options]} {
-    bench::ngspice_stop $jobs
-    return -options $options $message
+    set cpu [expr {$cpu + [bench::rusage [bench::ngspice [deck $kind $record $stop $buffers]]]}]
 }
 
 foreach kind {reference smooth} {

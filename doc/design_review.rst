@@ -3,10 +3,11 @@ Design review of clofold
 
 The plan was read against the specification and the locked limits before any circuit existed, with
 concrete cases worked through it by hand (R1 to R12). The first cut was then read again with its CI
-run and the tt sine record in hand (R13 to R18), and the plan of the next steps once more (R19 to
-R23). Two cases of our own were added after the first cut (X1, X2). Each row gives the failing case,
-its severity, the fix (or why there is none), the test or run that covers it, and where it stands.
-Open parts are also rows of ``signoff/pending``, which CI prints.
+run and the tt sine record in hand (R13 to R18), the plan of the next steps once more (R19 to R23),
+and the landed drawn array, model and logic with their CI (R24 to R26). Two cases of our own were
+added after the first cut (X1, X2). Each row gives the failing case, its severity, the fix (or why
+there is none), the test or run that covers it, and where it stands. Open parts are also rows of
+``signoff/pending``, which CI prints.
 
 Commits named in this table other than 44b6cec to c2fb569 and 9c1594a (9a21b87, a0516ec, 5565329,
 324915f, 7f4dafe, 20d6b04, 6a46f2d, ced4d2b, e4068d5) were development commits folded into 9c1594a
@@ -233,6 +234,37 @@ from it. Their figures are kept as the record of the run that made them.
        part, the stated wait against a 10 us one
      - closed: 84.4 us at tt and 88.6 us at ss_cold (tau 12.2 and 12.8 us) against the 150 us
        wait (signoff sim, array extracted)
+   * - R24
+     - ``make sim``, the README's first command, fails on a fresh clone: "layout of cs_array: there
+       is no file build/cs_array.gds".
+     - medium
+     - Every Makefile target that simulates (sim, bench, model, logic, flow, linearity-full,
+       sine-2mhz, the crossings, signoff) depends on the layouts that the configurations list.
+     - ``make sim`` on a fresh clone
+     - closed: ``make sim`` on a fresh clone of a3c48eb first builds ``build/cs_array.gds`` (Magic)
+       and then runs the sine bench at tt
+   * - R25
+     - CI overloads its own machine: the model bench ran four ngspice and its Verilator records in
+       one of signoff's eight slots, the logic bench and the flow ran under ``nice -n 19`` and the
+       flow on two threads, the configurations ran one after another; with one core of other load
+       the logic bench and the flow timed out.
+     - high
+     - Every bench runs one simulation process at a time; no ``nice``; ``make signoff`` runs the
+       configurations side by side with ``-j`` shares that add up to ``nproc``; the short benches'
+       time-outs are at least three times their idle times.
+     - the clean-clone CI with each run's start and end read from its run folder
+     - partly closed: in the clean-clone CI run of a3c48eb (4906 s on 8 cores, both SIGNOFF PASS)
+       the opamp ran at minute 32.5, the logic bench from 33.7 to 34.0 and the flow from 34.0 to
+       36.3, each far inside its time-out; the run's 82 minutes are over the 60 aimed at
+       (``simulation_time``, ``model_fault_bench``), and no run pinned to six cores has finished yet
+   * - R26
+     - The crossings table was run on a development commit before the cells' last change and never
+       on what landed.
+     - medium
+     - Rerun ``make crossings`` after the next change to a circuit; the table names the commit.
+     - ``doc/crossings.md``
+     - open: no circuit has changed since (the CI-time work changed benches, options and the
+       Makefile only); the rerun comes with the power-down circuits
    * - X1
      - A dead or miswired low bit (the four bit-0 D pins tied high) leaves every even code 1 LSB
        high: at most 0.5 LSB after the free offset, under the SFDR row, and the linearity bench

@@ -270,3 +270,36 @@ window as in the bits bench).
   wiring or the clock generator. The spur agreement row still holds (0.55 dB at ff_hot), so the
   model is pessimistic there. Fix, not made yet: run the slice on the extracted array with the
   real bias chain, about 300 CPU seconds more a run.
+
+## CI time and load
+
+- **CI overloaded its own machine, and its short benches starved** (a clean-clone CI of e4ae72b with
+  about one core of other work beside it: 121 minutes, SIGNOFF FAIL; the logic bench's 10-minute and
+  the flow's 30-minute time-outs ran out, five rows unmeasured). Causes: the model bench ran four
+  ngspice and its Verilator records inside one of signoff's eight slots (up to 17 runnable
+  simulations on 8 cores); the logic bench and the flow ran every tool under `nice -n 19`, so under
+  load they got almost no CPU (the logic bench's Verilator build took 8 minutes); the flow routed on
+  two threads in one slot; and the two configurations ran one after another. Fix: every bench runs
+  one simulation process at a time (the model bench's decks and records in turn, the flow on one
+  thread), no bench runs under `nice`, and `make signoff` runs the configurations side by side with
+  `-j` shares that add up to `nproc` (`cs_array.toml` one core, `clofold.toml` the rest). The logic
+  bench then took 29 s and the flow 188 s of wall time beside other work (`signoff sim`), with the
+  flow's slack unchanged on one thread (2.6047 and 0.1935 ns).
+- **ss_cold cost 1.7 times tt a time point**, with the same time points. Over the first 0.3 us of the
+  sine record (hand runs of the record deck, `rusage all`), ss_cold took 6.8 % more Newton
+  iterations a point, but each LU factorisation cost 5.6 times as much: 35,650 fill-ins against
+  4,298 at tt. ngspice orders the matrix once, at the first transient iteration, and takes a
+  diagonal entry as a pivot only above `pivtol` (1e-13 S by default); at the slow process and -40 C
+  some diagonal entries sit between 1e-16 and 1e-13 S at that moment, so Sparse pivots off the
+  diagonal for the whole run (ss at 27 C, or tt at -40 C, alone do not do it). Fix: `pivtol=1e-20`
+  in the whole-macro transient (`benches/macro_tran.sp`): the same points and iterations, the output
+  within 4 nV, the ss_cold window's transient 275 -> 176 CPU seconds; in the model bench's clk_gen
+  run 203 -> 126 s with the same edges. It did not speed the clock bench or trim_settle at ss_cold,
+  and moved trim_settle's settling time by 0.15 us, so those keep the default. KLU (7 % faster
+  than pivtol at ss_cold) moves the output by 0.004 LSB and is not taken.
+- **Every DC operating point started with a failed Newton run.** From zero, ngspice's plain Newton
+  start does not converge on the DC netlist: every point of the linearity and trim decks then fell
+  back to dynamic gmin stepping. `.option noopiter` goes to gmin stepping at once: 12 to 45 % less
+  CPU a deck (linearity at tt and ss_cold, `signoff sim` with other work beside), DNL and INL equal
+  to their sixth digit, group currents within 2e-5 LSB. Source stepping alone (gminsteps=0) took
+  2.4 times as long, and `pivtol` did not help the DC decks.
