@@ -241,8 +241,8 @@ from it. Their figures are kept as the record of the run that made them.
      - Every Makefile target that simulates (sim, bench, model, logic, flow, linearity-full,
        sine-2mhz, the crossings, signoff) depends on the layouts that the configurations list.
      - ``make sim`` on a fresh clone
-     - closed: ``make sim`` on a fresh clone of a3c48eb first builds ``build/cs_array.gds`` (Magic)
-       and then runs the sine bench at tt
+     - closed: ``make sim`` on a fresh clone of a3c48eb first built ``build/cs_array.gds`` (Magic)
+       and then ran the sine bench at tt: image -42.111 dBc, SFDR 55.12 dBc, 0 sample errors, exit 0
    * - R25
      - CI overloads its own machine: the model bench ran four ngspice and its Verilator records in
        one of signoff's eight slots, the logic bench and the flow ran under ``nice -n 19`` and the
