@@ -10,7 +10,7 @@
 #                                             PH edge (D at its pin crossing VDD/2 to PHk rising
 #                                             through VDD/2), over every bit, phase and sample
 # A measure that finds no event, or another count of events than the reference's, fails the bench.
-# About 130 CPU seconds a deck; the two run side by side.
+# About 130 CPU seconds a deck at tt; the two run one after another.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
