@@ -16,6 +16,14 @@ proc bench::setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
+# The mismatch sample of this run, or "" for the corner's nominal run
+proc bench::sample {} {
+    if {![info exists ::env(SIGNOFF_SEED)]} {
+        error "SIGNOFF_SEED is not set: run this bench through signoff"
+    }
+    return $::env(SIGNOFF_SEED)
+}
+
 # Lines that every deck of a run starts with: the corner's header, the cells under test and the
 # parents that the deck needs (the DC decks need bias_gen alone)
 proc bench::preamble {{parents {}}} {

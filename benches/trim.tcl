@@ -12,6 +12,19 @@ set header [bench::preamble spice/bias_gen.spice]
 set result [bench::trim_here $folder $header]
 set word [dict get $result word]
 
+bench::report fs_error_pct [expr {abs([dict get $result error_pct])}]
+bench::report fs_untrimmed_pct [dict get $result untrimmed_pct]
+bench::report step_pct [dict get $result step_pct]
+bench::report trim_word $word
+bench::report measurements [dict size [dict get $result readings]]
+
+# A mismatch sample serves fs_error_trimmed_mismatch, which reads the tester's procedure alone: the
+# characteristic and the drift over temperature are taken on the corner's nominal run, where their
+# rows are. They were 35 of the 45 s of ngspice a sample took (CI run of a3c48eb, 48 samples).
+if {[bench::sample] ne ""} {
+    exit 0
+}
+
 # The trim characteristic: the master current at every word, whose DNL in steps is that of the
 # full scale (the array mirrors it at a fixed ratio). The deck holds the bias chain and filter of
 # the DC netlist, in the same order and so with the same mismatch draws, and 16 master units at VM
@@ -62,12 +75,7 @@ foreach value $over_temperature {
     set drift [expr {max($drift, abs($value / $reference - 1.0))}]
 }
 
-bench::report fs_error_pct [expr {abs([dict get $result error_pct])}]
-bench::report fs_untrimmed_pct [dict get $result untrimmed_pct]
 bench::report fs_drift_pct [expr {100.0 * $drift}]
-bench::report step_pct [dict get $result step_pct]
-bench::report trim_word $word
-bench::report measurements [dict size [dict get $result readings]]
 bench::report trim_dnl_step $worst
 bench::report range_low_pct [expr {100.0 * ([lindex $full_scale 0] / [lindex $full_scale 16] - 1.0)}]
 bench::report range_high_pct [expr {100.0 * ([lindex $full_scale 31] / [lindex $full_scale 16] - 1.0)}]
