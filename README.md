@@ -151,7 +151,7 @@ run ends SIGNOFF OPEN with them.
 | ripple | the same with 10 mV peak of 5.25 MHz on VDDA | spur_dbc, sideband_low_dbc, sideband_high_dbc |
 | bits | the whole macro with code 0 alternating with each single bit | step_errors (each cell's quarter step against its weight), glitch_on_fc, glitch_off_fc, glitch_fc (charge a switch pair turning on or off adds to IOUTP - IOUTN) |
 | linearity | bias, filter, array and the 32 cells' switch pairs at DC, untrimmed then trimmed, 16 seeds a corner | dnl_lsb, inl_lsb, headroom_mv |
-| trim | the tester's procedure at 27 C and 1.2 V, the 32-word characteristic of the master current, the trimmed part from -40 to 105 C; 16 mismatch samples a corner | fs_error_pct, fs_untrimmed_pct, fs_drift_pct, step_pct, trim_dnl_step |
+| trim | the tester's procedure at 27 C and 1.2 V, the 32-word characteristic of the master current, the trimmed part from -40 to 105 C; 16 mismatch samples a corner, each running the procedure alone (fs_error_trimmed_mismatch reads nothing else) | fs_error_pct, fs_untrimmed_pct, fs_drift_pct, step_pct, trim_dnl_step |
 | trim_settle | a TRIM write from word 16 to 24 through kit buffers, on the trim bench's DC netlist at code 255, 200 us of record against the DC point at word 24 | settle_us (to 0.1 % of the step: read to 2 %, then the fitted time constant), step_pct, tau_us |
 | opamp | the V-to-I loop broken with an L-C at the op-amp's input, bias_trim's gates as load | pm_deg |
 | startup | 10 us and 1 ms supply ramps, a forced dead state and a start from the zero-current state (outputs at -2.3 mV), each against the live DC solution | settle_us, end_error_pct, fs_error_pct |
