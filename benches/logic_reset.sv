@@ -10,22 +10,23 @@ module logic_reset;
     logic [7:0] code = 8'bx;
     wire  [7:0] d;
     wire  [4:0] trim;
-    wire        rst_n_sync;
+    wire        pd;
+    wire        macro_rst_n;
 
-    clofold_ctrl ctrl (.clk96, .rst_n, .sck, .sdi, .cs_n, .code, .d, .trim, .rst_n_sync);
+    clofold_ctrl ctrl (.clk96, .rst_n, .sck, .sdi, .cs_n, .code, .d, .trim, .pd, .macro_rst_n);
 
     always #5.208 clk96 = ~clk96;
 
-    wire [13:0] outputs = {d, trim, rst_n_sync};
-    logic [13:0] unknown = '0;
+    wire [14:0] outputs = {d, trim, pd, macro_rst_n};
+    logic [14:0] unknown = '0;
     int checks = 0;
 
     task automatic look(input string when);
         checks++;
-        for (int i = 0; i < 14; i++)
+        for (int i = 0; i < 15; i++)
             if ($isunknown(outputs[i]) && !unknown[i]) begin
                 unknown[i] = 1'b1;
-                $display("UNKNOWN output bit %0d (d, trim, rst_n_sync from 13 down) %s", i, when);
+                $display("UNKNOWN output bit %0d (d, trim, pd, macro_rst_n from 14 down) %s", i, when);
             end
     endtask
 

@@ -9,6 +9,11 @@
 // factor. The outputs are exact means of the currents between two rising edges of strobe: a record
 // read on 16 windows a sample differs from the continuous waveform's spectrum by at most 0.05 dB at
 // the first image.
+//
+// Power-down: while PD is high the outputs carry no current and the clock generator does not count
+// (the macro gates CLK96 inside clk_gen); the switches keep their last code. The wake transient is
+// not modelled: the currents return at full scale the instant PD falls, where the macro's bias
+// takes its start-up time (the startup bench's figure) to settle.
 
 `timescale 1ns / 1fs
 
@@ -18,6 +23,7 @@ module clofold #(
 ) (
     input  logic         clk96,
     input  logic         rst_n,
+    input  logic         pd,
     input  logic [B-1:0] d,
     input  logic [4:0]   trim,
     input  real          vref,
@@ -48,6 +54,12 @@ module clofold #(
     int phase_count;
     event sample_start;
     real last_strobe;
+
+    // the strobe window's stretches with PD low: charge on IOUTP and at full scale (A*ns) of those
+    // that ended when PD rose, and the start of the present one; window_pd: PD high at some time
+    // in the window
+    real held_p, held_full, run_from;
+    logic window_pd;
 
     function automatic real read_value(input string text, input string name);
         real value;
@@ -122,14 +134,18 @@ module clofold #(
             end
         phase_count = 0;
         last_strobe = 0.0;
+        held_p = 0.0;
+        held_full = 0.0;
+        run_from = 0.0;
+        window_pd = 1'b0;
         ioutp = 0.0;
         ioutn = 0.0;
     end
 
-    // clock generator: a sample starts on every fourth CLK96 rising edge after reset
+    // clock generator: a sample starts on every fourth CLK96 rising edge after reset; PD gates CLK96
     always @(posedge clk96 or negedge rst_n) begin
         if (!rst_n) phase_count <= 0;
-        else begin
+        else if (!pd) begin
             if (phase_count == 0) ->sample_start;
             phase_count <= (phase_count + 1) % EDGES;
         end
@@ -160,36 +176,66 @@ module clofold #(
         end
     end
 
-    // outputs: mean currents since the last strobe
+    // charge on IOUTP over [t0, t1] in A*ns, t0 no earlier than the last strobe: each group's old
+    // trajectory up to its change, the new one after it
+    function automatic real charge_p(real t0, real t1);
+        real area, charge, tau;
+        area = 0.0;
+        charge = 0.0;
+        for (int p = 0; p < P; p++)
+            for (int b = 0; b < B; b++) begin
+                tau = settle_tau[b] * 1e9;
+                if (change_time[p][b] > t0) begin
+                    area += weight[p][b] * share_integral(old_start[p][b], old_target[p][b], old_time[p][b], tau, 0.0,
+                                                          t0, (change_time[p][b] < t1) ? change_time[p][b] : t1);
+                    charge += old_glitch[p][b] * share_integral(0.0, 0.0, old_time[p][b], tau, 1.0,
+                                                                t0, (change_time[p][b] < t1) ? change_time[p][b] : t1);
+                end
+                begin
+                    real from;
+                    from = (change_time[p][b] > t0) ? change_time[p][b] : t0;
+                    area += weight[p][b] * share_integral(start[p][b], target[p][b], change_time[p][b], tau, 0.0, from, t1);
+                    charge += glitch[p][b] * share_integral(0.0, 0.0, change_time[p][b], tau, 1.0, from, t1);
+                end
+            end
+        return full_scale() * area + 0.5 * charge;
+    endfunction
+
+    // power-down: the stretch with PD low ends; the next starts when PD falls
+    always @(posedge pd) begin
+        held_p += charge_p(run_from, $realtime);
+        held_full += full_scale() * ($realtime - run_from);
+        window_pd = 1'b1;
+    end
+    always @(negedge pd) run_from = $realtime;
+
+    // outputs: mean currents since the last strobe, none while PD is high
     always @(posedge strobe) begin
-        real t0, t1, area, charge, tau, scale;
+        real t0, t1, q, full;
         t0 = last_strobe;
         t1 = $realtime;
         if (t1 > t0) begin
-            area = 0.0;
-            charge = 0.0;
-            for (int p = 0; p < P; p++)
-                for (int b = 0; b < B; b++) begin
-                    tau = settle_tau[b] * 1e9;
-                    // the old trajectory up to the change, the new one after it
-                    if (change_time[p][b] > t0) begin
-                        area += weight[p][b] * share_integral(old_start[p][b], old_target[p][b], old_time[p][b], tau, 0.0,
-                                                              t0, (change_time[p][b] < t1) ? change_time[p][b] : t1);
-                        charge += old_glitch[p][b] * share_integral(0.0, 0.0, old_time[p][b], tau, 1.0,
-                                                                    t0, (change_time[p][b] < t1) ? change_time[p][b] : t1);
-                    end
-                    begin
-                        real from;
-                        from = (change_time[p][b] > t0) ? change_time[p][b] : t0;
-                        area += weight[p][b] * share_integral(start[p][b], target[p][b], change_time[p][b], tau, 0.0, from, t1);
-                        charge += glitch[p][b] * share_integral(0.0, 0.0, change_time[p][b], tau, 1.0, from, t1);
-                    end
+            if (!window_pd) begin
+                // PD low through the window
+                q = charge_p(t0, t1);
+                ioutp = q / (t1 - t0);
+                ioutn = full_scale() - q / (t1 - t0);
+            end else begin
+                q = held_p;
+                full = held_full;
+                if (!pd) begin
+                    q += charge_p(run_from, t1);
+                    full += full_scale() * (t1 - run_from);
                 end
-            scale = full_scale();
-            ioutp = (scale * area + 0.5 * charge) / (t1 - t0);
-            ioutn = scale - (scale * area + 0.5 * charge) / (t1 - t0);
+                ioutp = q / (t1 - t0);
+                ioutn = (full - q) / (t1 - t0);
+            end
         end
         last_strobe = t1;
+        run_from = t1;
+        held_p = 0.0;
+        held_full = 0.0;
+        window_pd = pd;
     end
 
 endmodule

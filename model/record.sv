@@ -18,6 +18,7 @@ module record #(
 
     logic clk96 = 0;
     logic rst_n = 0;
+    logic pd = 0;  // the records run the macro, never in power-down
     logic [B-1:0] d = '0;
     logic [4:0] trim = 5'd16;
     logic strobe = 0;
