@@ -15,7 +15,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2
 
-# about 60 cells; the core ring needs the margin
+# about 150 cells after synthesis, 48 of them flops; the core ring needs the margin
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 

@@ -19,9 +19,9 @@ set_input_delay -clock clk96 -min 0.5 [get_ports {sck sdi cs_n}]
 set_input_delay -clock clk96 -clock_fall -max 1.0 [get_ports {code[*]}]
 set_input_delay -clock clk96 -clock_fall -min 0.2 [get_ports {code[*]}]
 
-# D captured at PH0, one CLK96 rising edge on; TRIM and RST_N the same
-set_output_delay -clock clk96 -max 1.0 [get_ports {d[*] trim[*] rst_n_sync}]
-set_output_delay -clock clk96 -min 0.0 [get_ports {d[*] trim[*] rst_n_sync}]
+# D captured at PH0, one CLK96 rising edge on; TRIM, PD and the macro's RST_N the same
+set_output_delay -clock clk96 -max 1.0 [get_ports {d[*] trim[*] pd macro_rst_n}]
+set_output_delay -clock clk96 -min 0.0 [get_ports {d[*] trim[*] pd macro_rst_n}]
 
 # asynchronous assert; the release goes through two flops
 set_input_delay -clock clk96 0.0 [get_ports rst_n]
