@@ -182,15 +182,18 @@ module logic_bench;
         check(macro_rst_n == 1'b0, "reset: macro_rst_n high while RST_N is low");
         check(pd == 1'b0, "reset: pd high in reset");
 
-        // synchronised release: high on the second CLK96 rising edge
+        // synchronised release: the logic's reset on the second CLK96 rising edge, the macro's two
+        // edges later, as at a power-down exit
         @(negedge clk96);
         rst_n = 1'b1;
+        for (int k = 1; k <= 3; k++) begin
+            @(posedge clk96);
+            #(1.0);
+            check(macro_rst_n == 1'b0, $sformatf("release: macro_rst_n high on edge %0d", k));
+        end
         @(posedge clk96);
         #(1.0);
-        check(macro_rst_n == 1'b0, "release: macro_rst_n high on the first edge");
-        @(posedge clk96);
-        #(1.0);
-        check(macro_rst_n == 1'b1, "release: macro_rst_n low after the second edge");
+        check(macro_rst_n == 1'b1, "release: macro_rst_n low after the fourth edge");
         check(pd == 1'b0, "release: pd high after the release");
 
         // asynchronous assert, then release again
@@ -200,9 +203,12 @@ module logic_bench;
         check(macro_rst_n == 1'b0, "assert: macro_rst_n still high without a clock edge");
         @(negedge clk96);
         rst_n = 1'b1;
-        repeat (2) @(posedge clk96);
+        repeat (3) @(posedge clk96);
         #(1.0);
-        check(macro_rst_n == 1'b1, "release: macro_rst_n low after the second edge, second reset");
+        check(macro_rst_n == 1'b0, "release: macro_rst_n high after the third edge, second reset");
+        @(posedge clk96);
+        #(1.0);
+        check(macro_rst_n == 1'b1, "release: macro_rst_n low after the fourth edge, second reset");
         check(trim == 5'd16, $sformatf("reset: trim %0d after the second reset, expected 16", trim));
 
         // full scale at the reset word
@@ -332,7 +338,7 @@ module logic_bench;
         check(pd == 1'b0 && macro_rst_n == 1'b0, "pad reset in power-down: pd high or macro_rst_n high");
         @(negedge clk96);
         rst_n = 1'b1;
-        repeat (2) @(posedge clk96);
+        repeat (4) @(posedge clk96);
         #(1.0);
         check(macro_rst_n == 1'b1 && pd == 1'b0, "pad reset in power-down: not running after the release");
         check(trim == 5'd16, $sformatf("pad reset in power-down: trim %0d, expected 16", trim));

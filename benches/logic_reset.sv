@@ -48,7 +48,7 @@ module logic_reset;
         cs_n = 1'b1;
         @(negedge clk96);
         rst_n = 1'b1;
-        repeat (2) begin
+        repeat (4) begin
             @(posedge clk96);
             #1.0;
             look("in the release");

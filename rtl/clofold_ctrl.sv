@@ -77,16 +77,15 @@ module clofold_ctrl (
     // power-down sequencer; PD and RST_N leave flops, so the macro's pins never glitch.
     // entry: RST_N low, two CLK96 edges (clk_gen's synchronous reset puts Q1 = Q2 = 0 while CLK96
     // still reaches it), then PD high, which gates CLK96 inside clk_gen with the counter at rest.
-    // exit: PD low, two CLK96 edges (the bias restarts and clk_gen clears under reset), then RST_N
-    // high. The pad reset clears all three flops at once and releases RST_N with rst_n_sync.
+    // exit: PD low, two CLK96 edges (clk_gen clears under reset with CLK96 back), then RST_N high.
+    // The logic's reset leaves it waiting with PD low, so RST_N rises two edges after rst_n_sync,
+    // as at the exit.
     logic waited;  // one CLK96 edge of the two has passed
-    always_ff @(posedge clk96 or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk96 or negedge rst_n_sync)
+        if (!rst_n_sync) begin
             macro_rst_n <= 1'b0;
             pd          <= 1'b0;
             waited      <= 1'b0;
-        end else if (!rst_n_sync) begin
-            macro_rst_n <= rst_meta;  // the pad's release, on the edge rst_n_sync rises
         end else if (macro_rst_n) begin
             if (pd_request) macro_rst_n <= 1'b0;
         end else if (pd) begin
