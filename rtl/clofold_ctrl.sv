@@ -59,7 +59,7 @@ module clofold_ctrl (
             if (count != 5'(FRAME + 1)) count <= count + 5'd1;
         end
 
-    // holding register: loaded on CS_N rising after exactly FRAME bits; reset by the pad alone, so
+    // holding register: loaded on CS_N rising after exactly FRAME bits; reset by rst_n_sync alone, so
     // the trim word and the test code hold through a power-down and a frame sent during one lands
     logic       pd_request;  // 0 from reset: the macro runs as it leaves reset
     logic       test_enable;
