@@ -5,6 +5,8 @@ source [file join $root tcl trim.tcl]
 
 namespace eval bench {
     variable root $::root
+    # the open ngspice sessions: channel -> deck, transcript, marks sent
+    variable sessions {}
     variable parents {spice/bias_gen.spice spice/sw_cell.spice spice/clofold.spice}
     variable stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 }
@@ -75,15 +77,144 @@ proc bench::ngspice_finish {job} {
         error "ngspice wrote no log for $deck"
     }
     set text [read $log]
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
-        if {[regexp $pattern $text line]} {
-            error "ngspice failed on $deck: [string trim $line]"
-        }
-    }
+    ngspice_check $text $deck
     if {$status} {
         error "ngspice failed on $deck: [string range $message 0 300]"
     }
     return $text
+}
+
+# Fails on an error line, a time step too small or an aborted analysis in ngspice's output of a deck
+proc bench::ngspice_check {text deck} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
+        if {[regexp $pattern $text line]} {
+            error "ngspice failed on $deck: [string trim $line]"
+        }
+    }
+}
+
+# An ngspice session: one deck loaded once and driven in pipe mode (ngspice -p), the commands on its
+# input. Loading the kit's model libraries and a DC netlist costs about 4 s a start, near the 5 to
+# 10 s of a DC operating point, and the DC benches solve 3 to 8 points a run on one netlist. Each batch of
+# commands ends with an echo of a mark, and the output is read up to that mark. The whole
+# transcript (the commands after their prompts, and stderr) goes to the deck's log. An operating
+# point in a session is found afresh: dynamic gmin stepping starts from zero node voltages and
+# states, and the trim readings of one session equalled those of one run a word to all eleven
+# printed digits (words 16, 24, 17 and 18 of linearity tt sample 1, by hand).
+# Returns the session; its load and the deck's .control lines must pass ngspice_check.
+proc bench::session_open {deck} {
+    variable sessions
+    if {![file exists $deck]} {
+        error "ngspice session: no deck $deck"
+    }
+    set log [file rootname $deck].log
+    file delete -force $log
+    set transcript [open $log w]
+    fconfigure $transcript -buffering line
+    # stdbuf: ngspice writes its stdout line by line into the pipe, so that a mark is never held
+    # back in a buffer and no stderr message lands inside a printed number
+    set channel [open |[list stdbuf -oL ngspice -p $deck 2>@1] r+]
+    fconfigure $channel -buffering line -translation lf
+    dict set sessions $channel [dict create deck $deck transcript $transcript marks 0]
+    if {[catch {ngspice_check [session_ask $channel {}] $deck} message]} {
+        session_stop $channel
+        error $message
+    }
+    return $channel
+}
+
+# Sends commands (a list of lines) to a session and returns its output up to the mark that follows
+# them. A session that ends before the mark fails, with the end of its output and its exit status.
+proc bench::session_ask {session commands} {
+    variable sessions
+    set state [dict get $sessions $session]
+    dict incr state marks
+    dict set sessions $session $state
+    set mark "clofold session mark [dict get $state marks]"
+    set transcript [dict get $state transcript]
+    set deck [dict get $state deck]
+    if {[catch {
+        foreach command $commands {
+            puts $session $command
+        }
+        puts $session "echo $mark"
+        flush $session
+    } message]} {
+        session_died $session "its input closed: $message"
+    }
+    set lines {}
+    while 1 {
+        if {[gets $session line] < 0} {
+            session_died $session [join [lrange $lines end-4 end] " | "]
+        }
+        puts $transcript $line
+        if {[string trim $line] eq $mark} {
+            break
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# A session ended before its mark: close it and fail with its exit status and last output
+proc bench::session_died {session last} {
+    variable sessions
+    set deck [dict get $sessions $session deck]
+    set status [catch {close $session} message]
+    close [dict get $sessions $session transcript]
+    dict unset sessions $session
+    set how [expr {$status ? "exit: [string range $message 0 200]" : "exit status 0"}]
+    error "ngspice session on $deck ended before its output was complete ($how; last output: $last)"
+}
+
+# Ends a session with its rusage (the transcript's last lines: analysis and elapsed time of the
+# whole session) and quit, and returns the last of its output; a non-zero exit or an error line in
+# that output fails
+proc bench::session_close {session} {
+    variable sessions
+    set state [dict get $sessions $session]
+    set transcript [dict get $state transcript]
+    set deck [dict get $state deck]
+    puts $session rusage
+    puts $session quit
+    flush $session
+    set rest [::read $session]
+    puts -nonewline $transcript $rest
+    close $transcript
+    dict unset sessions $session
+    set status [catch {close $session} message]
+    ngspice_check $rest $deck
+    if {$status} {
+        error "ngspice session on $deck failed at its end: [string range $message 0 300]"
+    }
+    return $rest
+}
+
+# Stops a session whatever it is doing (after another part of the bench failed)
+proc bench::session_stop {session} {
+    variable sessions
+    if {![dict exists $sessions $session]} {
+        return
+    }
+    catch {close [dict get $sessions $session transcript]}
+    dict unset sessions $session
+    if {![catch {pid $session} pids]} {
+        foreach id $pids {
+            catch {exec kill $id}
+        }
+    }
+    catch {close $session}
+}
+
+# The commands that set a trim word on the vtrim4..vtrim0 sources of a DC netlist in a session. A set
+# bit takes the value of vdda, {vdd} as the netlist's text gives it, so that the level is the same
+# double as in a deck written at that word.
+proc bench::trim_alters {word} {
+    set commands {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend commands "alter vtrim$bit dc = [expr {($word >> $bit) & 1 ? {@vdda[dc]} : 0}]"
+    }
+    return $commands
 }
 
 # Stop runs that ngspice_start began and that are still going (after another part of the bench failed)
@@ -303,20 +434,42 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
     return [join $lines \n]
 }
 
-# A deck that prints the current into IOUTP's termination at code 255 for one trim word, and the
-# sink's gate voltage (the trim characteristic's deck checks its mismatch draws against it)
-proc bench::write_trim_deck {header path word} {
-    write $path [join [list "* full scale at trim word $word" $header [dc_netlist $word] \
-        "vcode code 0 255" [dc_options] \
-        ".control" "set num_threads=1" "op" "let ifs = v(ioutp) / 1000" "print ifs" "let sink_gate = v(xbias.xtr.ns)" "print sink_gate" "rusage" ".endc" ".end"] \n]
+# The deck of the trim search: the DC netlist at the reset word and code 255, loaded once; the
+# session sets each word (trim_solve). The netlist's text is that of a deck written at any word but
+# for the vtrim levels, so the mismatch draws are those of every other DC deck of the run.
+proc bench::write_trim_session {header path} {
+    write $path [join [list "* full scale at code 255, each trim word set in the session" $header \
+        [dc_netlist $trim::reset_word] "vcode code 0 255" [dc_options] \
+        ".control" "set num_threads=1" "set noaskquit" ".endc" ".end"] \n]
 }
 
-# The tester's procedure on the DC netlist of this run
+# One word of the trim search in its session: the word, every earlier plot destroyed (a failed
+# operating point then leaves no old vector to print), the operating point, and prints of the current
+# into IOUTP's termination and of the sink's gate voltage (the trim characteristic's deck checks its
+# mismatch draws against it). Returns the session's output for the word.
+proc bench::trim_solve {session word} {
+    return [session_ask $session [concat [trim_alters $word] {"destroy all" op "let ifs = v(ioutp) / 1000" \
+        "print ifs" "let sink_gate = v(xbias.xtr.ns)" "print sink_gate"}]]
+}
+
+# The tester's procedure on the DC netlist of this run, in one ngspice session on trim.sp (its
+# transcript in trim.log, each word's part of it in trim_w<word>.log). One session in place of one
+# run a word saves a load of about 4 s a word: 3 to 5 words a search.
 proc bench::trim_here {folder {header {}}} {
     if {$header eq ""} {
         set header [preamble spice/bias_gen.spice]
     }
-    return [trim::search [list trim::ngspice_measure $folder [list bench::write_trim_deck $header]]]
+    set deck [file join $folder trim.sp]
+    write_trim_session $header $deck
+    set session [session_open $deck]
+    try {
+        set result [trim::search [list trim::session_measure $folder [list bench::trim_solve $session]]]
+    } on error {message options} {
+        session_stop $session
+        return -options $options $message
+    }
+    session_close $session
+    return $result
 }
 
 # The operating points of the DC decks start with gmin stepping. From zero, ngspice's plain Newton

@@ -26,20 +26,40 @@ set groups [bench::groups]
 
 # One operating point a code, each found afresh: a DC sweep from code to code left ngspice in gmin
 # stepping for up to 16 min on one mismatch sample at ss_cold, where a fresh operating point takes
-# 5 to 10 s.
-proc sweep {name word codes} {
-    global header groups
+# 5 to 10 s. The points of both words go through one ngspice session on points.sp, the DC netlist
+# with its probes, loaded once (about 4 s a load saved); its transcript is points.log, and each
+# word's part of it untrimmed.log or trimmed.log. The trim search keeps its own session on the
+# netlist without probes, the deck of every bench's trim: the probes alone move the output at code
+# 255 by 4e-6 of itself (9.79648 against 9.79652e-05 A, tt sample 1, by hand), within
+# the simulator's reltol of 1e-4, and would let this bench's search part from the trim bench's.
+proc points_session {} {
+    global header
+    bench::write points.sp [join [list "* DC points, each trim word set in the session" $header \
+        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 0" [bench::dc_options] \
+        ".control" "set num_threads=1" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        ".endc" ".end"] \n]
+    return [bench::session_open points.sp]
+}
+
+# The session's analysis time so far, from its rusage (which adds up over the session)
+proc analysis_time {session} {
+    return [bench::rusage [bench::session_ask $session rusage]]
+}
+
+proc sweep {session name word codes} {
+    global groups
     set vectors [concat v(ioutp) v(ioutn) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
-    set control {}
+    set start [analysis_time $session]
+    # every earlier plot destroyed before each point: a failed operating point leaves no old vector
+    set text [bench::session_ask $session [bench::trim_alters $word]]
     foreach code $codes {
-        lappend control "alter vcode $code" "op" "wrdata ${name}_$code.txt [join $vectors { }]"
         file delete -force ${name}_$code.txt
+        append text \n [bench::session_ask $session [list "alter vcode $code" "destroy all" "op" \
+            "wrdata ${name}_$code.txt [join $vectors { }]"]]
     }
-    bench::write $name.sp [join [list "* DC points at trim word $word" $header [bench::dc_netlist $word "{vdd}" 1] \
-        "vcode code 0 0" [bench::dc_options] \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-        {*}$control "rusage" ".endc" ".end"] \n]
-    set log [bench::ngspice $name.sp]
+    bench::write $name.log "* DC points at trim word $word, from the session on points.sp\n$text"
+    bench::ngspice_check $text "points.sp at trim word $word"
+    set cpu [expr {[analysis_time $session] - $start}]
     set points [dict create]
     foreach code $codes {
         set data [spectrum::read_columns ${name}_$code.txt]
@@ -53,7 +73,7 @@ proc sweep {name word codes} {
             dict set points $code i$g [lindex [spectrum::column $data i(vprobe$g)] 0]
         }
     }
-    return [list $points [bench::rusage $log]]
+    return [list $points $cpu]
 }
 
 # differential output of a code from the group currents: a group adds its IOUTP-side current when
@@ -72,7 +92,7 @@ proc predicted {points code} {
     return $total
 }
 
-proc measure {name word} {
+proc measure {session name word} {
     global full groups check_code superposition_limit vdd
     if {$full} {
         set codes {}
@@ -82,7 +102,7 @@ proc measure {name word} {
     } else {
         set codes [list 0 255 $check_code]
     }
-    lassign [sweep $name $word $codes] points cpu
+    lassign [sweep $session $name $word $codes] points cpu
     set values {}
     for {set code 0} {$code < 256} {incr code} {
         lappend values [expr {$full ? [dict get $points $code out] : [predicted $points $code]}]
@@ -106,9 +126,17 @@ proc show {result} {
     bench::report headroom_mv [expr {1000 * [dict get $result headroom]}]
 }
 
-set before [measure untrimmed $trim::reset_word]
+# the trim search first, so that one ngspice runs at a time; the points do not depend on the order
 set trimmed [bench::trim_here $folder $header]
-set after [measure trimmed [dict get $trimmed word]]
+set session [points_session]
+try {
+    set before [measure $session untrimmed $trim::reset_word]
+    set after [measure $session trimmed [dict get $trimmed word]]
+} on error {message options} {
+    bench::session_stop $session
+    return -options $options $message
+}
+bench::session_close $session
 show $before
 bench::report trim_word [dict get $trimmed word]
 show $after

@@ -105,9 +105,10 @@ proc trim::search {measure args} {
     return [dict create word $word error_pct $final untrimmed_pct $untrimmed step_pct $step_pct readings $readings]
 }
 
-# One ngspice run. write_deck is a command prefix called with (path, word) that writes a deck which
-# prints `ifs = <A>`: the current into IOUTP's termination. A DC operating point has nothing to
-# wait for, so wait_us goes unused. Any failure to run or read fails.
+# One ngspice run a word. write_deck is a command prefix called with (path, word) that writes a deck
+# which prints `ifs = <A>`: the current into IOUTP's termination. A DC operating point has nothing to
+# wait for, so wait_us goes unused. Any failure to run or read fails. The benches measure in one
+# session a search instead (session_measure), which spares a load of the netlist a word.
 proc trim::ngspice_measure {folder write_deck word wait_us} {
     set deck [file join $folder trim_w$word.sp]
     set log [file join $folder trim_w$word.log]
@@ -115,6 +116,22 @@ proc trim::ngspice_measure {folder write_deck word wait_us} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "trim: ngspice failed at word $word: [string range $message 0 300]"
     }
+    return [read_current $log $word]
+}
+
+# One reading from a running ngspice session. solve is a command prefix called with the word: it
+# sets the word in the session, solves the operating point and returns the session's output for it,
+# which prints `ifs = <A>`; it fails if the session ends. That output is kept as the word's log
+# (trim_w<word>.log) and read as a run's log is. A DC operating point has nothing to wait for.
+proc trim::session_measure {folder solve word wait_us} {
+    set log [file join $folder trim_w$word.log]
+    file delete -force $log
+    if {[catch {{*}$solve $word} text]} {
+        error "trim: ngspice failed at word $word: [string range $text 0 300]"
+    }
+    set out [open $log w]
+    puts $out $text
+    close $out
     return [read_current $log $word]
 }
 
@@ -131,7 +148,7 @@ proc trim::read_current {log word} {
         error "trim: no simulator output at word $word"
     }
     set text [read_file $log]
-    foreach pattern {{(?m)^\s*(Error|ERROR)\b.*$} {(?m)^.*[Tt]imestep too small.*$}} {
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
         if {[regexp $pattern $text line]} {
             error "trim: ngspice at word $word: [string trim $line]"
         }

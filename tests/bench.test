@@ -108,4 +108,118 @@ test latch-check-missing {a log without the prints fails the run} {
     catch {bench::latch_check "no prints here" $hold 1.2}
 } 1
 
+# ngspice sessions (pipe mode): the DC benches' trim search and DC points
+
+# a divider deck for a session: 1 V across r1 = 1k and r2, nothing run on load
+proc divider_session {folder name r2} {
+    set deck [file join $folder $name.sp]
+    bench::write $deck [join [list "* divider $name in a session" "v1 a 0 1" "r1 a b 1k" "r2 b 0 $r2" \
+        ".control" "set noaskquit" ".endc" ".end"] \n]
+    return $deck
+}
+
+test session-equals-run {a session's operating points equal one run's, in any order} {
+    set folder [makeDirectory session_equal]
+    set run [bench::printed [bench::ngspice [divider $folder fresh 3k]] v(b)]
+    set session [bench::session_open [divider_session $folder held 1k]]
+    set first [bench::printed [bench::session_ask $session {"alter r2 3k" "destroy all" op "print v(b)"}] v(b)]
+    bench::session_ask $session {"alter r2 1k" "destroy all" op}
+    set again [bench::printed [bench::session_ask $session {"alter r2 3k" "destroy all" op "print v(b)"}] v(b)]
+    bench::session_close $session
+    list [expr {$first == $run}] [expr {$again == $run}] [format %.4f $run]
+} {1 1 0.7500}
+
+test session-transcript {the whole transcript goes to the deck's log} {
+    set folder [makeDirectory session_log]
+    set session [bench::session_open [divider_session $folder logged 1k]]
+    bench::session_ask $session {op "print v(b)"}
+    bench::session_close $session
+    set text [bench::read [file join $folder logged.log]]
+    list [regexp -line {^v\(b\)\s*=\s*5\.0+e-01} $text] [regexp {clofold session mark 2} $text]
+} {1 1}
+
+test session-dies {a session whose ngspice exits fails with a clear message} -body {
+    set folder [makeDirectory session_dies]
+    set session [bench::session_open [divider_session $folder dies 1k]]
+    bench::session_ask $session {op quit "print v(b)"}
+} -returnCodes error -match glob -result {ngspice session on *dies.sp ended before its output was complete*}
+
+test session-killed {a session whose ngspice is killed fails with a clear message} -body {
+    set folder [makeDirectory session_killed]
+    set session [bench::session_open [divider_session $folder killed 1k]]
+    exec kill -9 {*}[pid $session]
+    after 200
+    bench::session_ask $session {op "print v(b)"}
+} -returnCodes error -match glob -result {ngspice session on *killed.sp ended before its output was complete*}
+
+test session-error-line {an error line in a session's output fails the bench} -body {
+    set folder [makeDirectory session_error]
+    set session [bench::session_open [divider_session $folder wrong 1k]]
+    try {
+        bench::ngspice_check [bench::session_ask $session {op "let x = v(nosuchnode) / 1000"}] wrong.sp
+    } finally {
+        bench::session_stop $session
+    }
+} -returnCodes error -match glob -result {ngspice failed on wrong.sp: *}
+
+test session-bad-deck {a deck that ngspice rejects fails the session's start} -body {
+    set folder [makeDirectory session_bad]
+    set deck [file join $folder bad.sp]
+    bench::write $deck [join [list "* unknown element" "v1 a 0 1" "r1 a 0 1k" "xnone a nosuchcell" ".end"] \n]
+    bench::session_open $deck
+} -returnCodes error -match glob -result {ngspice failed on *bad.sp: *}
+
+test session-stop {a session stopped mid-analysis leaves no process} {
+    set folder [makeDirectory session_stop]
+    set deck [file join $folder long.sp]
+    bench::write $deck [join [list "* a long transient" "v1 a 0 sin(0 1 1meg)" "r1 a b 1k" "c1 b 0 1n" \
+        ".control" "set noaskquit" ".endc" ".end"] \n]
+    set session [bench::session_open $deck]
+    set pids [pid $session]
+    puts $session "tran 1p 10m"
+    flush $session
+    after 300
+    bench::session_stop $session
+    after 200
+    lmap id $pids {file exists /proc/$id}
+} 0
+
+test session-trim-wrong-source {a trim word on a netlist without its sources fails at that word} -body {
+    set folder [makeDirectory session_trim_wrong]
+    set session [bench::session_open [divider_session $folder nosources 1k]]
+    try {
+        trim::session_measure $folder [list bench::trim_solve $session] 16 $trim::settle_us
+    } finally {
+        bench::session_stop $session
+    }
+} -returnCodes error -match glob -result {trim: ngspice at word 16: Error: no such device*}
+
+# the trim meter on a session: a known resistor current, and a session that ends mid-search
+proc resistor_solve {session word} {
+    return [bench::session_ask $session {"destroy all" op "let ifs = v(ioutp) / 1000" "print ifs"}]
+}
+
+test session-trim-reading {the trim meter reads a known resistor current from a session, and keeps its log} {
+    set folder [makeDirectory session_trim]
+    set deck [file join $folder resistor.sp]
+    bench::write $deck [join [list "* known resistor" "v1 a 0 1.0" "r1 a ioutp 9k" "rtermp ioutp 0 1k" \
+        ".control" "set noaskquit" ".endc" ".end"] \n]
+    set session [bench::session_open $deck]
+    set value [trim::session_measure $folder [list resistor_solve $session] 16 $trim::settle_us]
+    bench::session_close $session
+    list [expr {abs($value / 100e-6 - 1.0) < 1e-4}] [file exists [file join $folder trim_w16.log]]
+} {1 1}
+
+test session-trim-dead-reading {the trim meter on a dead session fails with the word} -body {
+    set folder [makeDirectory session_trim_dead]
+    set session [bench::session_open [divider_session $folder trimdead 1k]]
+    exec kill -9 {*}[pid $session]
+    after 200
+    trim::session_measure $folder [list resistor_solve $session] 24 $trim::settle_us
+} -returnCodes error -match glob -result {trim: ngspice failed at word 24: ngspice session on *trimdead.sp ended*}
+
+test trim-alters {a trim word sets each vtrim source at vdda's level or at 0} {
+    bench::trim_alters 18
+} {{alter vtrim4 dc = @vdda[dc]} {alter vtrim3 dc = 0} {alter vtrim2 dc = 0} {alter vtrim1 dc = @vdda[dc]} {alter vtrim0 dc = 0}}
+
 cleanupTests

@@ -37,6 +37,16 @@ test missing-log {no simulator output at all fails} -body {
     trim::read_current [file join [temporaryDirectory] no_such.log] 16
 } -returnCodes error -match glob -result {trim: no simulator output*}
 
+test error-line-log {an error line in the output fails, whatever follows it} -body {
+    set path [makeFile "Error: no such vector ioutp\nifs = 1.0e-04\n" errorline.log]
+    trim::read_current $path 16
+} -returnCodes error -match glob -result {trim: ngspice at word 16: Error: no such vector ioutp}
+
+test aborted-log {an aborted analysis fails} -body {
+    set path [makeFile "op simulation(s) aborted\nifs = 1.0e-04\n" aborted.log]
+    trim::read_current $path 16
+} -returnCodes error -match glob -result {trim: ngspice at word 16: op simulation(s) aborted}
+
 test garbled-log {an unparsed reading fails} -body {
     set path [makeFile "ifs = 1.0e-04x\n" garbled.log]
     trim::read_current $path 16

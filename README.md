@@ -166,6 +166,20 @@ The tester's procedure (`trim::search`) waits 150 us (`trim::settle_us`) after e
 before it reads, and the `trim_settling` row holds every corner's settling time to that wait; the DC
 benches' meter has nothing to wait for.
 
+The DC benches load a netlist once and solve all its points in one ngspice session: pipe mode
+(`ngspice -p`) keeps the deck loaded while the bench sends commands and reads the output up to an
+echoed mark (`bench::session_open` and `session_ask` in `benches/common.tcl`). The trim search sets
+each word on the vtrim sources with `alter` in one session on `trim.sp` (each word's output kept as
+`trim_w<word>.log`), and the linearity bench's untrimmed and trimmed points go through a second
+session on `points.sp`, the netlist with its 32 probes; the search keeps the netlist without probes,
+which move the code-255 output by 4e-6 of itself, within reltol. A load of the kit's models and a DC
+netlist costs about 4 s, so a linearity run starts ngspice twice where it started it six times, and
+a trim search once where it started it once a word. Each operating point starts afresh in dynamic
+gmin stepping: every figure of linearity and trim at tt (2 mismatch samples) and at ss_cold (the
+nominal run) equals that of one run a deck to its printed digits, with the same trim words. An
+ngspice error line, an aborted analysis, a missing reading or a session that ends early fails the
+bench as a failed run did.
+
 Every input of the whole-macro benches reaches the macro through a kit buffer (`sg13g2_buf_1`) from
 PWL sources with 100 ps edges; codes come from `benches/codes.tcl`, whose output
 (`benches/codes_sine.inc`, `benches/codes_sine_2mhz.inc`, `benches/codes_bits.inc`) is committed

@@ -303,3 +303,13 @@ window as in the bits bench).
   CPU a deck (linearity at tt and ss_cold, `signoff sim` with other work beside), DNL and INL equal
   to their sixth digit, group currents within 2e-5 LSB. Source stepping alone (gminsteps=0) took
   2.4 times as long, and `pivtol` did not help the DC decks.
+- **The DC benches' error-line check never matched.** `bench::ngspice_finish` and
+  `trim::read_current` looked for `^\s*(Error|ERROR|Fatal)\b`, and in a Tcl regular expression `\b`
+  is a backspace, not a word boundary: an `Error:` line passed, and a failed run was caught only by
+  ngspice's exit status or a missing reading. It showed when a session (pipe mode, no exit status a
+  command) loaded a deck with an unknown subcircuit and the check passed. Fix: `\y`, the word
+  boundary, in the shared `bench::ngspice_check` and in `trim::read_current`, with tests of an error
+  line (`session-bad-deck`, `session-error-line`, `error-line-log`). None of 481 bench logs at hand
+  (sine, bits, clock, opamp, startup, stimulus, model, trim, trim_settle, linearity and the array's
+  runs) holds such a line, so no bench that passed is expected to fail on it.
+
