@@ -174,7 +174,11 @@ each word on the vtrim sources with `alter` in one session on `trim.sp` (each wo
 session on `points.sp`, the netlist with its 32 probes; the search keeps the netlist without probes,
 which move the code-255 output by 4e-6 of itself, within reltol. A load of the kit's models and a DC
 netlist costs about 4 s, so a linearity run starts ngspice twice where it started it six times, and
-a trim search once where it started it once a word. Each operating point starts afresh in dynamic
+a trim search once where it started it once a word. The linearity bench of tt sample 1, run by hand
+on the decks of a `signoff sim` run with other work on the machine, took 96.0 and 78.4 s of wall
+time before and 67.5 and 70.2 s after; the ss_cold nominal run 106.4 s before and 94.8 s after;
+`signoff sim` of trim at tt with 2 samples (three runs, two at a time) 77.4 s before and 60.1 s
+after. Each operating point starts afresh in dynamic
 gmin stepping: every figure of linearity and trim at tt (2 mismatch samples) and at ss_cold (the
 nominal run) equals that of one run a deck to its printed digits, with the same trim words. An
 ngspice error line, an aborted analysis, a missing reading or a session that ends early fails the
