@@ -113,7 +113,7 @@ proc csbench::cap_deck {header point} {
     set f 1e6
     set lines [list "* cs_array extracted, drain and gate capacitance at $f Hz" $header]
     lappend lines "vdda vdda 0 {vdd}" "vvssa vssa 0 0 ac 1" "vvm vm 0 [dict get $point vm]" "vvgb vgb 0 [dict get $point vgb] ac 0"
-    lappend lines "xfilter vdda vm vgb bias_filter"
+    lappend lines "vpd pd 0 0" "xfilter vdda vssa vm pd vgb bias_filter"
     set s {}
     foreach g $groups {
         lappend lines "vs$g s$g 0 [dict get $point s$g] ac 1"

@@ -17,7 +17,9 @@ VRS rsin 0 PWL(0 0 {trel-50p} 0 {trel+50p} {vdd})
 XBCK clk96 ckin vstim 0 sg13g2_buf_1
 XBRS rst_n rsin vstim 0 sg13g2_buf_1
 
-XDUT vddd 0 clk96 rst_n ph0 ph1 ph2 ph3 clk_gen
+* power-down held off
+VPD pd 0 0
+XDUT vddd 0 clk96 rst_n pd ph0 ph1 ph2 ph3 clk_gen
 
 * loads: 8 switch-cell CK pins x 4 fF, plus 40 fF wire each
 C0 ph0 0 32f

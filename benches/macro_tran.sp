@@ -22,7 +22,10 @@ xdbuf2 d2 dsrc2 vstim 0 sg13g2_buf_1
 xdbuf1 d1 dsrc1 vstim 0 sg13g2_buf_1
 xdbuf0 d0 dsrc0 vstim 0 sg13g2_buf_1
 
-xdut vdda 0 vddd 0 vref clk96 rst_n d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 ioutp ioutn clofold
+* power-down held off
+vpd pd 0 0
+
+xdut vdda 0 vddd 0 vref clk96 rst_n pd d7 d6 d5 d4 d3 d2 d1 d0 trim4 trim3 trim2 trim1 trim0 ioutp ioutn clofold
 
 * the application's terminations
 rtermp ioutp 0 1k

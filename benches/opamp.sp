@@ -14,9 +14,10 @@ V1 t1 0 0
 V0 t0 0 0
 
 * loop as in bias_gen, broken between FB and the op-amp INP
-XOA vdda 0 inp vref vg bias_opamp
-XVI vdda 0 vg fb bias_vi
-XTR vdda 0 vg t4 t3 t2 t1 t0 vm bias_trim
+VPD pd 0 0
+XOA vdda 0 inp vref pd vg bias_opamp
+XVI vdda 0 vg pd fb bias_vi
+XTR vdda 0 vg t4 t3 t2 t1 t0 pd vm bias_trim
 * INP is a gate: the break closes the loop at DC and opens it above 1 mHz
 LBRK fb inp 1e6
 CBRK inp inj 1

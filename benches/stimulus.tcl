@@ -35,7 +35,7 @@ proc deck {kind record stop buffers} {
     set lines [list "* stimulus bench: $kind sources at [bench::setting CORNER]" [bench::preamble {}] \
         "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
         [codes::sources $record $stop $kind] {*}$buffers \
-        "xclk vddd 0 clk96 rst_n ph0 ph1 ph2 ph3 clk_gen"]
+        "vpd pd 0 0" "xclk vddd 0 clk96 rst_n pd ph0 ph1 ph2 ph3 clk_gen"]
     # sub-DAC p's eight flip-flops on PHp, bit b's four on Db, and their wires (clofold.spice); Q and
     # QB are left open: their switch gates do not reach back to D or CK
     for {set p 0} {$p < 4} {incr p} {

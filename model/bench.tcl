@@ -112,7 +112,7 @@ proc modelbench::phase_deck {vdd} {
         "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
         [codes::clock_source $stop] [codes::reset_source] \
         "xclkbuf clk96 clksrc vstim 0 sg13g2_buf_1" "xrstbuf rst_n rstsrc vstim 0 sg13g2_buf_1" \
-        "xclk vddd 0 clk96 rst_n ph0 ph1 ph2 ph3 clk_gen" "vdzero dzero 0 0"]
+        "vpd pd 0 0" "xclk vddd 0 clk96 rst_n pd ph0 ph1 ph2 ph3 clk_gen" "vdzero dzero 0 0"]
     set meas {}
     for {set p 0} {$p < $phases} {incr p} {
         # the phase line as clofold.spice has it: eight flip-flop clocks and its wire

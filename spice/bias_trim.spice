@@ -1,5 +1,6 @@
 * bias_trim: 5-bit binary-weighted trim mirror and master-current sink
-.subckt bias_trim VDDA VSSA VG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VM
+* Ports: supplies, inputs VG and TRIM4..TRIM0, PD (power-down, VDDD level, high = off), output VM.
+.subckt bias_trim VDDA VSSA VG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD VM
 * units are copies of the pass unit: I_U = I_REF/64 = 84 nA
 * I_SINK = (58 + word) * I_U / 4: word 16 gives 74/256 * I_REF, step 1/74 = 1.35 %,
 * range -21 % / +20 % around word 16 covers the untrimmed +-14 %
@@ -212,4 +213,7 @@ XMD_2 ND NS VSSA VSSA sg13_lv_nmos w=8u l=8u
 XMD_3 ND NS VSSA VSSA sg13_lv_nmos w=8u l=8u
 XMSC VM NC NM VSSA sg13_lv_nmos w=32u l=8u m=1 $ output cascode
 XMS NM NS VSSA VSSA sg13_lv_nmos w=8u l=8u m=1 $ sink, 1.57 uA at word 16
+* power-down: the units are off (VG at VDDA); the sink's gates go to VSSA (NC follows through RC),
+* so the sink is off and VM is left to bias_filter's pull-up
+XNNS NS PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u $ sink gate pull-down; off, pA against 6.2 uA in MD
 .ends bias_trim

@@ -1,5 +1,9 @@
 * bias_vi: V-to-I pass device and reference resistor, I_REF = VREF/R
-.subckt bias_vi VDDA VSSA VG FB
+* Ports: supplies, input VG, PD (power-down, VDDD level, high = off), output FB.
+.subckt bias_vi VDDA VSSA VG PD FB
+* power-down: the op-amp pulls VG to VDDA, so the pass units are off; FB is held at VSSA here,
+* whatever the off units leak, so the loop wakes from a known state
+XNFB FB PD VSSA VSSA sg13_lv_nmos w=0.3u l=1u $ FB pull-down; off, fA at FB = VREF against I_REF 5.4 uA
 * 64 units as separate instances: each draws its own mismatch, as the trim units do
 XMP_00 FB VG VDDA VDDA sg13_lv_pmos w=0.5u l=4u $ 64 trim units, 84 nA each
 XMP_01 FB VG VDDA VDDA sg13_lv_pmos w=0.5u l=4u

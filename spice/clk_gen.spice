@@ -1,11 +1,31 @@
 * clk_gen: four 24 MHz phases from 96 MHz, two-stage Johnson counter
-.subckt clk_gen VDDD VSSD CLK96 RST_N PH0 PH1 PH2 PH3
+.subckt clk_gen VDDD VSSD CLK96 RST_N PD PH0 PH1 PH2 PH3
+* Ports: supplies, inputs CLK96 and RST_N, PD (power-down, high = off), outputs PH0..PH3.
 
 * PH0 = Q1, PH1 = Q2, PH2 = /Q1, PH3 = /Q2; Q1 <= /Q2, Q2 <= Q1 on CLK96 rising.
 
+* Power-down clock gate. EN = not PD is latched while CLK96 is low, so EN changes only while the
+* gated clock is low and no runt edge reaches the counter, closing or opening. The latch is two
+* PMOS set stacks (CLK96 low and PD low sets en, CLK96 low and PD high sets enb) into a static
+* cross-coupled pair: CLK96 drives only gates whose nodes hold still in power-down, so nothing
+* inside toggles while CLK96 runs on. The first clock driver is a NAND of CLK96 and en: gated,
+* ckb stays high and ck low, every master open and every slave holding.
+XNP pdb PD VSSD VSSD sg13_lv_nmos w=0.15u l=0.13u ng=1 $ PD inverter, static, minimum
+XPP pdb PD VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ PD inverter, static, minimum
+XPS1 pa CLK96 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ set stack, on while CLK96 low; 2 x 0.5 um beats the 0.15/1 keeper
+XPS2 en PD pa VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ set stack: en = 1 while PD low
+XPS3 pb CLK96 VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ set stack twin
+XPS4 enb pdb pb VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ set stack: enb = 1 while PD high
+XNL1 en enb VSSD VSSD sg13_lv_nmos w=0.15u l=1u ng=1 $ keeper, weak: the set stack wins at every corner
+XPL1 en enb VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper
+XNL2 enb en VSSD VSSD sg13_lv_nmos w=0.15u l=1u ng=1 $ keeper twin, weak
+XPL2 enb en VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper twin
+
 * clock drivers, 16 latch gates (6.6 um) on each of ck and ckb
-XNC1 ckb CLK96 VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ ckb ~13 fF, edge < 100 ps
-XPC1 ckb CLK96 VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2x n, equal edges
+XNC1 ckb CLK96 nck VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ NAND, 2 x the inverter's 0.6 um in series: same fall
+XNG1 nck en VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ NAND gate input, static while running
+XPC1 ckb CLK96 VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ ckb ~13 fF, 2x n, equal edges
+XPG1 ckb en VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds ckb high while gated, small: ckb load
 XNC2 ck ckb VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ ck ~10 fF, edge < 100 ps
 XPC2 ck ckb VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2x n, equal edges
 

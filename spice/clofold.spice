@@ -1,15 +1,16 @@
 * clofold: 8-bit 24 MS/s four-phase interpolating current-steering DAC
-.subckt clofold VDDA VSSA VDDD VSSD VREF CLK96 RST_N D7 D6 D5 D4 D3 D2 D1 D0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUTP IOUTN
+.subckt clofold VDDA VSSA VDDD VSSD VREF CLK96 RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUTP IOUTN
 
-* bias: V-to-I, trim mirror, RC filter referred to VDDA
-xbias VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VM bias_gen
-xfilter VDDA VM VGB bias_filter
+* bias: V-to-I, trim mirror, RC filter referred to VDDA. PD (VDDD level, high = off) drives the
+* VDDA blocks' gates directly: VDDA and VDDD come from one supply.
+xbias VDDA VSSA VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD VM bias_gen
+xfilter VDDA VSSA VM PD VGB bias_filter
 
 * current-source array, 32 group drains
 xarray VDDA VSSA VM VGB S0_0 S0_1 S0_2 S0_3 S0_4 S0_5 S0_6 S0_7 S1_0 S1_1 S1_2 S1_3 S1_4 S1_5 S1_6 S1_7 S2_0 S2_1 S2_2 S2_3 S2_4 S2_5 S2_6 S2_7 S3_0 S3_1 S3_2 S3_3 S3_4 S3_5 S3_6 S3_7 cs_array
 
 * four 24 MHz phases
-xclk VDDD VSSD CLK96 RST_N PH0 PH1 PH2 PH3 clk_gen
+xclk VDDD VSSD CLK96 RST_N PD PH0 PH1 PH2 PH3 clk_gen
 
 * switch cells: sub-DAC p captures on PHp, bit b steers S{p}_{b}
 xcell0_0 VDDA VSSA VDDD VSSD D0 PH0 S0_0 IOUTP IOUTN sw_cell
