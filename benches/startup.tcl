@@ -1,6 +1,6 @@
 # Start-up of the bias chain, filter, array and switch pairs at code 255: a 10 us and a 1 ms ramp
-# of both supplies, a forced dead state and the zero-current state, each against the live DC
-# solution.
+# of both supplies, a forced dead state, the zero-current state and the power-down state (PD high
+# until 1 us, then low), each against the live DC solution (PD low).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
@@ -28,13 +28,25 @@ for {set p 0} {$p < 4} {incr p} {
     }
 }
 
-proc run {name supply stop {forced {}}} {
+# pd: the PD source's value, "0" (held off) or a PWL that starts high; its DC value must be 0, so
+# that `op` gives the live solution while the transient starts from the power-down state
+# the power-down case releases PD (100 ps edge) at this time
+set pd_release 1e-6
+
+proc run {name supply stop {forced {}} {pd 0}} {
     global header vdd
     set ics {}
     foreach {node rail} $forced {
         lappend ics "v($node)=[expr {$rail eq "vdda" ? $vdd : $rail eq "vssa" ? 0 : $rail}]"
     }
-    set lines [list "* start-up: $name" $header [bench::dc_netlist $trim::reset_word $supply] "vcode code 0 255"]
+    set netlist [bench::dc_netlist $trim::reset_word $supply]
+    if {$pd ne "0"} {
+        set netlist [regsub -line {^vpd pd 0 0$} $netlist "vpd pd 0 $pd"]
+        if {[string first "vpd pd 0 $pd" $netlist] < 0} {
+            error "the DC netlist holds no 'vpd pd 0 0' line to drive"
+        }
+    }
+    set lines [list "* start-up: $name" $header $netlist "vcode code 0 255"]
     if {[llength $ics]} {
         lappend lines ".ic [join $ics { }]"
     }
@@ -66,7 +78,8 @@ set runs [dict create \
     ramp10us [run ramp10us "dc {vdd} pwl(0 0 10u {vdd})" 200e-6] \
     ramp1ms [run ramp1ms "dc {vdd} pwl(0 0 1m {vdd})" 1.2e-3] \
     dead [run dead "{vdd}" 200e-6 $dead_nodes] \
-    zero [run zero "{vdd}" 200e-6 $zero_nodes]]
+    zero [run zero "{vdd}" 200e-6 $zero_nodes] \
+    powerdown [run powerdown "{vdd}" 200e-6 {} "dc 0 pwl(0 {vdd} $pd_release {vdd} [expr {$pd_release + 100e-12}] 0)"]]
 
 set end_error 0.0
 set fs_error 0.0
@@ -86,6 +99,9 @@ bench::report dead_settle_us [expr {1e6 * [settle $times $sum]}]
 lassign [dict get $runs zero] times sum
 bench::report zero_start_ua [expr {[lindex $sum 0] * 1e6}]
 bench::report zero_settle_us [expr {1e6 * [settle $times $sum]}]
+lassign [dict get $runs powerdown] times sum
+bench::report pd_start_ua [expr {[lindex $sum 0] * 1e6}]
+bench::report pd_settle_us [expr {1e6 * ([settle $times $sum] - $pd_release)}]
 bench::report live_dc_ua [expr {$live * 1e6}]
 bench::report end_error_pct [expr {100.0 * $end_error}]
 bench::report fs_error_pct [expr {100.0 * $fs_error}]
