@@ -2,8 +2,8 @@
 # currents add up (the whole macro at 96 MHz for microseconds would cost too much):
 #   analog   bias, filter, array and the 32 cells' switch pairs at code 255 (the start-up bench's
 #            DC netlist), trim word 18 held throughout; PD rises at t_pd, falls 40 us later, and the
-#            run goes on 200 us. VDDA current averaged over the last 10 us of power-down; entry and
-#            wake from IOUTP and IOUTN.
+#            run goes on 200 us, at most stop / 1000 a step as in the start-up bench. VDDA current
+#            averaged over the last 10 us of power-down; entry and wake from IOUTP and IOUTN.
 #   digital  clk_gen and the 32 switch cells' flip-flops with the phase and D wire loads, every input
 #            through a kit buffer on its own supply (as benches/clock.sp and benches/stimulus.tcl);
 #            CLK96 at 96 MHz throughout, D changing every sample until PD rises, RST_N low two CLK96
@@ -123,7 +123,7 @@ proc pd::analog {header vdd} {
     set lines [list "* power-down: analog side at trim word $word" $header $netlist "vcode code 0 255" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ioutp) v(ioutn) i(vdda)" "op" "let fs_dc = v(ioutp) / 1000" "print fs_dc" \
-        "tran 100n [format %.6e $stop]" "wrdata analog.txt v(ioutp) v(ioutn) i(vdda)" "rusage" ".endc" ".end"]
+        "tran [format %.6e [expr {$stop / 1000}]] [format %.6e $stop]" "wrdata analog.txt v(ioutp) v(ioutn) i(vdda)" "rusage" ".endc" ".end"]
     bench::write analog.sp [join $lines \n]
     file delete -force analog.txt
     return analog.sp
@@ -302,8 +302,8 @@ set analog [pd::analog $header $vdd]
 lassign [pd::digital $vdd] digital saves dstop
 # the two decks in turn: the bench takes one core
 set alog [bench::ngspice $analog]
-set dlog [bench::ngspice $digital]
 set a [pd::analog_figures $alog]
+set dlog [bench::ngspice $digital]
 set d [pd::digital_figures $saves $dstop $vdd]
 
 bench::report pd_vdda_ua [expr {1e6 * [dict get $a vdda]}]
