@@ -303,3 +303,24 @@ window as in the bits bench).
   CPU a deck (linearity at tt and ss_cold, `signoff sim` with other work beside), DNL and INL equal
   to their sixth digit, group currents within 2e-5 LSB. Source stepping alone (gminsteps=0) took
   2.4 times as long, and `pivtol` did not help the DC decks.
+
+## Power-down
+
+- **The VGB pull-up had nothing to drive its gate.** bias_filter's ports were VDDA, VM and VGB: a
+  PMOS pull-up to VDDA is on with its gate low, so it needs PD inverted, and an inverter needs a low
+  rail. An NMOS pull-up on PD would stop a threshold under VDDA, with the units still on. Fix:
+  bias_filter takes VSSA too (VDDA VSSA VM PD VGB) and holds its own PD inverter, which drives both
+  pull-ups (VM and VGB).
+- **The first power-down bench took 683 CPU seconds at tt** (341 s each deck, `signoff sim` on
+  the first cut of the bench, before eff780d): the analog deck at 50 ns a step over 242 us, the digital deck at 50 ps a
+  step over 50 periods of power-down. Fix: the analog deck at stop / 1000 a step as the start-up
+  bench (44 s at ff_hot), the digital deck at 100 ps a step with 30 periods of power-down and 20
+  averaged (217 s at tt). The VDDD figure is the charge that the CLK96 gates couple in and out of
+  the gate's held nodes plus leakage, and it reads 24 nA at tt at 100 ps against 17 nA at 50 ps:
+  the step moves it by a few nA, far under the 1 uA budget.
+- **Power-down current at ff_hot is 1.34 uA, over the 1 uA that holds at tt** (a printed row there,
+  so no row fails; kept here as the figure a chip team will ask about): 1.10 uA of it is VDDD leakage of the 32 flip-flops and clk_gen at 105 C on the fast
+  process; VDDA's 0.24 uA is 150 nA of off pass and trim units (bias_gen), 47 nA through the
+  filter's pull-ups (the off sink's leakage at VM and the units' gate leakage at VGB) and 46 nA of
+  array leakage into the outputs (a hand run of the bench's analog deck at ff_hot with one VDDA
+  source a block and PD high). No fix: the budget is set at tt.
