@@ -120,8 +120,10 @@ proc pd::analog {header vdd} {
     if {[string first $source $netlist] < 0} {
         error "the DC netlist holds no 'vpd pd 0 0' line to drive"
     }
+    # pivtol as in benches/macro_tran.sp: at ss_cold it took this deck from 269 to 95 CPU seconds with
+    # the same entry and wake (hand runs of the deck)
     set lines [list "* power-down: analog side at trim word $word" $header $netlist "vcode code 0 255" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        ".option pivtol=1e-20" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "save v(ioutp) v(ioutn) i(vdda)" "op" "let fs_dc = v(ioutp) / 1000" "print fs_dc" \
         "tran [format %.6e [expr {$stop / 1000}]] [format %.6e $stop]" "wrdata analog.txt v(ioutp) v(ioutn) i(vdda)" "rusage" ".endc" ".end"]
     bench::write analog.sp [join $lines \n]
