@@ -314,8 +314,9 @@ window as in the bits bench).
 - **The first power-down bench took 683 CPU seconds at tt** (341 s each deck, `signoff sim` on
   the first cut of the bench, before eff780d): the analog deck at 50 ns a step over 242 us, the digital deck at 50 ps a
   step over 50 periods of power-down. Fix: the analog deck at stop / 1000 a step as the start-up
-  bench (44 s at ff_hot), the digital deck at 100 ps a step with 30 periods of power-down and 20
-  averaged (217 s at tt). The VDDD figure is the charge that the CLK96 gates couple in and out of
+  bench (74 s at tt, 44 s at ff_hot) and with the whole-macro transient's pivtol=1e-20 (ss_cold
+  269 -> 95 s, the same entry and wake to 0.001 us), the digital deck at 100 ps a step with 30
+  periods of power-down and 20 averaged (217 s at tt). The VDDD figure is the charge that the CLK96 gates couple in and out of
   the gate's held nodes plus leakage, and it reads 24 nA at tt at 100 ps against 17 nA at 50 ps:
   the step moves it by a few nA, far under the 1 uA budget.
 - **Power-down current at ff_hot is 1.34 uA, over the 1 uA that holds at tt** (a printed row there,
