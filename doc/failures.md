@@ -320,7 +320,8 @@ window as in the bits bench).
   the gate's held nodes plus leakage, and it reads 24 nA at tt at 100 ps against 17 nA at 50 ps:
   the step moves it by a few nA, far under the 1 uA budget.
 - **Power-down current at ff_hot is 1.34 uA, over the 1 uA that holds at tt** (a printed row there,
-  so no row fails; kept here as the figure a chip team will ask about): 1.10 uA of it is VDDD leakage of the 32 flip-flops and clk_gen at 105 C on the fast
+  so no row fails; kept here as the figure a chip team will ask about; `signoff sim` of the
+  powerdown bench on 5e63107, array extracted, against 0.029 uA at tt and 0.006 uA at ss_cold): 1.10 uA of it is VDDD leakage of the 32 flip-flops and clk_gen at 105 C on the fast
   process; VDDA's 0.24 uA is 150 nA of off pass and trim units (bias_gen), 47 nA through the
   filter's pull-ups (the off sink's leakage at VM and the units' gate leakage at VGB) and 46 nA of
   array leakage into the outputs (a hand run of the bench's analog deck at ff_hot with one VDDA
