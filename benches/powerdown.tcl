@@ -21,6 +21,9 @@
 #   pd_wake_phase_errors  after the wake, of the eight CLK96 rising edges from the first after RST_N
 #                         rises, those where PH(k mod 4) does not rise within half a period, plus
 #                         any other PH rising edge
+#   ck_min_high_ns        shortest high pulse of clk_gen's gated clock ck over the record, the
+#                         gate's closing and opening included (a runt shows here; half a period,
+#                         5.2 ns, without one)
 # The digital deck also checks that the phases run in order before entry (else the bench fails).
 
 set here [file dirname [file normalize [info script]]]
@@ -296,7 +299,24 @@ proc pd::digital_figures {saves stop vdd} {
         error "the phases do not run in order before power-down ($before errors): the deck does not exercise clk_gen"
     }
     set wake [pd::order_errors $times $phases [expr {$k_rerelease + 1}] $wake_edges $t_wake $stop $half]
-    return [dict create vddd $vddd toggles $toggles wake $wake]
+    # shortest high pulse of the gated clock ck over the whole record from the first CLK96 edge: a
+    # runt at the gate's closing or opening would show here
+    set ck [spectrum::column $data v(xclk.ck)]
+    set ups [crossings $times $ck $half [rise 0] $stop 1]
+    set downs [crossings $times $ck $half [rise 0] $stop -1]
+    set shortest 1.0
+    foreach up $ups {
+        foreach down $downs {
+            if {$down > $up} {
+                set shortest [expr {min($shortest, $down - $up)}]
+                break
+            }
+        }
+    }
+    if {[llength $ups] < 2} {
+        error "clk_gen's internal clock rose [llength $ups] times in the record"
+    }
+    return [dict create vddd $vddd toggles $toggles wake $wake ck_high $shortest]
 }
 
 set header [bench::preamble spice/bias_gen.spice]
@@ -319,4 +339,5 @@ bench::report live_dc_ua [expr {1e6 * [dict get $a live]}]
 bench::report wake_end_error_pct [expr {100.0 * [dict get $a end_error]}]
 bench::report pd_toggles [dict get $d toggles]
 bench::report pd_wake_phase_errors [dict get $d wake]
+bench::report ck_min_high_ns [expr {1e9 * [dict get $d ck_high]}]
 bench::report cpu_s [expr {[bench::rusage $alog] + [bench::rusage $dlog]}]
