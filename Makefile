@@ -103,7 +103,7 @@ plots:
 # and ff_hot (same process and passives) and is not run there.
 CROSSINGS := ss_hot ff_cold sf fs ss_bcs ff_wcs
 # bench by bench, the whole-macro bits run last
-CROSS_BENCHES := opamp clock startup trim linearity bits
+CROSS_BENCHES := opamp clock startup powerdown trim linearity bits
 CROSS_RUNS := $(filter-out build/crossings/ss_hot/trim.log build/crossings/ff_cold/trim.log, \
 	$(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(c)/$(b).log)))
 # mismatch samples a run: the clock and linearity rows have samples only

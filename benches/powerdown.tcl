@@ -14,8 +14,9 @@
 #   pd_vdda_ua, pd_vddd_ua  the two parts
 #   pd_entry_us           PD rising to the last time IOUTP or IOUTN is above 1 % of full scale (1 uA)
 #   pd_wake_us            PD falling to the last time IOUTP is more than 1 % off its final value,
-#                         the live DC full scale at the same word (the operating point before PD);
-#                         a final value more than 15 % from 100 uA fails the bench
+#                         the live DC full scale at the same word (the operating point before PD)
+#   wake_fs_error_pct     |IOUTP at the record's end - 100 uA|, in %: the full scale the macro wakes
+#                         to must be a working one (pd_wake alone would call a dead full scale settled)
 #   pd_toggles            crossings of VDDD/2 by PH0..PH3, the 32 cells' Q and QB and clk_gen's
 #                         internal clock ck, from one CLK96 period after PD rises until PD falls
 #   pd_wake_phase_errors  after the wake, of the eight CLK96 rising edges from the first after RST_N
@@ -141,8 +142,8 @@ proc pd::analog_figures {log} {
     variable average
     variable fs_nominal
     set live [bench::printed $log fs_dc]
-    if {abs($live / $fs_nominal - 1.0) > 0.15} {
-        error "live DC full scale [format %.4g [expr {$live * 1e6}]] uA at word $pd::word is more than 15 % from 100 uA"
+    if {$live <= 0} {
+        error "live DC full scale [format %.4g [expr {$live * 1e6}]] uA at word $pd::word: no final value to wake to"
     }
     set data [spectrum::read_columns analog.txt]
     set times [spectrum::column $data time]
@@ -179,7 +180,7 @@ proc pd::analog_figures {log} {
     }
     set vdda [expr {-[mean $times $idda [expr {$t_wake - $average}] $t_wake]}]
     set end [lindex $ip end]
-    return [dict create live $live vdda $vdda entry [expr {$last_high - $t_pd}] wake [expr {$last_off - $t_wake}] \
+    return [dict create fs_error [expr {abs($end / $fs_nominal - 1.0)}] live $live vdda $vdda entry [expr {$last_high - $t_pd}] wake [expr {$last_off - $t_wake}] \
         end_error [expr {$end / $live - 1.0}] off_p [mean $times $ip [expr {$t_wake - $average}] $t_wake] \
         off_n [mean $times $in [expr {$t_wake - $average}] $t_wake]]
 }
@@ -337,6 +338,7 @@ bench::report pd_entry_us [expr {1e6 * [dict get $a entry]}]
 bench::report pd_wake_us [expr {1e6 * [dict get $a wake]}]
 bench::report live_dc_ua [expr {1e6 * [dict get $a live]}]
 bench::report wake_end_error_pct [expr {100.0 * [dict get $a end_error]}]
+bench::report wake_fs_error_pct [expr {100.0 * [dict get $a fs_error]}]
 bench::report pd_toggles [dict get $d toggles]
 bench::report pd_wake_phase_errors [dict get $d wake]
 bench::report ck_min_high_ns [expr {1e9 * [dict get $d ck_high]}]

@@ -34,6 +34,7 @@ Macro pins, in the order of the macro's port list (`spice/clofold.spice`):
 | VREF | input | analog, against VSSA | 0.3 V, supplied through about 1 kOhm |
 | CLK96 | input | VDDD | 96 MHz clock |
 | RST_N | input | VDDD | low holds PH0..PH3; released synchronously to CLK96 |
+| PD | input | VDDD | power-down, high = off: bias currents cut, VM and VGB at VDDA, no output current, CLK96 gated inside clk_gen; enter and leave it with the sequence under "Power-down" |
 | D7..D0 | input | VDDD | code 0 to 255, D7 the MSB; D = 1 sends a bit's current to IOUTP |
 | TRIM4..TRIM0 | input | VDDD | full-scale trim word 0 to 31, TRIM4 the MSB; static while in use |
 | IOUTP | output | analog | 0 to 100 uA into 1 kOhm to ground (0 to 0.1 V); full scale at code 255 |
@@ -45,21 +46,24 @@ Pins of the control logic beside the macro (`rtl/clofold_ctrl.sv`, all on CLK96)
 |---|---|---|---|
 | clk96 | input | VDDD | CLK96, the macro's clock |
 | rst_n | input | VDDD | reset from the pad, low active |
-| rst_n_sync | output | VDDD | to RST_N: released synchronously to CLK96 |
+| macro_rst_n | output | VDDD | to RST_N: low at once on the pad reset, released on the fourth CLK96 edge after it; low through power-down |
+| pd | output | VDDD | to PD: the power-down bit of the frame, sequenced with macro_rst_n |
 | sck, sdi, cs_n | input | VDDD | serial register for TRIM, the test code and its enable; sampled at CLK96 |
 | code[7:0] | input | VDDD | the synthesizer's code |
-| d[7:0] | output | VDDD | to D7..D0: the synthesizer's code, or the test code while it is enabled |
+| d[7:0] | output | VDDD | to D7..D0: the synthesizer's code, or the test code while it is enabled; 0 while pd is high |
 | trim[4:0] | output | VDDD | to TRIM4..TRIM0; reset word 16 |
 
-A frame is 14 bits, sent MSB first on SCK's rising edge while CS_N is low; CS_N rising loads it
-into the holding register only after exactly 14 SCK edges, and any other count leaves the register
-as it was. SCK, SDI and CS_N are sampled at CLK96 through two-flop synchronisers, so SCK runs at
+A frame is 15 bits, sent MSB first on SCK's rising edge while CS_N is low; CS_N rising loads it
+into the holding register only after exactly 15 SCK edges, and any other count leaves the register
+as it was. The register is reset by the pad reset alone, never by the power-down sequence, and a
+frame received in power-down takes effect (CLK96 keeps running). SCK, SDI and CS_N are sampled at CLK96 through two-flop synchronisers, so SCK runs at
 most at CLK96/8 (12 MHz).
 
-| bit (first sent = 13) | field | reset | drives |
+| bit (first sent = 14) | field | reset | drives |
 |---|---|---|---|
-| 13 | test_enable | 0 | D = test_code when 1, else the synthesizer's code |
-| 12 to 8 | trim[4:0] | 16 | TRIM4..TRIM0 |
+| 14 | pd | 0 | 1 enters power-down, 0 leaves it (sequences under "Power-down") |
+| 13 | test_enable | 0 | D = test_code when 1, else the synthesizer's code (D = 0 while pd is high) |
+| 12 to 8 | trim[4:0] | 16 | TRIM4..TRIM0; held through power-down |
 | 7 to 0 | test_code[7:0] | 0 | D7..D0 while test_enable is 1 |
 
 ## Operating conditions
@@ -267,11 +271,13 @@ full scale then moves by at most 0.86 % from -40 to 105 C (fs_drift, extracted a
 for long records. Its interface:
 
 ```
-module clofold #(P = 4, B = 8) (clk96, rst_n, d[B-1:0], trim[4:0], real vref, strobe,
+module clofold #(P = 4, B = 8) (clk96, rst_n, pd, d[B-1:0], trim[4:0], real vref, strobe,
                                 output real ioutp, ioutn)
 ```
 
-P is the number of sub-DACs and B the code width. The model reads its parameters (unit weights,
+P is the number of sub-DACs and B the code width. While pd is high the outputs are zero and the
+phase counter stands; the wake transient (full scale returning in up to 100 us) is not modelled:
+the outputs return at once. The model reads its parameters (unit weights,
 phase edges, bias gain and trim step, from block simulations at one corner) from the file named by
 `+clofold_params=FILE` on the simulation's command line.
 
