@@ -22,8 +22,9 @@ blocks are simulated from their schematics.
  TRIM[4:0] ─────────────────▲                          [bias_filter] VM ─R─ VGB ─C─ VDDA  │
                                                        VGB ──► 1020 quarter-LSB units     │
                                                                 S{p}_{b}: 32 group drains
- CLK96 ──►[clk_gen: two-stage Johnson counter]──► PH0..PH3 (24 MHz, 90 deg apart)
- RST_N ──►                                            │
+ CLK96 ──►[clk_gen: clock gate, two-stage Johnson counter]──► PH0..PH3 (24 MHz, 90 deg apart)
+ RST_N ──►                                                        │
+ PD ────► clk_gen's clock gate; bias_gen and bias_filter: currents cut, VM and VGB to VDDA
  D[7:0] ──► 32 x sw_cell = [sw_ff] ─Q/QB─► [sw_pair: switch + isolation] ─► IOUTP / IOUTN
             cell (p,b): D = D{b}, CK = PH{p}, S = S{p}_{b}                     2 x 1 kOhm to ground
 ```
@@ -33,11 +34,11 @@ blocks are simulated from their schematics.
 | bias_opamp | `spice/bias_opamp.spice` | two-stage Miller op-amp, PMOS input, resistor-biased (no start-up device needed) |
 | bias_vi | `spice/bias_vi.spice` | 64 pass PMOS units, each its own instance, and 56 kOhm rppd: I_REF = VREF/R = 5.4 uA |
 | bias_trim | `spice/bias_trim.spice` | 58-unit base plus 16/8/4/2/1 binary segments (each segment unit four base units, two legs of two in series, for half the mismatch), cascoded 4:1 NMOS sink into VM; step 1.31 % at tt |
-| bias_filter | `spice/bias_filter.spice` | 142 kOhm rppd and 16.8 pF of cap_cmim to VDDA (20 kHz with the array gates) |
+| bias_filter | `spice/bias_filter.spice` | 142 kOhm rppd and 16.8 pF of cap_cmim to VDDA (20 kHz with the array gates); the power-down pull-ups of VM and VGB with their PD inverter |
 | cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; drawn, 219.5 x 103.7 um |
 | sw_ff | `spice/sw_ff.spice` | static master-slave flip-flop, falling output leads so SP_N/SN_N cross low |
 | sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
-| clk_gen | `spice/clk_gen.spice` | two dual-rail flip-flops, synchronous reset, four matched phase buffers |
+| clk_gen | `spice/clk_gen.spice` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers |
 | sw_cell | `spice/sw_cell.spice` | sw_ff driving one sw_pair (bits 0 to 5), two (bit 6) or four (bit 7) in parallel on the bit's S net, so that no pair carries more than 3.14 uA and V(S) does not step the MSB |
 | bias_gen, clofold | `spice/*.spice` | parents |
 
@@ -132,10 +133,11 @@ Order. signoff queues a configuration's runs in the order of its `[[spec]]` rows
 rows first and the project's after; a bench's runs (corner by corner, each corner's mismatch samples
 in turn) join the queue at the first row that names the bench, and start in that order as `-j` slots
 free up. The planted faults run after every row has been judged, each fault's rerun on `-j` divided
-by the number of faults (two cores of seven here). So the sine and ripple records (the lock's first
-rows) start first, then linearity, trim, opamp, startup, model, logic and flow; then the project's
-rows, of which the bits record comes first, then the clock's and the trim's mismatch samples and
-trim_settle. The order of the locked rows is fixed by the locked file.
+by the number of faults (one core each here: seven cores, five faults), so the model bench that the
+PH3 fault reruns runs its three corners one after another, the longest part of CI after the rows.
+So the sine and ripple records (the lock's first rows) start first, then linearity, trim, opamp,
+startup, model, logic and flow; then the project's rows, of which the bits record comes first, then
+the clock's and the trim's mismatch samples, trim_settle and the power-down bench. The order of the locked rows is fixed by the locked file.
 
 The project needs `signoff`, the tested sign-off command of this workplace, with ngspice, Magic,
 netgen, KLayout, Verilator, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME` (Yosys,
@@ -154,7 +156,8 @@ run ends SIGNOFF OPEN with them.
 | trim | the tester's procedure at 27 C and 1.2 V, the 32-word characteristic of the master current, the trimmed part from -40 to 105 C; 16 mismatch samples a corner, each running the procedure alone (fs_error_trimmed_mismatch reads nothing else) | fs_error_pct, fs_untrimmed_pct, fs_drift_pct, step_pct, trim_dnl_step |
 | trim_settle | a TRIM write from word 16 to 24 through kit buffers, on the trim bench's DC netlist at code 255, 200 us of record against the DC point at word 24 | settle_us (to 0.1 % of the step: read to 2 %, then the fitted time constant), step_pct, tau_us |
 | opamp | the V-to-I loop broken with an L-C at the op-amp's input, bias_trim's gates as load | pm_deg |
-| startup | 10 us and 1 ms supply ramps, a forced dead state and a start from the zero-current state (outputs at -2.3 mV), each against the live DC solution | settle_us, end_error_pct, fs_error_pct |
+| startup | 10 us and 1 ms supply ramps, a forced dead state, a start from the zero-current state (outputs at -2.3 mV) and a start from power-down (PD released), each against the live DC solution | settle_us, end_error_pct, fs_error_pct |
+| powerdown | two decks whose currents add up: the analog side (bias, filter, array and the 32 cells' switch pairs at code 255, trim word 18) with PD high from 2 to 42 us, and the digital side (clk_gen and the 32 switch cells' flip-flops with their wire loads) with CLK96 at 96 MHz throughout, D changing until PD rises and held after, RST_N low two edges before PD rises and released two edges after it falls, as the control logic sequences them | pd_current_ua (VDDA plus VDDD in power-down, averaged in the transients after entry), pd_entry_us, pd_wake_us, wake_fs_error_pct, pd_toggles, pd_wake_phase_errors, ck_min_high_ns |
 | clock | clk_gen with its eight-cell loads, 16 mismatch samples a corner | phase_err_ps |
 | stimulus | the breakpoint-free sources and the records' 100 ps PWL, each through the kit buffers into clk_gen and the 32 flip-flops' D and CK loads, codes 0, 255, 0 | clk_rise_change_pct, clk_fall_change_pct, clk_shift_ps, arrival_change_ps |
 | model | block runs for the model's parameters, a 16-sample record on transistors and on the model, 16 mismatch draws of long records on the model | image_error_db, spur_error_db, short_sample_errors, image_dbc, sfdr_dbc, image_2mhz_dbc |
@@ -283,17 +286,35 @@ on PH2's edge, and the long-record image rises to -29.01 dBc at tt.
 ## Control logic
 
 `rtl/clofold_ctrl.sv` sits beside the macro on CLK96 (96 MHz), one clock domain. RST_N from the pad
-is released through two flops (asserted at once, released on the second CLK96 rising edge) and drives
-the macro's RST_N as `rst_n_sync`, so the clock generator leaves reset cleanly. SCK, SDI and CS_N pass
-two-flop synchronisers and are read at CLK96, SDI on SCK's rising edge, so SCK runs at most at CLK96/8
-(12 MHz). A frame is 14 bits, MSB first, while CS_N is low; CS_N rising loads it into the holding
-register only after exactly 14 SCK edges, and any other count leaves the register as it was.
+is released through two flops (asserted at once, released on the second CLK96 rising edge) into the
+logic's own reset `rst_n_sync`; the macro's RST_N is the output `macro_rst_n`, low at once on the pad
+reset and released two edges after `rst_n_sync` (the fourth CLK96 rising edge after the pad releases),
+so the clock generator leaves reset cleanly. The output `pd` drives the macro's PD. SCK, SDI and CS_N
+pass two-flop synchronisers and are read at CLK96, SDI on SCK's rising edge, so SCK runs at most at
+CLK96/8 (12 MHz). A frame is 15 bits, MSB first, while CS_N is low; CS_N rising loads it into the
+holding register only after exactly 15 SCK edges, and any other count leaves the register as it was.
+The registers are reset by `rst_n_sync` alone, never by the power-down sequence: the trim word holds
+through a power-down, and a frame received in power-down takes effect (CLK96 keeps running).
 
-| bit (first sent = 13) | field | reset | drives |
+| bit (first sent = 14) | field | reset | drives |
 |---|---|---|---|
-| 13 | test_enable | 0 | D = test_code when 1, else the synthesizer's code |
-| 12 to 8 | trim[4:0] | 16 | TRIM4..TRIM0, full scale in steps near 1.35 % |
+| 14 | pd | 0 | 1 enters power-down, 0 leaves it (sequences below) |
+| 13 | test_enable | 0 | D = test_code when 1, else the synthesizer's code (D = 0 while pd is high) |
+| 12 to 8 | trim[4:0] | 16 | TRIM4..TRIM0, full scale in steps near 1.35 %; held through power-down |
 | 7 to 0 | test_code[7:0] | 0 | D7..D0 while test_enable is 1 |
+
+Power-down sequences, CLK96 rising edge by edge, edge e being the one that loads the frame (the
+logic bench checks each edge; CS_N rising reaches edge e about three edges after it, through the
+synchronisers):
+
+| edge | entering (pd written 1) | leaving (pd written 0) |
+|---|---|---|
+| e+1 | RST_N low; PD low, D the code | PD low, D back to the code; RST_N low |
+| e+2 | RST_N low, PD low (second edge with RST_N low: clk_gen at Q1 = Q2 = 0) | RST_N low, PD low (second edge) |
+| e+3 | PD high, D = 0; RST_N stays low | RST_N high: PH0 rises on the next edge |
+
+So clk_gen sees RST_N low with PD low on two CLK96 edges in each direction: its counter is reset
+before the gate closes, and is still held when the gate opens.
 
 The code mux in front of D is combinational: the synthesizer launches its code on the CLK96 falling
 edge, half a cycle before the macro's PH0 capture, so each capture stays 5.2 ns from a change.

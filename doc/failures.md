@@ -255,6 +255,14 @@ window as in the bits bench).
 - **Hold slack 0.096 ns at the fast corner in the first routed block**, on the shift register's own
   paths: the flow repaired to a 0.1 ns margin on its pre-extraction estimate, which the extracted
   block missed by 4 ps. Fix: HOLD_SLACK_MARGIN 0.2, then 0.19 ns at the fast corner.
+- **Frame-length check after the frame grew to 15 bits** (control logic). With FRAME = 15, the old
+  4-bit bit counter, which stopped at 15, would have taken a 16-bit frame as valid. Fix: the counter
+  is 5 bits and stops at FRAME + 1; the logic bench's 16-bit frame check catches the old counter.
+- **Reset used as data** (control logic). The first cut of the power-down sequencer read
+  `rst_n_sync` as data beside using it as its reset, which `verilator --lint-only -Wall` flags
+  (SYNCASYNCNET). Fix: the sequencer runs on `rst_n_sync` as its reset only, so after a pad reset the
+  macro's RST_N now rises on the fourth CLK96 edge, two edges after the logic's own reset, as it
+  does when leaving power-down.
 
 ## Model
 
