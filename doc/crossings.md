@@ -143,7 +143,8 @@ The headroom case ss_bcs leaves 423 to 433 mV of headroom on the worst cell (388
 cut's switch cell); its untrimmed full scale is +10.06 %, trimmed to 0.21 % at word 9. DNL reads
 0.076 to 0.116 LSB over the crossings on mismatch samples 1 and 2, against 0.381 LSB at ss_bcs on
 the same two seeds before: the power-down devices added ahead of the array in the netlist shift
-the order in which ngspice draws each device's mismatch, so the same seeds now give other draws
+the order in which ngspice draws each device's mismatch (the kit's `agauss` on each instance's
+width, length and threshold, evaluated as the netlist is read), so the same seeds now give other draws
 (samples 1 and 2 no longer hold the MSB groups' largest mismatch of the 16). The systematic MSB
 carry is -0.02 to -0.04 LSB (`benches/msb_slice.tcl`); the 16 samples of each sign-off corner are
 in the README's results.
