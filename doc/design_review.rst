@@ -4,7 +4,9 @@ Design review of clofold
 The plan was read against the specification and the locked limits before any circuit existed, with
 concrete cases worked through it by hand (R1 to R12). The first cut was then read again with its CI
 run and the tt sine record in hand (R13 to R18), the plan of the next steps once more (R19 to R23),
-and the landed drawn array, model and logic with their CI (R24 to R26). Two cases of our own were
+and the landed drawn array, model and logic with their CI (R24 to R26), and the plan for
+power-down (R30; R27, R28 and R31 concern the drawn switch cells and clock generator, not built
+yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as ``simulation_time``). Two cases of our own were
 added after the first cut (X1, X2). Each row gives the failing case, its severity, the fix (or why
 there is none), the test or run that covers it, and where it stands. Open parts are also rows of
 ``signoff/pending``, which CI prints.
@@ -263,8 +265,22 @@ from it. Their figures are kept as the record of the run that made them.
      - medium
      - Rerun ``make crossings`` after the next change to a circuit; the table names the commit.
      - ``doc/crossings.md``
-     - open: no circuit has changed since (the CI-time work changed benches, options and the
-       Makefile only); the rerun comes with the power-down circuits
+     - closed: ``make crossings`` (as ``make -j5 crossing-runs`` and ``crossings/table.tcl``) on
+       a clean clone of f432abe, the commit that landed the power-down circuits, with the
+       power-down bench and the start from power-down added; the table names that commit
+   * - R30
+     - With PD high and CLK96 running, as the logic needs to receive the wake frame, clk_gen's
+       clock drivers (about 23 fF) still toggle: 2.7 uA at tt against the 1 uA budget, and with
+       PH0 = PH1 = 0 the masters of sub-DACs 0 and 1 are transparent, so a changing code toggles
+       16 of them.
+     - high
+     - PD closes a latch-based gate on CLK96 inside clk_gen (enable latched while CLK96 is low, a
+       NAND in front of the clock drivers) after the logic has held RST_N low for two edges; the
+       code mux forces D to 0 while PD is high.
+     - ``pd_current`` (tt) and ``pd_toggles`` rows on the powerdown bench, CLK96 at 96 MHz; the
+       planted fault ``clock_gate_left_off.patch`` (3.04 uA and 58 clock edges at tt, signoff sim
+       on a patched copy of 441da87); the logic bench's edge-by-edge sequence checks
+     - closed: see the README's results for pd_current at each corner
    * - X1
      - A dead or miswired low bit (the four bit-0 D pins tied high) leaves every even code 1 LSB
        high: at most 0.5 LSB after the free offset, under the SFDR row, and the linearity bench
