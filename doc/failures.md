@@ -344,3 +344,13 @@ window as in the bits bench).
   filter's pull-ups (the off sink's leakage at VM and the units' gate leakage at VGB) and 46 nA of
   array leakage into the outputs (a hand run of the bench's analog deck at ff_hot with one VDDA
   source a block and PD high). No fix: the budget is set at tt.
+- **The first planted power-down fault was caught only by the bench stopping.** With the VGB
+  pull-up's gate on PD, full scale dies while the macro runs, and the power-down bench's first cut
+  stopped with an error ("live DC full scale ... more than 15 % from 100 uA"). signoff counts a
+  planted fault as caught only when a row fails on a measured figure; a bench that cannot measure
+  leaves its rows in error, so the fault would have gone uncaught. Fix: the bench prints
+  wake_fs_error_pct, |IOUTP at code 255 at the end of the wake record - 100 uA|, judged by the
+  row pd_wake_full_scale (at most 15 %, the start-up row's bound), and the fault aims at that row:
+  99.999 % with the patch at tt, and pd_wake then reads 200 us (`signoff sim` of the powerdown
+  bench on a patched copy). A second planted fault, clk_gen's clock gate left off, fails
+  pd_current (3.04 uA at tt) and pd_toggles (58 edges).
