@@ -29,7 +29,12 @@ flow: $(LAYOUTS)
 unit:
 	tclsh tests/all.tcl
 
-test: unit layout signoff
+# The unit tests run on the first short configuration's core once that configuration has ended
+# (they take one core, and the short configurations end long before clofold's rows), so they add
+# nothing to the wall time; with no short configuration they run first. The target fails if they
+# or any configuration fail.
+test: $(LAYOUTS)
+	$(if $(SHORT_CONFIGS),@$(MAKE) --no-print-directory signoff AFTER_SHORT='tclsh tests/all.tcl',tclsh tests/all.tcl && $(MAKE) --no-print-directory signoff)
 
 # Every configuration in signoff/ (the *.limits.toml files are included, not run), side by side.
 # Every bench runs one simulation process at a time, so a configuration's -j is the number of
@@ -44,8 +49,15 @@ jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),1)
 log_of = build/signoff-$(basename $(notdir $(1))).log
 # one configuration in the background, its exit code and wall time at the end of its log
 run_config = ( start=$$(date +%s); $(SIGNOFF) run $(1) -j $(call jobs_of,$(1)) > $(call log_of,$(1)) 2>&1; \
-	code=$$?; echo "$(1): exit $$code after $$(( $$(date +%s) - start )) s" >> $(call log_of,$(1)); exit $$code ) & \
+	code=$$?; echo "$(1): exit $$code after $$(( $$(date +%s) - start )) s" >> $(call log_of,$(1)); \
+	$(if $(and $(AFTER_SHORT),$(filter $(1),$(firstword $(SHORT_CONFIGS)))),$(call after_short,$(1))) \
+	exit $$code ) & \
 	pids="$$pids $$!:$(call log_of,$(1))";
+# AFTER_SHORT: a command run on the first short configuration's core after it, its output added to
+# that configuration's log; its failure fails the lane
+after_short = start=$$(date +%s); echo >> $(call log_of,$(1)); echo "$(AFTER_SHORT):" >> $(call log_of,$(1)); \
+	$(AFTER_SHORT) >> $(call log_of,$(1)) 2>&1 || code=1; \
+	echo "$(AFTER_SHORT): ended after $$(( $$(date +%s) - start )) s, lane exit $$code" >> $(call log_of,$(1));
 
 signoff: $(LAYOUTS)
 	@mkdir -p build

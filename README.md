@@ -122,10 +122,11 @@ The trimmed full scale at ff_hot (0.54 %) is a third of a trim step away from th
 
 `make sim` runs the sine bench at the typical corner and prints its figures; like every target that
 simulates, it first builds the layout that the configurations list (`build/cs_array.gds`). `make
-test` runs the unit tests of the measurement code (`make unit`, ending on 'N passed, N failed'),
-builds the array's layout (`make layout`, Magic, into `build/cs_array.gds`) and then runs `signoff
-run` on every configuration in `signoff/`, side by side: `clofold.toml` (the whole macro, kind
-models) and `cs_array.toml` (the drawn array, kind analog). CI (`.ci/run`) does the same and prints
+test` builds the array's layout (`make layout`, Magic, into `build/cs_array.gds`), then runs
+`signoff run` on every configuration in `signoff/`, side by side: `clofold.toml` (the whole macro,
+kind models) and `cs_array.toml` (the drawn array, kind analog); the unit tests of the measurement
+code (`make unit`, ending on 'N passed, N failed') run on cs_array's core after its run, and their
+output ends `build/signoff-cs_array.log`. CI (`.ci/run`) does the same and prints
 the open items. `make bench BENCH=opamp CORNER=ss_cold` runs one bench at one corner. Outside CI,
 `make linearity-full` runs the full 256-code DC sweep and `make crossings` the crossings
 (`doc/crossings.md`).
