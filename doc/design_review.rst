@@ -255,10 +255,11 @@ from it. Their figures are kept as the record of the run that made them.
        configurations side by side with ``-j`` shares that add up to ``nproc``; the short benches'
        time-outs are at least three times their idle times.
      - the clean-clone CI with each run's start and end read from its run folder
-     - partly closed: in the clean-clone CI run of a3c48eb (4906 s on 8 cores, both SIGNOFF PASS)
-       the opamp ran at minute 32.5, the logic bench from 33.7 to 34.0 and the flow from 34.0 to
-       36.3, each far inside its time-out; the run's 82 minutes are over the 60 aimed at
-       (``simulation_time``, ``model_fault_bench``), and no run pinned to six cores has finished yet
+     - partly closed: in the clean-clone CI run of ee25dbb (5106 s on 8 cores, both SIGNOFF PASS)
+       the opamp ran at minute 25.8, the logic bench from 26.7 to 27.1 and the flow from 27.1 to
+       28.5, each far inside its time-out; the run's 85 minutes are over the 60 aimed at
+       (``simulation_time``, ``model_fault_bench``: the PH3 fault's rerun alone took 38 minutes on
+       its one core)
    * - R26
      - The crossings table was run on a development commit before the cells' last change and never
        on what landed.

@@ -320,7 +320,13 @@ window as in the bits bench).
   line (`session-bad-deck`, `session-error-line`, `error-line-log`). None of 481 bench logs at hand
   (sine, bits, clock, opamp, startup, stimulus, model, trim, trim_settle, linearity and the array's
   runs) holds such a line, so no bench that passed is expected to fail on it.
-
+- **Two planted power-down faults stretched CI's tail by 12 minutes.** signoff gives each planted
+  fault `-j` divided by the number of faults, so with five faults on seven slots each gets one core,
+  and the PH3 fault's rerun of the model bench (short transistor record included) runs its three
+  corners in turn: 38 minutes (13.2, 12.8 and 11.8) in the clean-clone CI run of ee25dbb, against
+  25.6 minutes on two cores with three faults (a3c48eb); the whole run took 5106 s against 4906 s,
+  though the rows fell from 55 to 47 minutes. No fix here: the rerun shrinks only when the long
+  records get a bench of their own, which needs the lock's figure names moved (`model_fault_bench`).
 
 ## Power-down
 
