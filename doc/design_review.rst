@@ -259,7 +259,8 @@ from it. Their figures are kept as the record of the run that made them.
        the opamp ran at minute 25.8, the logic bench from 26.7 to 27.1 and the flow from 27.1 to
        28.5, each far inside its time-out; the run's 85 minutes are over the 60 aimed at
        (``simulation_time``, ``model_fault_bench``: the PH3 fault's rerun alone took 38 minutes on
-       its one core)
+       its one core); pinned to six cores (``taskset -c 0-5``, clean clone of e9f84fe) the same CI
+       took 6300 s, both SIGNOFF PASS with the same figures, 15 minutes inside CI's 120
    * - R26
      - The crossings table was run on a development commit before the cells' last change and never
        on what landed.

@@ -414,6 +414,13 @@ CI after the rows; the two power-down faults rerun the powerdown bench (clock_ga
 5106 s, 85 minutes (rows 2822 s, faults 2281 s), with both configurations SIGNOFF PASS. The ngspice analyses of clofold's rows add up to
 17,570 CPU seconds.
 
+Pinned to six cores (`taskset -c 0-5` on the whole `.ci/run`, a clean clone of e9f84fe, the
+documents commit after ee25dbb, with `make sim` on a seventh core beside it for its first 27
+minutes): exit 0 after 6300 s, 105 minutes, both configurations SIGNOFF PASS with every figure
+equal to the eight-core run's (values.csv byte for byte). clofold got 5 slots: its rows took 68
+minutes and its faults 37 (the PH3 rerun 37 minutes on its one core); cs_array and the unit tests
+22.5 minutes beside them. That is inside CI's 120 minutes, by 15.
+
 ## Plots
 
 Both are from the sine record at tt of the CI run of commit 6daf811 (array extracted, the other
