@@ -26,15 +26,17 @@ logic: $(LAYOUTS)
 flow: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
+# the unit tests of the measurement code, ending on 'N passed, N failed'
+UNIT_TESTS := tclsh tests/all.tcl
 unit:
-	tclsh tests/all.tcl
+	$(UNIT_TESTS)
 
 # The unit tests run on the first short configuration's core once that configuration has ended
 # (they take one core, and the short configurations end long before clofold's rows), so they add
 # nothing to the wall time; with no short configuration they run first. The target fails if they
 # or any configuration fail.
 test: $(LAYOUTS)
-	$(if $(SHORT_CONFIGS),@$(MAKE) --no-print-directory signoff AFTER_SHORT='tclsh tests/all.tcl',tclsh tests/all.tcl && $(MAKE) --no-print-directory signoff)
+	$(if $(SHORT_CONFIGS),@$(MAKE) --no-print-directory signoff AFTER_SHORT='$(UNIT_TESTS)',$(UNIT_TESTS) && $(MAKE) --no-print-directory signoff)
 
 # Every configuration in signoff/ (the *.limits.toml files are included, not run), side by side.
 # Every bench runs one simulation process at a time, so a configuration's -j is the number of
