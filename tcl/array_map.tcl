@@ -32,6 +32,18 @@ namespace eval csmap {
     # outside the site grid, each 1 um wide
     variable RING_N 1.5
     variable RING_P 3.8
+    # one PMOS cascode a group, between its unit drains (node G{p}_{b}) and its S net, gate VCAS:
+    # width CAS_W0 * 2^b, so every cascode runs at the same current density; CAS_NF fingers a bit
+    # (bit 0 first), few, since Magic extracts a device a finger
+    variable CAS_W0 0.3     ;# um, bit 0
+    variable CAS_L 0.5      ;# um
+    variable CAS_NF {1 1 1 1 1 2 4 8}
+}
+
+# Cascode of bit b: {w l nf} in um
+proc csmap::cascode {b} {
+    variable CAS_W0; variable CAS_L; variable CAS_NF
+    return [list [expr {$CAS_W0 * (1 << $b)}] $CAS_L [lindex $CAS_NF $b]]
 }
 
 # trailing zeros of n > 0
@@ -229,7 +241,7 @@ proc csmap::check {map {chan stdout}} {
 proc csmap::write {map fname cmd} {
     variable W; variable L; variable PROW; variable PCOL; variable NROW; variable NCOL
     variable NSUB; variable NBIT; variable RING_N; variable RING_P
-    set ports {VDDA VSSA VM VGB}
+    set ports {VDDA VSSA VM VGB VCAS}
     for {set p 0} {$p < $NSUB} {incr p} {
         for {set b 0} {$b < $NBIT} {incr b} { lappend ports "S${p}_$b" }
     }
@@ -262,11 +274,18 @@ proc csmap::write {map fname cmd} {
             switch -- [lindex $s 0] {
                 U {
                     lassign $s - p b
-                    puts $f "xu_$pos S${p}_$b VGB VDDA nw sg13_lv_pmos w=${W}u l=${L}u \$ unit S${p}_$b"
+                    puts $f "xu_$pos G${p}_$b VGB VDDA nw sg13_lv_pmos w=${W}u l=${L}u \$ unit of group ${p}_$b"
                 }
                 M { puts $f "xm_$pos VM VM VDDA nw sg13_lv_pmos w=${W}u l=${L}u \$ master, 16 = bias sink / unit" }
                 D { puts $f "xd_$pos VDDA VDDA VDDA nw sg13_lv_pmos w=${W}u l=${L}u \$ dummy" }
             }
+        }
+    }
+    puts $f "* cascodes, one a group: unit drains G{p}_{b} to S{p}_{b}, gate VCAS, width scaled with 2^b"
+    for {set p 0} {$p < $NSUB} {incr p} {
+        for {set b 0} {$b < $NBIT} {incr b} {
+            lassign [cascode $b] w l nf
+            puts $f "xc_${p}_$b S${p}_$b VCAS G${p}_$b nw sg13_lv_pmos w=[format %g $w]u l=[format %g $l]u ng=$nf \$ cascode S${p}_$b"
         }
     }
     # tap rings: one instance a side; the n-well of all units is net nw
