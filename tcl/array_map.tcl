@@ -38,6 +38,30 @@ namespace eval csmap {
     variable CAS_W0 0.3     ;# um, bit 0
     variable CAS_L 0.5      ;# um
     variable CAS_NF {1 1 1 1 1 2 4 8}
+    # Cascode columns, one beside each edge of the array where its S nets leave: sub-DACs 0 and 1
+    # on the left, 2 and 3 on the right, 16 a side in tile order, one slot a cascode at the
+    # switch-cell tile pitch (103.7 um / 16 tiles), each cascode under its own S exit
+    variable TILE_PITCH 6.48 ;# um
+}
+
+# Place of the cascode of group (p, b) in tile order: {side slot y}. side is left (sub-DACs 0 and
+# 1) or right (2 and 3); slot 0..15 counts from the bottom of its side, bit b in slots 2b and
+# 2b + 1 (sub-DAC 0 or 2 in the lower, 1 or 3 in the upper), so the right side is the left's
+# mirror and D_b reaches two adjacent tiles a side; y is the slot's centre in um in the drawn
+# coordinates of site_xy, the 16 slots centred on the block's height (grid and both tap rings).
+proc csmap::cascode_place {p b} {
+    variable NSUB; variable NBIT; variable TILE_PITCH; variable RING_P
+    if {$p < 0 || $p >= $NSUB || $b < 0 || $b >= $NBIT} { error "no cascode group $p $b" }
+    set side [expr {$p < $NSUB / 2 ? "left" : "right"}]
+    set slot [expr {2 * $b + $p % 2}]
+    lassign [grid_size] gx gy
+    set nslot [expr {2 * $NBIT}]
+    set height [expr {$gy + 2 * ($RING_P + 0.5)}]
+    if {$nslot * $TILE_PITCH > $height + 1e-9} {
+        error "map: $nslot slots at $TILE_PITCH um do not fit the block's height of $height um"
+    }
+    set y [expr {$gy / 2.0 + ($slot + 0.5 - $nslot / 2.0) * $TILE_PITCH}]
+    return [list $side $slot $y]
 }
 
 # Cascode of bit b: {w l nf} in um
@@ -239,7 +263,7 @@ proc csmap::check {map {chan stdout}} {
 
 # Write the netlist. cmd is the command line recorded in the header.
 proc csmap::write {map fname cmd} {
-    variable W; variable L; variable PROW; variable PCOL; variable NROW; variable NCOL
+    variable W; variable L; variable PROW; variable PCOL; variable NROW; variable NCOL; variable TILE_PITCH
     variable NSUB; variable NBIT; variable RING_N; variable RING_P
     set ports {VDDA VSSA VM VGB VCAS}
     for {set p 0} {$p < $NSUB} {incr p} {
@@ -281,7 +305,11 @@ proc csmap::write {map fname cmd} {
             }
         }
     }
-    puts $f "* cascodes, one a group: unit drains G{p}_{b} to S{p}_{b}, gate VCAS, width scaled with 2^b"
+    puts $f "* cascodes, one a group: unit drains G{p}_{b} to S{p}_{b}, gate VCAS, width scaled with 2^b, so"
+    puts $f "* every cascode runs at the same current density; few fingers, since the extraction keeps a"
+    puts $f "* device a finger. Drawn in a column beside each edge (sub-DACs 0 and 1 left, 2 and 3 right),"
+    puts $f "* $TILE_PITCH um apart in tile order: bit b in slots 2b and 2b + 1 from the bottom, so each S net"
+    puts $f "* is a short stub to its exit at the block edge and the group node carries the long track."
     for {set p 0} {$p < $NSUB} {incr p} {
         for {set b 0} {$b < $NBIT} {incr b} {
             lassign [cascode $b] w l nf

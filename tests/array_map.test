@@ -152,4 +152,74 @@ test missing-bit {a map with a bit missing fails the bit check} -body {
     csmap::bit_errors $m $slope
 } -returnCodes error -result {bit 3 has no units}
 
+# The cascodes, one a group: width against weight, fingers within the limits, places in tile order.
+test cascode-weights {every bit's cascode is 2^b times bit 0's width, at one length} {
+    lassign [csmap::cascode 0] w0 l0
+    set bad {}
+    for {set b 0} {$b < $csmap::NBIT} {incr b} {
+        lassign [csmap::cascode $b] w l nf
+        if {abs($w / $w0 - (1 << $b)) > 1e-9 || abs($l - $l0) > 1e-12} { lappend bad "$b: $w/$l" }
+    }
+    list [expr {$w0 > 0}] $bad
+} {1 {}}
+
+# Fingers: a whole number, at most 160 extracted devices in the 32 groups (a device a finger, R34),
+# no finger under 0.3 um (the kit's PCells draw no contacts on a narrower one that is no multiple
+# of 10 nm), a finger of two or more at least 0.6 um (a via1 on a stripe between two gates), and
+# each finger short enough that the generated cell (finger + 0.74 um) and 0.83 um for its gate bar
+# and the space to the next cell fit the tile pitch, as layout/cs_array.tcl requires
+test cascode-fingers {fingers within the limits} {
+    set devices 0
+    set bad {}
+    for {set b 0} {$b < $csmap::NBIT} {incr b} {
+        lassign [csmap::cascode $b] w l nf
+        if {![string is integer -strict $nf] || $nf < 1} { lappend bad "$b: nf $nf"; continue }
+        set wf [expr {$w / $nf}]
+        incr devices [expr {$csmap::NSUB * $nf}]
+        if {$wf < 0.3 - 1e-9} { lappend bad "$b: finger $wf um" }
+        if {$nf > 1 && $wf < 0.6 - 1e-9} { lappend bad "$b: $nf fingers of $wf um" }
+        if {$wf + 0.74 + 0.83 > $csmap::TILE_PITCH + 1e-9} { lappend bad "$b: finger $wf um over the pitch" }
+    }
+    list [expr {$devices <= 160}] $bad
+} {1 {}}
+
+test cascode-places {one slot each, 16 a side, in tile order at the tile pitch, the right side the left's mirror} {
+    lassign [csmap::grid_size] gx gy
+    set slots [dict create]
+    set bad {}
+    for {set p 0} {$p < $csmap::NSUB} {incr p} {
+        for {set b 0} {$b < $csmap::NBIT} {incr b} {
+            lassign [csmap::cascode_place $p $b] side slot y
+            if {[dict exists $slots $side,$slot]} { lappend bad "$side $slot twice" }
+            dict set slots $side,$slot $y
+            if {$side ne [expr {$p < 2 ? "left" : "right"}]} { lappend bad "$p $b on the $side" }
+            if {$slot != 2 * $b + $p % 2} { lappend bad "$p $b in slot $slot" }
+            # the mirror group of the other side stands at the same height
+            lassign [csmap::cascode_place [expr {($p + 2) % 4}] $b] - slot2 y2
+            if {$slot2 != $slot || abs($y2 - $y) > 1e-9} { lappend bad "$p $b not mirrored" }
+        }
+    }
+    # the pitch, and the 16 slots centred on the block (site grid and both tap rings)
+    set worst 0.0
+    foreach side {left right} {
+        for {set k 0} {$k < 16} {incr k} {
+            set want [expr {$gy / 2.0 + ($k - 7.5) * $csmap::TILE_PITCH}]
+            set worst [expr {max($worst, abs([dict get $slots $side,$k] - $want))}]
+        }
+    }
+    set bottom [expr {[dict get $slots left,0] - $csmap::TILE_PITCH / 2 + $csmap::RING_P + 0.5}]
+    list [dict size $slots] $bad [expr {$worst < 1e-9}] [format %.2f $csmap::TILE_PITCH] [format %.3f $bottom] \
+        [format %.2f [dict get $slots right,15]]
+} {32 {} 1 6.48 0.030 96.17}
+
+test cascode-place-bad {a group that does not exist fails} -body {
+    csmap::cascode_place 4 0
+} -returnCodes error -result {no cascode group 4 0}
+
+test cascode-pitch-too-large {16 slots that do not fit the block's height fail} -body {
+    set keep $csmap::TILE_PITCH
+    set csmap::TILE_PITCH 6.6
+    try { csmap::cascode_place 0 0 } finally { set csmap::TILE_PITCH $keep }
+} -returnCodes error -match glob -result {map: 16 slots at 6.6 um do not fit the block's height*}
+
 cleanupTests
