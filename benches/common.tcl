@@ -409,9 +409,9 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim$bit 0 [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    lappend lines "vpd pd 0 0" "xbias vdda 0 vref trim4 trim3 trim2 trim1 trim0 pd vm bias_gen"
+    lappend lines "vpd pd 0 0" "xbias vdda 0 vref trim4 trim3 trim2 trim1 trim0 pd vm vcas bias_gen"
     lappend lines "xfilter vdda 0 vm pd vgb bias_filter"
-    lappend lines "xarray vdda 0 vm vgb [join [lmap g [groups] {string cat s $g}] { }] cs_array"
+    lappend lines "xarray vdda 0 vm vgb vcas [join [lmap g [groups] {string cat s $g}] { }] cs_array"
     set pairs [pairs]
     for {set b 0} {$b < 8} {incr b} {
         set m [lindex $pairs $b]
