@@ -25,9 +25,13 @@
 # cascode_devices counts the devices of $SIGNOFF_NETLIST whose gate is VCAS (Magic extracts a
 # device a finger; budget 160, R34).
 #
-# Prints dnl_lsb, inl_lsb, dnl_code, superposition_lsb, headroom_mv, g_headroom_mv, full_scale_ua, s_cap_ff,
-# s_vgb_cap_ff, g_vgb_cap_ff, vgb_cap_pf, vgb_cgd_ratio, s_cap_ff_<p>_<b> (32), s_cap_spread_pct,
-# ripple_cap_pf, ripple_s_cap_pf, ripple_g_cap_pf, g_vssa_cap_pf, cascode_devices, cpu_s.
+# Every run prints dnl_lsb, dnl_code, inl_lsb, superposition_lsb, headroom_mv (least VDDA - V(S)),
+# g_headroom_mv (least VDDA - V(G), the units'), cas_headroom_mv (least V(G) - V(S), the
+# cascodes'), full_scale_ua, cascode_devices and cpu_s; each corner's nominal run adds the AC
+# deck's s_cap_ff (the S nets' share of the ripple sum, in fF), s_vgb_cap_ff, g_vgb_cap_ff,
+# vgb_cap_pf, vgb_cgd_ratio (VGB against the S nets' and group nodes' coupling to it, the units'
+# C_gd now on the group nodes), s_cap_ff_<p>_<b> (32), s_cap_spread_pct, s_cap_spread_bit,
+# ripple_cap_pf, ripple_s_cap_pf, ripple_g_cap_pf and g_vssa_cap_pf.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
@@ -277,6 +281,10 @@ proc csbench::main {} {
     set g_headroom [tcl::mathfunc::min {*}[concat {*}[lmap code {0 255} {
         lmap g $groups {expr {$vdd - [dict get $points $code g$g]}}
     }]]]
+    # the cascodes' own headroom: least V(G) - V(S) over the groups at codes 0 and 255
+    set cas_headroom [tcl::mathfunc::min {*}[concat {*}[lmap code {0 255} {
+        lmap g $groups {expr {[dict get $points $code g$g] - [dict get $points $code s$g]}}
+    }]]]
     lassign [linearity::worst [dict get $shape dnl]] dnl_at dnl
     lassign [linearity::worst [dict get $shape inl]] inl_at inl
     set devices [cascode_devices [bench::read [bench::setting NETLIST]]]
@@ -286,6 +294,7 @@ proc csbench::main {} {
     bench::report superposition_lsb $worst
     bench::report headroom_mv [expr {1000 * $headroom}]
     bench::report g_headroom_mv [expr {1000 * $g_headroom}]
+    bench::report cas_headroom_mv [expr {1000 * $cas_headroom}]
     bench::report full_scale_ua [expr {255e6 * $lsb / 2}]
     bench::report cascode_devices $devices
     # the capacitances in the corner's nominal run only: a mismatch sample moves the operating
