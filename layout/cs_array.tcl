@@ -21,8 +21,11 @@
 # stripes alternate from the block edge inward: S, G, S, ... (the drain S always outermost); metal2
 # bars join the S stripes above the slot centre and the G stripes below it, the top gate contacts
 # are joined in metal1 to the side's VCAS line (metal2), and the two VCAS lines meet in metal5
-# along the top. Each S net is then a short metal4 stub from its cascode to its exit port at the
-# block edge, the same for the four sub-DACs of a bit (mirrored on the right side).
+# along the bottom edge. Each S net is then a short metal4 stub from its cascode to its exit port at
+# the block edge, the same for the four sub-DACs of a bit (mirrored on the right side).
+# Ports: S{p}_{b} on their stubs at the block edge, VCAS on the metal5 line at the bottom centre;
+# VDDA and VSSA on the rings' metal1, VM and VGB on their metal4 lines at the substrate ring's outer
+# edge, inside the left cascode column. The group nodes carry labels G{p}_{b}, not ports.
 # Units' and cascodes' origins are read back from the layout and must equal the map before
 # anything is wired.
 

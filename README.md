@@ -35,7 +35,7 @@ blocks are simulated from their schematics.
 | bias_vi | `spice/bias_vi.spice` | 64 pass PMOS units, each its own instance, and 56 kOhm rppd: I_REF = VREF/R = 5.4 uA |
 | bias_trim | `spice/bias_trim.spice` | 58-unit base plus 16/8/4/2/1 binary segments (each segment unit four base units, two legs of two in series, for half the mismatch), cascoded 4:1 NMOS sink into VM; step 1.31 % at tt |
 | bias_filter | `spice/bias_filter.spice` | 142 kOhm rppd and 16.8 pF of cap_cmim to VDDA (20 kHz with the array gates); the power-down pull-ups of VM and VGB with their PD inverter |
-| cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; drawn, 219.5 x 103.7 um |
+| cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; one PMOS cascode a group (gate VCAS, width 2^b times bit 0's) in a column beside each edge, 16 a side at the 6.48 um tile pitch under their S exits; drawn, 244.6 x 103.7 um, 0.0254 mm² with dummies and rings (budget 0.03; LVS of the signoff run of d07d5f6) |
 | sw_ff | `spice/sw_ff.spice` | static master-slave flip-flop, falling output leads so SP_N/SN_N cross low |
 | sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
 | clk_gen | `spice/clk_gen.spice` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers |
@@ -177,7 +177,7 @@ run ends SIGNOFF OPEN with them.
 | clock | clk_gen with its eight-cell loads, 16 mismatch samples a corner | phase_err_ps |
 | stimulus | the breakpoint-free sources and the records' 100 ps PWL, each through the kit buffers into clk_gen and the 32 flip-flops' D and CK loads, codes 0, 255, 0 | clk_rise_change_pct, clk_fall_change_pct, clk_shift_ps, arrival_change_ps |
 | model | block runs for the model's parameters, a 16-sample record on transistors and on the model, 16 mismatch draws of long records on the model | image_error_db, spur_error_db, short_sample_errors, image_dbc, sfdr_dbc, image_2mhz_dbc |
-| array (`cs_array.toml`) | the extracted array at DC, drains into their cells' switch pairs and the terminations, VM fed by the bias chain, VGB through bias_filter; 16 mismatch samples a corner | dnl_lsb, the S nets' and VGB's capacitance |
+| array (`cs_array.toml`) | the extracted array at DC, S nets into their cells' switch pairs and the terminations, VM fed by the bias chain, VCAS from it, VGB through bias_filter; 16 mismatch samples a corner; in each corner's nominal run an AC deck with every node of the array held at its operating point, the group nodes through a copy of the extracted array with them as ports | dnl_lsb, the units' and cascodes' headroom, the cascode device count; each S net's capacitance and their worst spread (s_cap_spread_pct), the ripple sum at 5.25 MHz (ripple_cap_pf) with its S and G parts, VGB's capacitance |
 | logic | `benches/logic.tcl`: clofold_ctrl around the model in Verilator (`benches/logic_bench.sv`), then clofold_ctrl alone in Icarus (`benches/logic_reset.sv`); no corners | failures, unknown_outputs |
 | flow | `flow/flow.tcl`: clofold_ctrl through the stock ORFS flow, then `flow/timing.tcl` on the routed block at the slow and fast corners; no corners | violations, setup_slack_ns, hold_slack_ns |
 
@@ -432,8 +432,12 @@ last `make sim`; needs gnuplot).
 ![Output over three samples against the four-phase staircase at tt](doc/quarter_steps_tt.png)
 
 The drawn array, written by `doc/layout_png.py` (`make layout-png`) from the GDS of `make layout`:
-units in columns of one sub-DAC row of the map each, eight metal3 drain tracks a column over a VSSA
-shield, the VGB grid and the tap rings.
+units in columns of one sub-DAC row of the map each, eight metal3 group tracks a column over a VSSA
+shield (they carry the group nodes G{p}_{b}), the VGB grid and the tap rings; outside the rings a
+column of cascodes on each side (sub-DACs 0 and 1 left, 2 and 3 right), bit b in the slots 2b and
+2b + 1 from the bottom at the 6.48 um tile pitch, each fed by its group's metal4 bus across the array
+and leaving as a short metal4 S stub to its exit at the block edge; the two VCAS lines meet in metal5
+along the bottom edge.
 
 ![The drawn cs_array](doc/cs_array_layout.png)
 

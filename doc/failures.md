@@ -131,6 +131,55 @@ capacitances from `signoff extract signoff/cs_array.toml` (extracted) and the ar
   and gate contact metal beside the gate poly; the VGB headers were moved onto the ring rows, off
   the drain tracks (188 x before). Not fixed further.
 
+## cs_array with cascoded groups
+
+The array redrawn with one PMOS cascode a group (`layout/cs_array.tcl`, `make layout`): DRC and LVS
+by `signoff run signoff/cs_array.toml --only drc,lvs` while drawing, figures by the array bench on
+the extracted array (`signoff sim signoff/cs_array.toml array --corner tt --samples 0`, or the
+nominal runs of `signoff run signoff/cs_array.toml`), all with a stand-in VCAS in an uncommitted
+copy of `spice/bias_gen.spice` (two diode-connected PMOS from VDDA, rhigh to VSSA, 3 pF of
+cap_cmim), since the bias chain's VCAS replica was not built yet. The signoff run of d07d5f6 with
+the final stand-in (two 0.5/30 um diodes) ended SIGNOFF PASS in 734 s (`-j 2`): DRC no
+violation, LVS 1238 devices and 37 ports, the bit-1 layout fault caught by LVS, 76 extracted
+cascode devices, S nets within 2.48 % of their counterparts, ripple sum at most 0.963 pF
+(ss_cold), array DNL at most 0.225 / 0.258 / 0.196 LSB at tt / ss_cold / ff_hot over 16 samples.
+
+- **LVS: "the port VCAS has no label on a drawn shape of the top cell".** The label's height came
+  from a variable that the VSSA shield's via loop reuses, so it landed on the top substrate-ring
+  row, off the metal5 line, and Magic moved it to space. Fix: the VCAS line's height in a variable
+  of its own.
+- **M1.d, 84 errors: lone metal1 under 0.09 um².** The kit cell's bottom gate contacts (0.46 x 0.16
+  um) and the stripes of the 0.3 um fingers (0.26 x 0.16 um). Fix: each cascode's bottom contacts
+  joined by a metal1 bar (0.6 um long for one finger); the one-finger stripes carry via pads.
+- **V1.c, 48 errors, and V1.c1, 8: via1 on a 0.3 um finger's stripe**, 0.16 um tall against the 0.19
+  um cut. Fix: a one-finger cascode takes its via1s on metal1 pads beside its stripes, 0.35 um
+  outward for S and inward (0.1 um lower) for G, where its gate bar does not pass.
+- **M1.b, 48 then 24 errors: notches and corners** between those pads, the stripes, the top gate bar
+  and the joined bottom contacts (0.07 um notches, 0.14 to 0.16 um corners). Fix: each pad abuts its
+  stripe and stays 0.27 um clear of both bars.
+- **Cnt.c, 4 errors:** the cascode columns' n-well tap strips ended their contacts flush with the
+  diffusion. Fix: the contacts stop 0.1 um short of each end.
+- **Units in triode with VCAS 0.52 V under VDDA** (`signoff sim` at tt with the array bench of
+  685695f). The cascode's V_SG is 0.40 V at tt (0.3 um x 2^b by 0.5 um at 98 nA x 2^b), so with the
+  stand-in first set 0.52 V under VDDA the group nodes sat 117 mV under VDDA: full scale 83.0 uA at
+  trim word 16, and the units' gate-drain capacitance near its triode value (group nodes to VGB 13.5
+  pF at 1 MHz). At 0.63 V under VDDA: 204 mV of unit headroom, full scale 96.9 uA, group nodes to
+  VGB 2.03 pF and a ripple sum of 2.31 pF (S nets 0.104, group nodes 2.20) against 1.0 pF. At 0.74 V
+  under VDDA: 299 mV, 98.2 uA, 0.444 pF and 0.957 pF (S nets 0.104, group nodes 0.853).
+- **ripple_cap 1.55 pF at ss_cold with VCAS 0.74 V under VDDA at tt** (`signoff run
+  signoff/cs_array.toml` on 685695f, stand-in of two 0.5/14 um diodes): the plain diode's V_SG does
+  not track the cascode's V_SG plus the unit's V_dsat, so at ss_cold the group nodes sat 188 mV
+  under VDDA and their coupling to VGB rose to 1.11 pF (0.44 pF at tt, 0.37 pF at ff_hot); full
+  scale 88.8 uA at word 16. The rows held at tt (0.957) and ff_hot (0.860). Fix here: the stand-in's
+  diodes 0.5/30 um, VCAS 0.86 / 0.77 / 0.98 V under VDDA at tt / ss_cold / ff_hot, the units'
+  headroom then 397 / 260 / 585 mV and the cascodes' (V(G) - V(S)) 270 / 185 / 318 mV, the ripple
+  sum 0.885 / 0.963 / 0.839 pF (nominal run of each corner in the signoff run of d07d5f6). Left to
+  the bias chain: the ripple row needs the units about 0.26 V or more from VDDA at ss_cold, more
+  than the unit-headroom budget's V_dsat + 30 mV (about 0.2 V), since the long unit's gate-drain
+  capacitance leaves its triode value slowly (about 1.1 fF a unit at 188 mV, 0.4 fF at 260 mV or
+  more); the VCAS replica must hold that at every corner while leaving the cascode its own V_dsat +
+  30 mV.
+
 ## Switch cell glitch
 
 The charge a switch cell adds to IOUTP - IOUTN when it turns on or off, from
