@@ -348,7 +348,8 @@ proc bench::groups {} {
 }
 
 # sw_pair copies of each bit's cell, bit 0 first, as spice/clofold.spice instantiates them
-# (sw_cell one, sw_cell2 two, sw_cell4 four); the four sub-DACs must agree
+# (sw_cell holds one; a cell named sw_cell2 or sw_cell4 would hold two or four); the four
+# sub-DACs must agree
 proc bench::pairs {} {
     variable root
     set text [read [file join $root spice clofold.spice]]
@@ -396,7 +397,8 @@ proc bench::headroom {points vdd groups} {
     return $headroom
 }
 
-# The DC netlist: bias, filter, array and 32 switch cells' pairs into the two 1 kOhm terminations. The
+# The DC netlist: bias (VM and the cascodes' VCAS), filter, array and 32 switch cells' pairs into the
+# two 1 kOhm terminations. The
 # code on node `code` (0..255) sets the switch gates straight at the rails. At DC a kit inverter
 # gives the same rail levels; in a .dc code sweep its full-swing output step made ngspice fall back
 # to gmin stepping at every code. TRIM bits are static rails too. The text is the same for every
@@ -409,9 +411,9 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim$bit 0 [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]"
     }
-    lappend lines "vpd pd 0 0" "xbias vdda 0 vref trim4 trim3 trim2 trim1 trim0 pd vm bias_gen"
+    lappend lines "vpd pd 0 0" "xbias vdda 0 vref trim4 trim3 trim2 trim1 trim0 pd vm vcas bias_gen"
     lappend lines "xfilter vdda 0 vm pd vgb bias_filter"
-    lappend lines "xarray vdda 0 vm vgb [join [lmap g [groups] {string cat s $g}] { }] cs_array"
+    lappend lines "xarray vdda 0 vm vgb vcas [join [lmap g [groups] {string cat s $g}] { }] cs_array"
     set pairs [pairs]
     for {set b 0} {$b < 8} {incr b} {
         set m [lindex $pairs $b]

@@ -1,5 +1,7 @@
 # Design aid for the switch cell (no row): one sub-DAC's cells of bits 0, 2, 5 and 7 fed by real
-# PMOS units from a 16-unit master mirror, each cell turned on and off alone, and the glitch area
+# PMOS units from a 16-unit master mirror through their groups' cascodes (csmap::cascode, VCAS from
+# the bias chain's replica at the trimmed master current, as in msb_slice.tcl), each cell (one
+# sw_pair) turned on and off alone, and the glitch area
 # of IOUTP - IOUTN of each step against an ideal step 0.8 ns after the capture, read as the bits
 # bench reads it (window from 0.5 ns before the capture to 0.5 ns before the next quarter-sample
 # capture, 10.4 ns) and over a 40 ns window.
@@ -12,7 +14,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches slice.tcl]
-set usage "tclsh benches/glitch_slice.tcl tt|ss_cold|ff_hot|sf|fs ?FOLDER? ?PAIR?"
+source [file join $root tcl array_map.tcl]
+set usage "tclsh benches/glitch_slice.tcl tt|ss_cold|ff_hot|ss_hot|ff_cold|sf|fs|ss_bcs|ff_wcs ?FOLDER? ?PAIR?"
 if {[llength $argv] < 1 || [llength $argv] > 3} {
     error "usage: $usage"
 }
@@ -22,11 +25,14 @@ set folder [expr {[llength $argv] > 1 && [lindex $argv 1] ne "" ? [file normaliz
 set pair [expr {[llength $argv] > 2 ? [file normalize [lindex $argv 2]] : [file join $root spice sw_pair.spice]}]
 slice::folder $folder
 set kit $slice::kit
+set models [slice::models $mos $res $cap]
+set word [slice::trim_word $folder $root $models $temp $vdd]
 
-# bits under test and their units in one sub-DAC; S wire loads as in cs_array
+# bits under test and their units in one sub-DAC; wire loads as in cs_array, now on the group
+# nodes G (the long tracks) with the cascode between G and the cell's S
 set bits {0 1 2 4 5 32 7 128}
-# sw_pair copies of each bit's cell (sw_cell, sw_cell2, sw_cell4), as spice/clofold.spice has them
-set pairs {0 1 2 1 5 1 7 4}
+# sw_pair copies of each bit's cell: one in every cell (sw_cell)
+set pairs {0 1 2 1 5 1 7 1}
 set wire {0 1.0f 2 14.0f 5 40.6f 7 43.4f}
 set t96 [expr {1000.0 / 96.0}]
 set period [expr {4 * $t96}]
@@ -40,22 +46,25 @@ lappend codes 0
 set stop [expr {$first + ([llength $codes] - 0.5) * $period}]
 
 set lines {}
-lappend lines "* glitch slice at $corner" {*}[slice::models $mos $res $cap] \
+lappend lines "* glitch slice at $corner" {*}$models \
     ".include $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
     ".include $root/spice/sw_ff.spice" ".include $pair" ".include $root/spice/sw_cell.spice" \
     ".temp $temp" ".param vdd=$vdd" \
     ".option method=gear reltol=1e-3" \
     "vdda vdda 0 {vdd}" "vddd vddd 0 {vdd}"
 # master: 16 units as diode, 16 x 98.04 nA drawn out by the bench
-lappend lines "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 1.5686u"
+lappend lines "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 $slice::master"
+lappend lines {*}[slice::bias_lines $root $word]
 # clock through a kit buffer, 100 ps source edges, one 24 MHz phase
 lappend lines "vclk clksrc 0 [slice::pwl [slice::clock_points $first $period $stop]]" "xckbuf ck clksrc vddd 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
 set held {}
 foreach {b units} $bits {
     lappend lines "vd$b dsrc$b 0 [slice::pwl [slice::data_points $codes $b $first $period]]" "xdbuf$b d$b dsrc$b vddd 0 sg13g2_buf_1"
-    lappend lines "xu$b s$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=$units"
-    lappend lines "xcws$b s$b vdda cparasitic c=[dict get $wire $b]"
-    lappend lines "xc$b vdda 0 vddd 0 d$b ck s$b ioutp ioutn sw_cell[expr {[dict get $pairs $b] == 1 ? "" : [dict get $pairs $b]}]"
+    lassign [csmap::cascode $b] w l nf
+    lappend lines "xu$b g$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=$units"
+    lappend lines "xcwg$b g$b vdda cparasitic c=[dict get $wire $b]"
+    lappend lines "xcas$b s$b vcas g$b vdda sg13_lv_pmos w=[format %g $w]u l=[format %g $l]u ng=$nf"
+    lappend lines "xc$b vdda 0 vddd 0 d$b ck s$b ioutp ioutn sw_cell"
     foreach {node level} {m 0 mb 1 s 0 sb 1} {
         lappend held "v(xc$b.xff.$node)=[expr {$level ? $vdd : 0}]"
     }

@@ -1,23 +1,28 @@
-# Design aid for the switch cell (no row): the systematic DNL at the carries of one sub-DAC with
-# nominal devices. Its eight cells are fed by real PMOS units (2^b of them for bit b) from a
-# 16-unit master mirror, every switch held on towards IOUTP, both outputs held at VOUT. The
-# operating point gives each bit's current and V(S); the carry from code 2^k - 1 to 2^k steps by
-# I_k - sum(I_0 .. I_k-1), against the mean LSB sum(I_b) / 255. What sets it is V(S): it grows
-# with the current a switch pair carries, and the unit's output conductance turns that into a
-# current error. Each bit's cell holds the switch pairs that spice/clofold.spice gives it.
+# Design aid for the cascoded groups and the switch cell (no row): the systematic DNL at the carries
+# of one sub-DAC with nominal devices. Its eight groups are real PMOS units (2^b of them for bit b)
+# from a 16-unit master mirror at the trimmed master current, each through its cascode
+# (csmap::cascode, tcl/array_map.tcl) to its cell's switch pairs, every switch held on towards
+# IOUTP, both outputs held at VOUT. VCAS comes from the bias chain itself (bias_gen, its replica in
+# bias_trim) at the trim word that brings its master current nearest the trimmed one. The operating
+# point gives each bit's current, V(S) and V(G); the carry from code 2^k - 1 to 2^k steps by
+# I_k - sum(I_0 .. I_k-1), against the mean LSB sum(I_b) / 255. V(S) grows with the current a
+# switch pair carries; the cascode holds V(G), so the unit's output conductance sees little of it.
+# Printed beside: each group's headroom, V_SD - V_dsat (PSP's vdss) of unit and cascode, in mV.
 #
 #   tclsh benches/msb_slice.tcl CORNER ?FOLDER? ?PAIR? ?VOUT? ?PAIRS?
 #
-# CORNER: tt, ss_cold, ff_hot, sf or fs (the crossings at their own supply and temperature, as in
-# crossings/clofold.toml). Runs ngspice itself; the deck and log stay in FOLDER (default
-# build/msb_slice/CORNER). PAIR: another sw_pair netlist to try (default spice/sw_pair.spice).
-# VOUT: the outputs' level (default 0.05 V, mid-scale into the 1 kOhm terminations). PAIRS:
-# another list of pairs a bit to try, bit 0 first (default: the circuit's).
+# CORNER: tt, ss_cold, ff_hot or one of the crossings of crossings/clofold.toml (ss_hot, ff_cold,
+# sf, fs, ss_bcs, ff_wcs) at their own supply and temperature. Runs ngspice itself; the decks and
+# logs stay in FOLDER (default build/msb_slice/CORNER). PAIR: another sw_pair netlist to try
+# (default spice/sw_pair.spice). VOUT: the outputs' level (default 0.05 V, mid-scale into the
+# 1 kOhm terminations). PAIRS: another list of pairs a bit to try, bit 0 first (default: the
+# circuit's, one a cell).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches slice.tcl]
 source [file join $root benches common.tcl]
-set usage "tclsh benches/msb_slice.tcl tt|ss_cold|ff_hot|sf|fs ?FOLDER? ?PAIR? ?VOUT? ?PAIRS?"
+source [file join $root tcl array_map.tcl]
+set usage "tclsh benches/msb_slice.tcl tt|ss_cold|ff_hot|ss_hot|ff_cold|sf|fs|ss_bcs|ff_wcs ?FOLDER? ?PAIR? ?VOUT? ?PAIRS?"
 if {[llength $argv] < 1 || [llength $argv] > 5} {
     error "usage: $usage"
 }
@@ -31,23 +36,28 @@ if {[llength $pairs] != 8} {
     error "PAIRS needs a count for each of the 8 bits, got '$pairs'"
 }
 slice::folder $folder
+set models [slice::models $mos $res $cap]
+set word [slice::trim_word $folder $root $models $temp $vdd]
 
 set lines {}
-lappend lines "* systematic carries at $corner" {*}[slice::models $mos $res $cap] \
+lappend lines "* systematic carries at $corner" {*}$models \
     ".include $pair" ".temp $temp" ".param vdd=$vdd" ".option reltol=1e-6" \
     "vdda vdda 0 {vdd}" "vout outp 0 $vout" "voutn outn 0 $vout" "von on 0 0" "voff off 0 {vdd}"
 # master: 16 units as diode, 16 x 98.04 nA drawn out by the bench
-lappend lines "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 1.5686u"
+lappend lines "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 $slice::master"
+lappend lines {*}[slice::bias_lines $root $word]
 set prints {}
 for {set b 0} {$b < 8} {incr b} {
-    lappend lines "xu$b d$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=[expr {1 << $b}]" \
+    lassign [csmap::cascode $b] w l nf
+    lappend lines "xu$b g$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=[expr {1 << $b}]" \
+        "xc$b d$b vcas g$b vdda sg13_lv_pmos w=[format %g $w]u l=[format %g $l]u ng=$nf" \
         "vam$b d$b s$b 0"
     for {set k 0} {$k < [lindex $pairs $b]} {incr k} {
         lappend lines "xsw${b}_$k vdda 0 s$b on off outp outn sw_pair"
     }
-    lappend prints "print i(vam$b) v(s$b)"
+    lappend prints "print i(vam$b) v(s$b) v(g$b) @n.xu$b.nsg13_lv_pmos\[vdss\] @n.xc$b.nsg13_lv_pmos\[vdss\]"
 }
-lappend lines ".control" "set num_threads=1" "op" {*}$prints ".endc" ".end"
+lappend lines ".control" "set num_threads=1" "op" "print v(vcas) i(vam_bias)" {*}$prints ".endc" ".end"
 set log [slice::run $folder msb $lines]
 proc m {name} {
     slice::value $::log $name
@@ -56,14 +66,20 @@ set total 0.0
 for {set b 0} {$b < 8} {incr b} {
     set i($b) [m i(vam$b)]
     set vs($b) [m v(s$b)]
+    set vg($b) [m v(g$b)]
+    set mu($b) [expr {$vdd - $vg($b) - [m @n.xu$b.nsg13_lv_pmos\[vdss\]]}]
+    set mc($b) [expr {$vg($b) - $vs($b) - [m @n.xc$b.nsg13_lv_pmos\[vdss\]]}]
     set total [expr {$total + $i($b)}]
 }
 set lsb [expr {$total / 255.0}]
 puts [format "%-8s vout %.3f V, pairs %s, LSB %.4f nA (of one sub-DAC)" $corner $vout [join $pairs /] [expr {$lsb * 1e9}]]
-puts [format "%3s %9s %8s %10s" bit I_uA V(S) carry_LSB]
+puts [format "VCAS %.4f V (VDDA - VCAS %.4f V), bias chain at trim word %d: master %.4f uA" [m v(vcas)] \
+    [expr {$vdd - [m v(vcas)]}] $word [expr {abs([m i(vam_bias)]) * 1e6}]]
+puts [format "%3s %9s %8s %8s %10s %9s %9s" bit I_uA V(S) V(G) carry_LSB unit_mV cas_mV]
 set below 0.0
 for {set b 0} {$b < 8} {incr b} {
     set carry [expr {$b == 0 ? 0.0 : ($i($b) - $below) / $lsb - 1.0}]
-    puts [format "%3d %9.4f %8.4f %10.4f" $b [expr {$i($b) * 1e6}] $vs($b) $carry]
+    puts [format "%3d %9.4f %8.4f %8.4f %10.4f %9.1f %9.1f" $b [expr {$i($b) * 1e6}] $vs($b) $vg($b) $carry \
+        [expr {1000 * $mu($b)}] [expr {1000 * $mc($b)}]]
     set below [expr {$below + $i($b)}]
 }

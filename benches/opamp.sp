@@ -17,7 +17,7 @@ V0 t0 0 0
 VPD pd 0 0
 XOA vdda 0 inp vref pd vg bias_opamp
 XVI vdda 0 vg pd fb bias_vi
-XTR vdda 0 vg t4 t3 t2 t1 t0 pd vm bias_trim
+XTR vdda 0 vg t4 t3 t2 t1 t0 pd vm vcas bias_trim
 * INP is a gate: the break closes the loop at DC and opens it above 1 mHz
 LBRK fb inp 1e6
 CBRK inp inj 1

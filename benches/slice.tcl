@@ -4,14 +4,22 @@
 
 namespace eval slice {
     variable kit $::env(PDK_ROOT)/ihp-sg13g2
-    # name -> MOS, resistor and capacitor libraries, VDD, temperature (sf and fs as the crossings)
+    # name -> MOS, resistor and capacitor libraries, VDD, temperature (the six crossings as
+    # crossings/clofold.toml has them)
     variable corners {
         tt      {mos_tt res_typ cap_typ 1.2 27}
         ss_cold {mos_ss res_wcs cap_wcs 1.08 -40}
         ff_hot  {mos_ff res_bcs cap_bcs 1.32 105}
+        ss_hot  {mos_ss res_wcs cap_wcs 1.08 105}
+        ff_cold {mos_ff res_bcs cap_bcs 1.32 -40}
         sf      {mos_sf res_typ cap_typ 1.2 27}
         fs      {mos_fs res_typ cap_typ 1.2 27}
+        ss_bcs  {mos_ss res_bcs cap_bcs 1.08 -40}
+        ff_wcs  {mos_ff res_wcs cap_wcs 1.32 105}
     }
+    # the master current of the trimmed full scale: 16 units of 100 uA / 255 / 4
+    variable master 1.5686e-6
+    variable vref 0.3
 }
 
 # {mos res cap vdd temp} of a corner; an unknown name fails with the usage
@@ -99,4 +107,35 @@ proc slice::data_points {codes b first period} {
 
 proc slice::pwl {points} {
     return "pwl([join $points { }])"
+}
+
+# The bias chain as the macro has it (spice/bias_*.spice and bias_gen), for the cascodes' VCAS: its
+# VM sinks a 16-unit master of its own, so that the replica in bias_trim runs at the master current.
+# Lines at a trim word; the nodes are vm_bias (master) and vcas.
+proc slice::bias_lines {root word} {
+    set lines {}
+    foreach block {bias_opamp bias_vi bias_trim bias_gen} {
+        lappend lines ".include $root/spice/$block.spice"
+    }
+    lappend lines "vvref_bias vref_bias 0 $slice::vref" "vpd_bias pd_bias 0 0"
+    set trims {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]"
+        lappend trims trim$bit
+    }
+    lappend lines "xbias vdda 0 vref_bias [join $trims { }] pd_bias vm_bias vcas bias_gen" \
+        "vam_bias vm_master vm_bias 0" "xmaster_bias vm_master vm_master vdda vdda sg13_lv_pmos w=0.5u l=10u m=16"
+    return $lines
+}
+
+# The trim word that brings the bias chain's master current nearest the trimmed one, as the
+# tester's trim does on the macro: the sink at word 16 from one operating point, then the word
+# from the sink's (58 + word) / 74 law (bias_trim). models: the corner's .lib lines.
+proc slice::trim_word {folder root models temp vdd} {
+    set lines [list "* bias chain at word 16" {*}$models ".temp $temp" ".param vdd=$vdd" "vdda vdda 0 {vdd}" \
+        {*}[bias_lines $root 16] ".control" "set num_threads=1" "op" "print i(vam_bias)" ".endc" ".end"]
+    set log [run $folder trim16 $lines]
+    set sink [expr {abs([value $log i(vam_bias)])}]
+    variable master
+    return [expr {max(0, min(31, round(74.0 * $master / $sink - 58)))}]
 }

@@ -1,6 +1,7 @@
-* bias_trim: 5-bit binary-weighted trim mirror and master-current sink
-* Ports: supplies, inputs VG and TRIM4..TRIM0, PD (power-down, VDDD level, high = off), output VM.
-.subckt bias_trim VDDA VSSA VG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD VM
+* bias_trim: 5-bit binary-weighted trim mirror, master-current sink and the cascode bias VCAS
+* Ports: supplies, inputs VG and TRIM4..TRIM0, PD (power-down, VDDD level, high = off), outputs VM
+* and VCAS (gate of the array's 32 group cascodes).
+.subckt bias_trim VDDA VSSA VG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PD VM VCAS
 * units are copies of the pass unit: I_U = I_REF/64 = 84 nA
 * I_SINK = (58 + word) * I_U / 4: word 16 gives 74/256 * I_REF, step 1/74 = 1.35 %,
 * range -21 % / +20 % around word 16 covers the untrimmed +-14 %
@@ -216,4 +217,26 @@ XMS NM NS VSSA VSSA sg13_lv_nmos w=8u l=8u m=1 $ sink, 1.57 uA at word 16
 * power-down: the units are off (VG at VDDA); the sink's gates go to VSSA (NC follows through RC),
 * so the sink is off and VM is left to bias_filter's pull-up
 XNNS NS PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u $ sink gate pull-down; off, pA against 6.2 uA in MD
+* VCAS: a replica of one group's stack at the master's current (16 units), so that VDDA - V(G)
+* in every group equals V_SD of XPR1. XMRS/XMRSC copy the sink (XMS/XMSC): the master current,
+* trim word included. XPR2 is a cascode of the array at 16 units' current: W = 16 x CAS_W0
+* (tcl/array_map.tcl), the same L and n-well at VDDA, so it sits at the cascodes' current density
+* and body bias and copies their V_SG. XPR1, gate at VCD, is in triode: its V_SD, the units' V_SD,
+* rises with the units' V_dsat over corners (0.17 V ss_cold to 0.23 V ff_hot), as its own
+* overdrive and mobility move with the units'. No self-biased loop: the sink sets it.
+XMRS NR NS VSSA VSSA sg13_lv_nmos w=8u l=8u $ replica sink, copy of XMS: 1.57 uA at word 16
+XMRSC VCD NC NR VSSA sg13_lv_nmos w=32u l=8u $ replica sink cascode, copy of XMSC
+XPR2 VCD VCD XR VDDA sg13_lv_pmos w=4.96u l=0.5u $ cascode replica: 16 x CAS_W0, CAS_L
+XPR1 XR VCD VDDA VDDA sg13_lv_pmos w=3.5u l=10u $ unit replica in triode: V_SD = unit V_dsat + margin
+* Filter to VSSA: at 5.25 MHz VCAS stands still against VSSA, so the group nodes G do not follow
+* VDDA ripple onto their long tracks. R x (C + 1.6 pF of cascode gates) about 1.4 us: still
+* 0.7 V in a few us after power-down or a dead start. No DC current: gates only.
+XRF VCD VCAS VSSA rppd w=0.5u l=73u b=7 $ 300k, body on the substrate
+XCF VCAS VSSA cap_cmim w=45u l=45u $ 3.0 pF to VSSA
+* power-down: the replica sink is off with the main sink (NS at VSSA, NC follows); VCAS and VCD
+* are pulled to VDDA, so the cascodes are off with the units
+XNIC PDB PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u $ PD inverter, static: long L for low leakage
+XPIC PDB PD VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u $ PD inverter, static
+XPUC VCAS PDB VDDA VDDA sg13_lv_pmos w=1u l=0.5u $ VCAS pull-up: 4.6 pF to VDDA in about 1 us
+XPUD VCD PDB VDDA VDDA sg13_lv_pmos w=0.3u l=1u $ VCD pull-up, fights only leakage (sink off)
 .ends bias_trim

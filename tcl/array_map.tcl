@@ -35,9 +35,9 @@ namespace eval csmap {
     # one PMOS cascode a group, between its unit drains (node G{p}_{b}) and its S net, gate VCAS:
     # width CAS_W0 * 2^b, so every cascode runs at the same current density; CAS_NF fingers a bit
     # (bit 0 first), few, since Magic extracts a device a finger
-    variable CAS_W0 0.3     ;# um, bit 0
-    variable CAS_L 0.5      ;# um
-    variable CAS_NF {1 1 1 1 1 2 4 8}
+    variable CAS_W0 0.31    ;# um, bit 0; bit 7 39.68 um = 8 x 4.96 um (one tile pitch), weak inversion at ss_cold
+    variable CAS_L 0.5      ;# um: gain about 90 at ss_cold (0.2 um: 60) for 15 mV more V_dsat
+    variable CAS_NF {1 1 1 1 1 2 4 8}  ;# 4.96 um fingers from bit 4 up: 19 a sub-DAC, 76 in all
 }
 
 # Cascode of bit b: {w l nf} in um
