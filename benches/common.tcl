@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl trim.tcl]
+source [file join $root tcl array_map.tcl]
 
 namespace eval bench {
     variable root $::root
@@ -395,6 +396,52 @@ proc bench::headroom {points vdd groups} {
         }
     }
     return $headroom
+}
+
+# Replicas of every group's unit and cascode at their bias, for their V_dsat: each replica's
+# terminals are copies (voltage-controlled sources, gain 1) of the node voltages that its device
+# in the array sees: the unit's gate VGB and drain G{p}_{b} (the array's net xarray.g{p}_{b}, a
+# labelled net of the same name when the array is extracted, where the devices are renumbered),
+# the cascode's gate VCAS, source G{p}_{b} and drain S{p}_{b}. They load no node, carry no
+# mismatch (mm_ok=0) and come last in a deck, after every device that draws one. PSP's vdss of a
+# replica is its device's V_dsat: see bench::margin_vectors and bench::margins.
+proc bench::margin_replicas {} {
+    set lines [list "ermg rm_vgb 0 vgb 0 1" "ermc rm_vcas 0 vcas 0 1"]
+    foreach g [groups] {
+        lassign [csmap::cascode [lindex [split $g _] 1]] w l nf
+        lappend lines "ermg$g rm_g$g 0 xarray.g$g 0 1" "erms$g rm_s$g 0 s$g 0 1" \
+            "xrmu$g rm_g$g rm_vgb vdda vdda sg13_lv_pmos w=${csmap::W}u l=${csmap::L}u mm_ok=0" \
+            "xrmc$g rm_s$g rm_vcas rm_g$g vdda sg13_lv_pmos w=[format %g $w]u l=[format %g $l]u ng=$nf mm_ok=0"
+    }
+    return [join $lines \n]
+}
+
+# The session commands that copy the replicas' V_dsat into vectors after an operating point, and
+# the vectors to write with them: v(xarray.g{p}_{b}), vdss_u{p}_{b}, vdss_c{p}_{b}
+proc bench::margin_vectors {} {
+    set lets {}
+    set vectors {}
+    foreach g [groups] {
+        lappend lets "let vdss_u$g = @n.xrmu$g.nsg13_lv_pmos\[vdss\]" "let vdss_c$g = @n.xrmc$g.nsg13_lv_pmos\[vdss\]"
+        lappend vectors v(xarray.g$g) vdss_u$g vdss_c$g
+    }
+    return [list $lets $vectors]
+}
+
+# Least V_SD - V_dsat of the units and of the cascodes over the groups at codes 0 and 255;
+# points: code -> {g<group> V(G), s<group> V(S), vdss_u<group>, vdss_c<group> ...}. Returns
+# {unit cascode} in volts.
+proc bench::margins {points vdd groups} {
+    set unit 1e9
+    set cascode 1e9
+    foreach code {0 255} {
+        foreach g $groups {
+            set vg [dict get $points $code g$g]
+            set unit [expr {min($unit, $vdd - $vg - [dict get $points $code vdss_u$g])}]
+            set cascode [expr {min($cascode, $vg - [dict get $points $code s$g] - [dict get $points $code vdss_c$g])}]
+        }
+    }
+    return [list $unit $cascode]
 }
 
 # The DC netlist: bias (VM and the cascodes' VCAS), filter, array and 32 switch cells' pairs into the

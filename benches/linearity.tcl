@@ -1,6 +1,8 @@
 # DC transfer of all 256 codes at the reset trim word, then trimmed at this corner and again.
-# Prints dnl_lsb and inl_lsb twice (untrimmed, then trimmed), the least headroom of the cells and
-# the superposition check.
+# Prints dnl_lsb and inl_lsb twice (untrimmed, then trimmed), the least headroom of the cells
+# (VDDA - V(S)), the least V_SD - V_dsat of the units and of the cascodes over every group
+# (unit_margin_mv, cascode_margin_mv: V_dsat from replicas at each device's bias, as
+# bench::margin_replicas has them) and the superposition check.
 #
 # A DC point of this netlist costs 5 to 10 s of CPU, too much for 256 codes x 2 x 16 samples x
 # 3 corners in CI. So the CI bench measures
@@ -35,7 +37,7 @@ set groups [bench::groups]
 proc points_session {} {
     global header
     bench::write points.sp [join [list "* DC points, each trim word set in the session" $header \
-        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 0" [bench::dc_options] \
+        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 0" [bench::margin_replicas] [bench::dc_options] \
         ".control" "set num_threads=1" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         ".endc" ".end"] \n]
     return [bench::session_open points.sp]
@@ -48,14 +50,15 @@ proc analysis_time {session} {
 
 proc sweep {session name word codes} {
     global groups
-    set vectors [concat v(ioutp) v(ioutn) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
+    lassign [bench::margin_vectors] lets margin
+    set vectors [concat v(ioutp) v(ioutn) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}] $margin]
     set start [analysis_time $session]
     # every earlier plot destroyed before each point: a failed operating point leaves no old vector
     set text [bench::session_ask $session [bench::trim_alters $word]]
     foreach code $codes {
         file delete -force ${name}_$code.txt
-        append text \n [bench::session_ask $session [list "alter vcode $code" "destroy all" "op" \
-            "wrdata ${name}_$code.txt [join $vectors { }]"]]
+        append text \n [bench::session_ask $session [concat [list "alter vcode $code" "destroy all" "op"] $lets \
+            [list "wrdata ${name}_$code.txt [join $vectors { }]"]]]
     }
     bench::write $name.log "* DC points at trim word $word, from the session on points.sp\n$text"
     bench::ngspice_check $text "points.sp at trim word $word"
@@ -71,6 +74,10 @@ proc sweep {session name word codes} {
         foreach g $groups {
             dict set points $code s$g [lindex [spectrum::column $data v(s$g)] 0]
             dict set points $code i$g [lindex [spectrum::column $data i(vprobe$g)] 0]
+            dict set points $code g$g [lindex [spectrum::column $data v(xarray.g$g)] 0]
+            foreach v [list vdss_u$g vdss_c$g] {
+                dict set points $code $v [lindex [spectrum::column $data $v] 0]
+            }
         }
     }
     return [list $points $cpu]
@@ -112,7 +119,9 @@ proc measure {session name word} {
         list [dict get $points $code out] [predicted $points $code]
     }] [dict get $shape lsb] $superposition_limit "$name: "]
     set headroom [bench::headroom $points $vdd $groups]
-    return [dict merge $shape [dict create superposition $worst headroom $headroom cpu $cpu]]
+    lassign [bench::margins $points $vdd $groups] unit cascode
+    return [dict merge $shape [dict create superposition $worst headroom $headroom unit_margin $unit \
+        cascode_margin $cascode cpu $cpu]]
 }
 
 proc show {result} {
@@ -124,6 +133,8 @@ proc show {result} {
     bench::report inl_code $inl_at
     bench::report superposition_lsb [dict get $result superposition]
     bench::report headroom_mv [expr {1000 * [dict get $result headroom]}]
+    bench::report unit_margin_mv [expr {1000 * [dict get $result unit_margin]}]
+    bench::report cascode_margin_mv [expr {1000 * [dict get $result cascode_margin]}]
 }
 
 # the trim search first, so that one ngspice runs at a time; the points do not depend on the order

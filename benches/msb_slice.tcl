@@ -83,3 +83,33 @@ for {set b 0} {$b < 8} {incr b} {
         [expr {1000 * $mu($b)}] [expr {1000 * $mc($b)}]]
     set below [expr {$below + $i($b)}]
 }
+
+# The cascode's output resistance: bit 7's group (128 units and its cascode, VCAS as above) with
+# its S held by a source swept from 0.45 to 0.80 V in 5 mV steps, the span of V(S) over the bits
+# and corners; printed is how far the group's current moves over the sweep, in % of its largest.
+lassign [csmap::cascode 7] w l nf
+set lines [list "* bit 7 group current against V(S) at $corner" {*}$models ".temp $temp" ".param vdd=$vdd" \
+    ".option reltol=1e-7 abstol=1e-15" "vdda vdda 0 {vdd}" \
+    "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 $slice::master" \
+    {*}[slice::bias_lines $root $word] \
+    "xu7 g7 vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=128" \
+    "xc7 s7 vcas g7 vdda sg13_lv_pmos w=[format %g $w]u l=[format %g $l]u ng=$nf" "vs7 s7 0 0.6" \
+    ".control" "set num_threads=1" "dc vs7 0.45 0.8 0.005" "let i7 = abs(i(vs7))" \
+    "let top = vecmax(i7)" "let bottom = vecmin(i7)" "let spread_pct = 100 * (top - bottom) / top" \
+    "let g_low = v(g7)\[0\]" "let g_high = v(g7)\[length(v(g7)) - 1\]" "print spread_pct g_low g_high" ".endc" ".end"]
+set log [slice::run $folder rout $lines]
+puts [format "bit 7 group current over V(S) 0.45 to 0.80 V: moves %.4f %%, V(G) %.4f to %.4f V" \
+    [m spread_pct] [m g_low] [m g_high]]
+
+# VCAS against VDDA ripple at 5.25 MHz: the bias chain as above with its whole load, the array's
+# schematic (spice/cs_array.spice: its 16 masters on the bench's master current, 1020 units, 32
+# cascodes on VCAS), every S net held at 0.6 V; 1 V of AC on VDDA. Printed: |V(VCAS)| and
+# |V(G0_7)| against VDDA's, in dB (0 dB: the node follows VDDA).
+set lines [list "* VCAS against VDDA ripple at $corner" {*}$models ".include $root/spice/cs_array.spice" \
+    ".temp $temp" ".param vdd=$vdd" "vdda vdda 0 {vdd} ac 1" "imaster vgb 0 $slice::master" \
+    {*}[slice::bias_lines $root $word] "vs s 0 0.6" \
+    "xarray vdda 0 vgb vgb vcas [lrepeat 32 s] cs_array" \
+    ".control" "set num_threads=1" "ac lin 1 5.25meg 5.25meg" "let vcas_db = db(v(vcas))" \
+    "let g07_db = db(v(xarray.g0_7))" "print vcas_db g07_db" ".endc" ".end"]
+set log [slice::run $folder ripple $lines]
+puts [format "VDDA ripple at 5.25 MHz: VCAS %.1f dB, G0_7 %.1f dB against VDDA" [m vcas_db] [m g07_db]]

@@ -17,6 +17,8 @@
 #                         the live DC full scale at the same word (the operating point before PD)
 #   wake_fs_error_pct     |IOUTP at the record's end - 100 uA|, in %: the full scale the macro wakes
 #                         to must be a working one (pd_wake alone would call a dead full scale settled)
+#   wake_vcas_start_v     VCAS (the cascodes' gate) when PD falls: pulled to VDDA in power-down
+#   wake_vcas_slew_mv_us  VCAS's mean slope from 20 % to 80 % of its fall to vcas_dc_v after the wake
 #   pd_toggles            crossings of VDDD/2 by PH0..PH3, the 32 cells' Q and QB and clk_gen's
 #                         internal clock ck, from one CLK96 period after PD rises until PD falls
 #   pd_wake_phase_errors  after the wake, of the eight CLK96 rising edges from the first after RST_N
@@ -128,8 +130,9 @@ proc pd::analog {header vdd} {
     # the same entry and wake (hand runs of the deck)
     set lines [list "* power-down: analog side at trim word $word" $header $netlist "vcode code 0 255" \
         ".option pivtol=1e-20" ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-        "save v(ioutp) v(ioutn) i(vdda)" "op" "let fs_dc = v(ioutp) / 1000" "print fs_dc" \
-        "tran [format %.6e [expr {$stop / 1000}]] [format %.6e $stop]" "wrdata analog.txt v(ioutp) v(ioutn) i(vdda)" "rusage" ".endc" ".end"]
+        "save v(ioutp) v(ioutn) i(vdda) v(vcas)" "op" "let fs_dc = v(ioutp) / 1000" "print fs_dc" \
+        "let vcas_dc = v(vcas)" "print vcas_dc" \
+        "tran [format %.6e [expr {$stop / 1000}]] [format %.6e $stop]" "wrdata analog.txt v(ioutp) v(ioutn) i(vdda) v(vcas)" "rusage" ".endc" ".end"]
     bench::write analog.sp [join $lines \n]
     file delete -force analog.txt
     return analog.sp
@@ -180,9 +183,33 @@ proc pd::analog_figures {log} {
     }
     set vdda [expr {-[mean $times $idda [expr {$t_wake - $average}] $t_wake]}]
     set end [lindex $ip end]
+    # VCAS: its level when PD falls (pulled to VDDA in power-down) and its fall after the wake, the
+    # mean slope between 20 % and 80 % of the way to its DC value
+    set vcas [spectrum::column $data v(vcas)]
+    set vcas_dc [bench::printed $log vcas_dc]
+    set vcas_wake {}
+    set t20 {}
+    set t80 {}
+    foreach t $times v $vcas {
+        if {$t < $t_wake} {
+            set vcas_wake $v
+            continue
+        }
+        set drop [expr {$vcas_wake - $vcas_dc}]
+        if {$t20 eq "" && $v <= $vcas_wake - 0.2 * $drop} {
+            set t20 $t
+        }
+        if {$t80 eq "" && $v <= $vcas_wake - 0.8 * $drop} {
+            set t80 $t
+        }
+    }
+    if {$t20 eq "" || $t80 eq "" || $t80 <= $t20} {
+        error "VCAS does not fall from [format %.3f $vcas_wake] V to its DC value [format %.3f $vcas_dc] V after the wake"
+    }
+    set vcas_slew [expr {0.6 * ($vcas_wake - $vcas_dc) / ($t80 - $t20)}]
     return [dict create fs_error [expr {abs($end / $fs_nominal - 1.0)}] live $live vdda $vdda entry [expr {$last_high - $t_pd}] wake [expr {$last_off - $t_wake}] \
         end_error [expr {$end / $live - 1.0}] off_p [mean $times $ip [expr {$t_wake - $average}] $t_wake] \
-        off_n [mean $times $in [expr {$t_wake - $average}] $t_wake]]
+        off_n [mean $times $in [expr {$t_wake - $average}] $t_wake] vcas_wake $vcas_wake vcas_slew $vcas_slew vcas_dc $vcas_dc]
 }
 
 # Errors of the phase order: of `count` CLK96 rising edges from edge `first`, those where PH(m mod 4)
@@ -339,6 +366,9 @@ bench::report pd_wake_us [expr {1e6 * [dict get $a wake]}]
 bench::report live_dc_ua [expr {1e6 * [dict get $a live]}]
 bench::report wake_end_error_pct [expr {100.0 * [dict get $a end_error]}]
 bench::report wake_fs_error_pct [expr {100.0 * [dict get $a fs_error]}]
+bench::report wake_vcas_start_v [dict get $a vcas_wake]
+bench::report wake_vcas_slew_mv_us [expr {1e-3 * [dict get $a vcas_slew]}]
+bench::report vcas_dc_v [dict get $a vcas_dc]
 bench::report pd_toggles [dict get $d toggles]
 bench::report pd_wake_phase_errors [dict get $d wake]
 bench::report ck_min_high_ns [expr {1e9 * [dict get $d ck_high]}]

@@ -11,14 +11,14 @@ cd $folder
 set vdd [bench::setting VDD]
 set header [bench::preamble spice/bias_gen.spice]
 
-# the dead state: pass device, master node and array gates at VDDA, op-amp bias and mirror nodes
-# at their off rail
-set dead_nodes {xbias.vg vdda vm vdda vgb vdda xbias.xoa.pb vdda xbias.xtr.ns vssa}
+# the dead state: pass device, master node, array gates and the cascodes' VCAS (with its replica's
+# node VCD) at VDDA, op-amp bias and mirror nodes at their off rail
+set dead_nodes {xbias.vg vdda vm vdda vgb vdda vcas vdda xbias.xtr.vcd vdda xbias.xoa.pb vdda xbias.xtr.ns vssa}
 
 # the zero-current state that a .dc code sweep once reported (both outputs at -2.3 mV): every bias
 # node at its off rail, the op-amp's inner nodes too, the array's drains at VSSA and the outputs
 # at -2.3 mV
-set zero_nodes {xbias.vg vdda xbias.fb vssa vm vdda vgb vdda
+set zero_nodes {xbias.vg vdda xbias.fb vssa vm vdda vgb vdda vcas vdda xbias.xtr.vcd vdda
     xbias.xoa.pb vdda xbias.xoa.s vssa xbias.xoa.d1 vssa xbias.xoa.x vssa xbias.xoa.z vssa
     xbias.xtr.nc vssa xbias.xtr.ns vssa xbias.xtr.nd vssa xbias.xtr.nm vssa
     ioutp -2.3e-3 ioutn -2.3e-3}
@@ -51,15 +51,41 @@ proc run {name supply stop {forced {}} {pd 0}} {
         lappend lines ".ic [join $ics { }]"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
-        "save v(ioutp) v(ioutn)" "op" "let fs_dc = (v(ioutp) + v(ioutn)) / 1000" "print fs_dc" \
-        "tran [expr {$stop / 1000.0}] $stop" "wrdata $name.txt v(ioutp) v(ioutn)" "rusage" ".endc" ".end"
+        "save v(ioutp) v(ioutn) v(vcas)" "op" "let fs_dc = (v(ioutp) + v(ioutn)) / 1000" "print fs_dc" \
+        "let vcas_dc = v(vcas)" "print vcas_dc" \
+        "tran [expr {$stop / 1000.0}] $stop" "wrdata $name.txt v(ioutp) v(ioutn) v(vcas)" "rusage" ".endc" ".end"
     bench::write $name.sp [join $lines \n]
     file delete -force $name.txt
     set log [bench::ngspice $name.sp]
     set data [spectrum::read_columns $name.txt]
     set times [spectrum::column $data time]
     set sum [lmap p [spectrum::column $data v(ioutp)] n [spectrum::column $data v(ioutn)] {expr {($p + $n) / 1000.0}}]
-    return [list $times $sum [bench::printed $log fs_dc] [bench::rusage $log]]
+    return [list $times $sum [bench::printed $log fs_dc] [bench::rusage $log] [spectrum::column $data v(vcas)] \
+        [bench::printed $log vcas_dc]]
+}
+
+# VCAS's fall from its start to its DC value: the start, and the mean slope between 20 % and 80 % of
+# the fall, in V/s (0 if it does not fall by 50 mV)
+proc vcas_slew {times vcas final} {
+    set start [lindex $vcas 0]
+    set drop [expr {$start - $final}]
+    if {$drop < 0.05} {
+        return [list $start 0.0]
+    }
+    set t20 {}
+    set t80 {}
+    foreach t $times v $vcas {
+        if {$t20 eq "" && $v <= $start - 0.2 * $drop} {
+            set t20 $t
+        }
+        if {$t80 eq "" && $v <= $start - 0.8 * $drop} {
+            set t80 $t
+        }
+    }
+    if {$t20 eq "" || $t80 eq "" || $t80 <= $t20} {
+        error "VCAS does not fall from [format %.3f $start] V to its DC value [format %.3f $final] V"
+    }
+    return [list $start [expr {0.6 * $drop / ($t80 - $t20)}]]
 }
 
 # last time the full scale lies outside 1 % of its final value
@@ -94,13 +120,20 @@ dict for {name result} $runs {
 }
 lassign [dict get $runs ramp10us] times sum live
 bench::report settle_us [expr {1e6 * [settle $times $sum]}]
-lassign [dict get $runs dead] times sum
+lassign [dict get $runs dead] times sum - - vcas vcas_dc
 bench::report dead_settle_us [expr {1e6 * [settle $times $sum]}]
+lassign [vcas_slew $times $vcas $vcas_dc] start slew
+bench::report dead_vcas_start_v $start
+bench::report dead_vcas_slew_mv_us [expr {$slew * 1e-3}]
+bench::report vcas_dc_v $vcas_dc
 lassign [dict get $runs zero] times sum
 bench::report zero_start_ua [expr {[lindex $sum 0] * 1e6}]
 bench::report zero_settle_us [expr {1e6 * [settle $times $sum]}]
-lassign [dict get $runs powerdown] times sum
+lassign [dict get $runs powerdown] times sum - - vcas vcas_dc
 bench::report pd_start_ua [expr {[lindex $sum 0] * 1e6}]
+lassign [vcas_slew $times $vcas $vcas_dc] start slew
+bench::report pd_vcas_start_v $start
+bench::report pd_vcas_slew_mv_us [expr {$slew * 1e-3}]
 bench::report pd_settle_us [expr {1e6 * ([settle $times $sum] - $pd_release)}]
 bench::report live_dc_ua [expr {$live * 1e6}]
 bench::report end_error_pct [expr {100.0 * $end_error}]

@@ -21,10 +21,10 @@ blocks are simulated from their schematics.
               VG ──►[bias_trim: 5-bit PMOS mirror, NMOS sink]──VM──► 16 master units     │
  TRIM[4:0] ─────────────────▲                          [bias_filter] VM ─R─ VGB ─C─ VDDA  │
                                                        VGB ──► 1020 quarter-LSB units     │
-                                                                S{p}_{b}: 32 group drains
+                            VCAS (bias_trim's replica) ──► 32 group cascodes: G{p}_{b} ─► S{p}_{b}
  CLK96 ──►[clk_gen: clock gate, two-stage Johnson counter]──► PH0..PH3 (24 MHz, 90 deg apart)
  RST_N ──►                                                        │
- PD ────► clk_gen's clock gate; bias_gen and bias_filter: currents cut, VM and VGB to VDDA
+ PD ────► clk_gen's clock gate; bias_gen and bias_filter: currents cut, VM, VGB and VCAS to VDDA
  D[7:0] ──► 32 x sw_cell = [sw_ff] ─Q/QB─► [sw_pair: switch + isolation] ─► IOUTP / IOUTN
             cell (p,b): D = D{b}, CK = PH{p}, S = S{p}_{b}                     2 x 1 kOhm to ground
 ```
@@ -33,14 +33,14 @@ blocks are simulated from their schematics.
 |---|---|---|
 | bias_opamp | `spice/bias_opamp.spice` | two-stage Miller op-amp, PMOS input, resistor-biased (no start-up device needed) |
 | bias_vi | `spice/bias_vi.spice` | 64 pass PMOS units, each its own instance, and 56 kOhm rppd: I_REF = VREF/R = 5.4 uA |
-| bias_trim | `spice/bias_trim.spice` | 58-unit base plus 16/8/4/2/1 binary segments (each segment unit four base units, two legs of two in series, for half the mismatch), cascoded 4:1 NMOS sink into VM; step 1.31 % at tt |
+| bias_trim | `spice/bias_trim.spice` | 58-unit base plus 16/8/4/2/1 binary segments (each segment unit four base units, two legs of two in series, for half the mismatch), cascoded 4:1 NMOS sink into VM; step 1.31 % at tt; VCAS, the cascodes' gate: a copy of the sink through a replica of one group's stack at the master current (cascode of 16 x CAS_W0 as a diode over a 3.5/10 um unit-type device in triode), 300 kOhm rppd and 3 pF of cap_cmim to VSSA, pulled to VDDA in power-down |
 | bias_filter | `spice/bias_filter.spice` | 142 kOhm rppd and 16.8 pF of cap_cmim to VDDA (20 kHz with the array gates); the power-down pull-ups of VM and VGB with their PD inverter |
-| cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; drawn, 219.5 x 103.7 um |
+| cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; drawn, 219.5 x 103.7 um (before the cascodes); ports VDDA VSSA VM VGB VCAS S0_0 ... S3_7; one PMOS cascode a group from the unit drains G{p}_{b} to S{p}_{b}, gate VCAS, 0.31 x 2^b / 0.5 um (bit 7 eight fingers of 4.96 um), 76 fingers in all |
 | sw_ff | `spice/sw_ff.spice` | static master-slave flip-flop, falling output leads so SP_N/SN_N cross low |
-| sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
+| sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1.5 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
 | clk_gen | `spice/clk_gen.spice` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers |
-| sw_cell | `spice/sw_cell.spice` | sw_ff driving one sw_pair (bits 0 to 5), two (bit 6) or four (bit 7) in parallel on the bit's S net, so that no pair carries more than 3.14 uA and V(S) does not step the MSB |
-| bias_gen, clofold | `spice/*.spice` | parents |
+| sw_cell | `spice/sw_cell.spice` | sw_ff driving one sw_pair, the same cell for all 32 (the group cascodes hold the unit drains whatever V(S) does) |
+| bias_gen, clofold | `spice/*.spice` | parents; bias_gen's ports VDDA VSSA VREF TRIM4 ... TRIM0 PD VM VCAS (VCAS an output) |
 
 D = 1 steers a bit's current to IOUTP (QB drives SP_N), so code 255 puts full scale on IOUTP.
 
