@@ -67,7 +67,8 @@ for {set b 0} {$b < 8} {incr b} {
     set i($b) [m i(vam$b)]
     set vs($b) [m v(s$b)]
     set vg($b) [m v(g$b)]
-    set mu($b) [expr {$vdd - $vg($b) - [m @n.xu$b.nsg13_lv_pmos\[vdss\]]}]
+    set vdss($b) [m @n.xu$b.nsg13_lv_pmos\[vdss\]]
+    set mu($b) [expr {$vdd - $vg($b) - $vdss($b)}]
     set mc($b) [expr {$vg($b) - $vs($b) - [m @n.xc$b.nsg13_lv_pmos\[vdss\]]}]
     set total [expr {$total + $i($b)}]
 }
@@ -83,6 +84,7 @@ for {set b 0} {$b < 8} {incr b} {
         [expr {1000 * $mu($b)}] [expr {1000 * $mc($b)}]]
     set below [expr {$below + $i($b)}]
 }
+puts [format "bit 7: unit V_dsat %.4f V, unit V_SD %.4f V" $vdss(7) [expr {$vdd - $vg(7)}]]
 
 # The cascode's output resistance: bit 7's group (128 units and its cascode, VCAS as above) with
 # its S held by a source swept from 0.45 to 0.80 V in 5 mV steps, the span of V(S) over the bits

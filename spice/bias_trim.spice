@@ -224,6 +224,8 @@ XNNS NS PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u $ sink gate pull-down; off, pA a
 * and body bias and copies their V_SG. XPR1, gate at VCD, is in triode: its V_SD, the units' V_SD,
 * rises with the units' V_dsat over corners (0.17 V ss_cold to 0.23 V ff_hot), as its own
 * overdrive and mobility move with the units'. No self-biased loop: the sink sets it.
+* VCAS 0.522 / 0.363 / 0.704 V at tt / ss_cold / ff_hot; the units keep 48 / 40 / 53 mV and bit 7's
+* cascode 200 / 45 / 372 mV over their V_dsat (benches/msb_slice.tcl, nominal devices).
 XMRS NR NS VSSA VSSA sg13_lv_nmos w=8u l=8u $ replica sink, copy of XMS: 1.57 uA at word 16
 XMRSC VCD NC NR VSSA sg13_lv_nmos w=32u l=8u $ replica sink cascode, copy of XMSC
 XPR2 VCD VCD XR VDDA sg13_lv_pmos w=4.96u l=0.5u $ cascode replica: 16 x CAS_W0, CAS_L

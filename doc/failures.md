@@ -360,3 +360,40 @@ window as in the bits bench).
   99.999 % with the patch at tt, and pd_wake then reads 200 us (`signoff sim` of the powerdown
   bench on a patched copy). A second planted fault, clk_gen's clock gate left off, fails
   pd_current (3.04 uA at tt) and pd_toggles (58 edges).
+
+## Cascoded groups and identical cells
+
+Figures from the schematic (nominal devices in the slices; `signoff sim ... --schematic` for the
+benches), on the commits named.
+
+- **Bit 7's cascode kept 13 mV over its V_dsat at ss_cold with the 1 um switch** (first cut,
+  `tclsh benches/msb_slice.tcl ss_cold` on faee96f's cascodes with the old sw_pair): V(S) 0.760 V
+  at 12.4 uA leaves 0.32 V for unit and cascode, the unit needs its V_dsat (0.168 V) and the
+  cascode, 39.68/0.5 um in weak inversion, 0.10 V; the unit kept 39 mV, and the carry to code 128
+  read -0.053 LSB (budget 0.05). A shorter cascode gives back 15 mV of V_dsat (0.13 um) but halves
+  its gain. Fix: the switches of sw_pair from 1 to 1.5 um, V(S) 0.728 V (2 um: 0.709 V):
+  unit 40 mV, cascode 45 mV, carry -0.039 LSB. 2 um would have left the cascode 64 mV, but the
+  glitch slice (`tclsh benches/glitch_slice.tcl CORNER build/... PAIR`) put a cell's turn-on
+  charge at -0.66 fC at ss_cold (1.5 um: -0.57, 2 um with 2.5 and 3 um dummies: -0.64, -0.58,
+  and +0.40 fC at ff_hot for 2.5 um), against the 0.7 fC budget.
+- **The cascode's output resistance misses its budget: bit 7's group current moves 0.116 % for
+  V(S) from 0.45 to 0.80 V at ss_cold** (budget 0.02 %; `tclsh benches/msb_slice.tcl ss_cold` on
+  cc6727b, VCAS from the replica). Three tries, each the group of 128 units at the master current
+  with VCAS swept from 0.25 to 0.50 V by a source (hand decks, mos_ss at -40 C): L = 0.5 um at
+  best 0.109 %, L = 1 um 0.13 %, L = 2 um 0.20 %; none reaches 0.05 %. Cause: at V(S) = 0.80 V the
+  supply leaves 0.28 V for both devices, while the unit needs its V_dsat plus 30 mV (0.198 V) and
+  the cascode about 0.10 V, so near 0.80 V one of the two leaves saturation whatever VCAS is; and
+  within the range the cascodes use (0.45 to 0.73 V at ss_cold), the unit 40 mV over its V_dsat
+  has a g_ds/I of about 16 %/V, six times its 2.59 %/V at 0.3 V, so even a cascode gain of 80
+  (V(G) moves 3.5 mV) leaves 0.057 %. No fix within the headroom budget: the units' V_dsat sets
+  it. What the output resistance is for, the carry at code 128, holds: -0.039 LSB at ss_cold and
+  at most 0.046 LSB over the nine corners (msb_slice), DNL 0.038 LSB on the linearity bench at
+  ss_cold (nominal devices).
+- **The group nodes follow VDDA at -13.8 dB at 5.25 MHz** (msb_slice's AC deck at tt on cc6727b:
+  VCAS -22.8 dB, G0_7 -13.8 dB against VDDA). VCAS is held to VSSA as planned, but the cascodes
+  sit in the array's n-well at VDDA: V(G) follows the well by g_mb / (g_m + g_mb), about 0.2.
+  The G tracks then steer about a fifth of what R32 feared (3 to 5.6 pF, so 0.6 to 1.1 pF of
+  the 1.0 pF ripple budget). VCAS itself is held at -22.8 dB only: the cascodes' gate-to-well
+  capacitance against the 3 pF filter capacitor. A cascode well tied to G (one well a group)
+  would remove the larger term; it is the array's drawing, outside this step. The ripple bench
+  decides (below).
