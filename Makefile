@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs sine-2mhz model logic flow
+.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs sine-2mhz model model-short logic flow
 
 # Every target that simulates first builds the layouts that the configurations list (signoff reads
 # every cell's layout when it loads a configuration, whichever bench runs).
@@ -103,9 +103,13 @@ linearity-full: $(LAYOUTS)
 sine-2mhz: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) sine_2mhz --corner $(CORNER)
 
-# the model bench at one corner
+# the model's long records at one corner (block runs and the model, no transistor record)
 model: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+# the model's short record against the transistors at one corner
+model-short: $(LAYOUTS)
+	$(SIGNOFF) sim $(CONFIG) model_short --corner $(CORNER)
 
 # README plots from the last `make sim` (needs gnuplot)
 plots:

@@ -1,6 +1,10 @@
-# Model bench: the model's parameters from block runs at this corner and sample, one short
-# whole-macro record on transistors against the model on the same codes, then the model's long
-# records with fixed-seed mismatch draws.
+# The model's two benches. Each takes the model's parameters from its own block runs at this
+# corner and sample (DC, clk_gen's phase edges, the switch slice) and builds the model; then
+#   tclsh model/bench.tcl long    (bench model): the model's long records with fixed-seed mismatch
+#                                 draws, and no transistor record
+#   tclsh model/bench.tcl short   (bench model_short): one short whole-macro record on transistors
+#                                 against the model on the same codes
+# A planted fault on a long-record figure so reruns the block runs and the model alone.
 
 set model_folder [file dirname [file normalize [info script]]]
 source [file join $model_folder model.tcl]
@@ -318,19 +322,12 @@ proc modelbench::print_parameters {params} {
     }
 }
 
-proc modelbench::main {} {
+# The block runs that give the model's parameters, one simulation at a time so that the bench
+# takes one core, their parameters printed, then the model's Verilator build (one job). Returns a
+# dict: params, dc_extra (the DC run's own figures), cpu (ngspice seconds of the three runs), binary.
+proc modelbench::blocks {folder vdd vref} {
     variable phases
     variable bits
-    variable short
-    set folder [bench::setting DIR]
-    cd $folder
-    set vdd [bench::setting VDD]
-    set vref [bench::setting VREF]
-
-    # one simulation at a time, so that the bench takes one core: the three block runs that give
-    # the parameters, the model's build and long records, then the short record on transistors
-    dict with short {}
-    set codes [model::sine_codes $cycles $length $before]
     lassign [dc_parameters [bench::ngspice [dc_deck $vdd $vref]] $vref] dc dc_extra
     set start [phase_deck $vdd]
     lassign [phase_parameters [bench::ngspice clock.sp] $start] phase phase_extra
@@ -338,11 +335,40 @@ proc modelbench::main {} {
     lassign [slice_parameters [bench::ngspice slice.sp] $steps] slice slice_extra
     set params [dict merge $dc $phase $slice]
     print_parameters $params
-    set sigma [model::unit_sigma [dict get $dc_extra unit_gm_over_i]]
     puts [format "parameter %-20s %.6g" unit_gm_over_i [dict get $dc_extra unit_gm_over_i]]
+    set cpu [expr {[dict get $dc_extra cpu] + [dict get $phase_extra cpu] + [dict get $slice_extra cpu]}]
+    return [dict create params $params dc_extra $dc_extra cpu $cpu binary [model::build $folder $phases $bits]]
+}
+
+# The DC run's own figures (full scale, bias slope, IOUTN leak, the unit's g_m/I), as both benches print them
+proc modelbench::report_dc {dc_extra} {
+    dict for {name value} $dc_extra {
+        if {$name ne "cpu"} {
+            bench::report $name $value
+        }
+    }
+}
+
+# Bench model: the long records with mismatch draws on the model
+proc modelbench::long {folder vdd vref} {
+    set blocks [blocks $folder $vdd $vref]
+    set sigma [model::unit_sigma [dict get $blocks dc_extra unit_gm_over_i]]
     puts [format "parameter %-20s %.6g" unit_sigma $sigma]
-    set binary [model::build $folder $phases $bits]
-    set long_figures [long_records $binary $folder $params $sigma $vref]
+    set long_figures [long_records [dict get $blocks binary] $folder [dict get $blocks params] $sigma $vref]
+    dict for {name value} $long_figures {
+        bench::report $name $value
+    }
+    report_dc [dict get $blocks dc_extra]
+    bench::report cpu_s [dict get $blocks cpu]
+}
+
+# Bench model_short: the short record on transistors and the model on the same codes
+proc modelbench::short {folder vdd vref} {
+    variable short
+    dict with short {}
+    set codes [model::sine_codes $cycles $length $before]
+    set blocks [blocks $folder $vdd $vref]
+    set binary [dict get $blocks binary]
 
     lassign [transistor_deck $vdd $codes $before $length] deck hold
     set log [bench::ngspice $deck]
@@ -350,8 +376,7 @@ proc modelbench::main {} {
     bench::latch_check $log $hold $vdd
     set transistors [transistor_record $log $vdd $codes $before $length $points]
 
-    # short record: transistors and the model on the same codes
-    set rows [model::run $binary $folder short $params $codes $before $length $points $trim::reset_word $vref]
+    set rows [model::run $binary $folder short [dict get $blocks params] $codes $before $length $points $trim::reset_word $vref]
     set modelled [model::figures [model::differential $rows] $length $cycles [expr {$length - $cycles}] [list 1 [expr {$length / 2}]]]
     bench::report short_image_transistors_dbc [dict get $transistors image_dbc]
     bench::report short_image_model_dbc [dict get $modelled image_dbc]
@@ -362,21 +387,20 @@ proc modelbench::main {} {
         [model::differential $rows] $cycles 1 [expr {$length / 2}]]
     bench::report image_error_db [expr {abs([dict get $modelled image_dbc] - [dict get $transistors image_dbc])}]
     bench::report spur_error_db [expr {abs([dict get $modelled sfdr_dbc] - [dict get $transistors sfdr_dbc])}]
-
-    # long records with mismatch draws
-    dict for {name value} $long_figures {
-        bench::report $name $value
-    }
-    dict for {name value} $dc_extra {
-        if {$name ne "cpu"} {
-            bench::report $name $value
-        }
-    }
+    report_dc [dict get $blocks dc_extra]
     bench::report record_cpu_s [dict get $transistors cpu]
-    bench::report cpu_s [expr {[dict get $dc_extra cpu] + [dict get $phase_extra cpu] + [dict get $slice_extra cpu] \
-        + [dict get $transistors cpu]}]
+    bench::report cpu_s [expr {[dict get $blocks cpu] + [dict get $transistors cpu]}]
+}
+
+proc modelbench::main {which} {
+    if {$which ni {long short}} {
+        error "usage: tclsh model/bench.tcl long|short (the model bench or the model_short bench)"
+    }
+    set folder [bench::setting DIR]
+    cd $folder
+    $which $folder [bench::setting VDD] [bench::setting VREF]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    modelbench::main
+    modelbench::main [lindex $argv 0]
 }
