@@ -81,11 +81,15 @@ proc csbench::op_points {header codes} {
     set vectors [concat v(ioutp) v(ioutn) v(vgb) v(vm) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
     set control {}
     foreach code $codes {
-        lappend control "alter vcode $code" "op" "wrdata op_$code.txt [join $vectors { }]"
+        lappend control "alter vcode $code" [bench::point_mark "trim word $trim::reset_word, code $code"] "op" \
+            "wrdata op_$code.txt [join $vectors { }]"
         file delete -force op_$code.txt
     }
+    # every point from the nodeset of the bias loop's solution (loop.sp, the bias chain and filter of
+    # the same netlist with 16 master units in place of the array)
+    set loop [bench::loop_solution [pwd] $header $trim::reset_word]
     bench::write op.sp [join [list "* cs_array extracted, DC points at trim word $trim::reset_word" $header [netlist] \
-        "vcode code 0 0" [bench::dc_options] \
+        "vcode code 0 0" [bench::dc_options $loop] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         {*}$control "rusage" ".endc" ".end"] \n]
     set log [bench::ngspice op.sp]

@@ -9,6 +9,13 @@ namespace eval bench {
     variable sessions {}
     variable parents {spice/bias_gen.spice spice/sw_cell.spice spice/clofold.spice}
     variable stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    # The bias loop's nodes in the DC netlist (dc_netlist), named here alone: the pass device's gate
+    # and the feedback node, the op-amp's bias, tail, mirror, first-stage and Miller nodes, the trim
+    # mirror's common source, sink gate and cascode nodes, VM and VGB. Every operating point of a DC
+    # deck starts from a nodeset of them at a converged solution of the same corner and sample
+    # (loop_solution).
+    variable loop_nodes {xbias.vg xbias.fb xbias.xoa.pb xbias.xoa.s xbias.xoa.d1 xbias.xoa.x xbias.xoa.z
+        xbias.xtr.nc xbias.xtr.ns xbias.xtr.nd xbias.xtr.nm vm vgb}
 }
 
 proc bench::setting {name} {
@@ -61,10 +68,12 @@ proc bench::ngspice {deck} {
 
 # Start ngspice on a deck in the background (one thread, its own log); ngspice_finish waits for it.
 # The pipeline is opened for writing, so that its output can go to the log; ngspice -b reads no input.
+# stdbuf: ngspice's stdout line by line, so that its notes on stderr (a failed operating point's)
+# land in the log after the point's mark, not ahead of the whole output.
 proc bench::ngspice_start {deck} {
     set log [file rootname $deck].log
     file delete -force $log
-    return [list $deck [open |[list ngspice -b $deck >& $log] w]]
+    return [list $deck [open |[list stdbuf -oL ngspice -b $deck >& $log] w]]
 }
 
 # Wait for a run that ngspice_start began and return its log; any error line, an abort, a non-zero
@@ -84,13 +93,55 @@ proc bench::ngspice_finish {job} {
     return $text
 }
 
-# Fails on an error line, a time step too small or an aborted analysis in ngspice's output of a deck
+# Fails on an error line, a time step too small, an aborted analysis or an operating point that
+# fell back to a transient op (op_check) in ngspice's output of a deck. A deck that solves several
+# operating points names each by an echo of point_mark before it; the output after each mark is
+# checked apart, so that a failure names its point.
 proc bench::ngspice_check {text deck} {
+    set from 0
+    set what $deck
+    foreach range [regexp -all -indices -inline -line {^clofold point: .*$} $text] {
+        lassign $range first last
+        output_check [string range $text $from [expr {$first - 1}]] $what
+        set what "$deck, [string trim [string range $text [expr {$first + 15}] $last]]"
+        set from [expr {$last + 1}]
+    }
+    output_check [string range $text $from end] $what
+}
+
+# The line a deck echoes before an operating point, so that ngspice_check names the point
+proc bench::point_mark {name} {
+    return "echo clofold point: $name"
+}
+
+proc bench::output_check {text what} {
+    op_check $text "ngspice on $what"
     foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\y.*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}} {
         if {[regexp $pattern $text line]} {
-            error "ngspice failed on $deck: [string trim $line]"
+            error "ngspice failed on $what: [string trim $line]"
         }
     }
+}
+
+# When Newton, gmin stepping and source stepping all fail, ngspice finds an operating point by a
+# transient from zero (its 'optran', 10 us by default) and goes on with that state as if it were the
+# DC solution; its only trace is the note 'Transient op started'. Ten microseconds do not settle
+# the 56 pF bias filter (tau about 8 us), so such a point is a failed one (linearity ss_cold sample
+# 20260007, code 255: the bias still rising, 21 % of full scale). Fails with `what` (the deck and
+# point) and the last stepping that failed before it.
+proc bench::op_check {text what} {
+    if {![regexp {(?m)^.*Transient op started.*$} $text]} {
+        return
+    }
+    set tried {}
+    foreach line [regexp -all -inline -line {^.*(?:gmin stepping failed|source stepping failed|singular matrix:.*)$} $text] {
+        set line [string trim [regsub {^Warning:\s*} $line {}]]
+        if {$line ni $tried} {
+            lappend tried $line
+        }
+    }
+    set why [expr {[llength $tried] ? " after [join $tried {; }]" : ""}]
+    error "$what: no DC operating point: ngspice fell back to a transient op$why, which does not settle the bias filter"
 }
 
 # An ngspice session: one deck loaded once and driven in pipe mode (ngspice -p), the commands on its
@@ -436,31 +487,47 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
 
 # The deck of the trim search: the DC netlist at the reset word and code 255, loaded once; the
 # session sets each word (trim_solve). The netlist's text is that of a deck written at any word but
-# for the vtrim levels, so the mismatch draws are those of every other DC deck of the run.
-proc bench::write_trim_session {header path} {
+# for the vtrim levels, so the mismatch draws are those of every other DC deck of the run. loop: the
+# bias loop's solution (loop_solution) for the nodeset.
+proc bench::write_trim_session {header path loop} {
     write $path [join [list "* full scale at code 255, each trim word set in the session" $header \
-        [dc_netlist $trim::reset_word] "vcode code 0 255" [dc_options] \
+        [dc_netlist $trim::reset_word] "vcode code 0 255" [dc_options $loop] \
         ".control" "set num_threads=1" "set noaskquit" ".endc" ".end"] \n]
+}
+
+# One operating point in a session: sends the commands (one `op` among them) and checks
+# ngspice's output for it as ngspice_check does a run's, naming the point in `what` (deck, trim
+# word, code). Returns the output.
+proc bench::session_point {session commands what} {
+    set text [session_ask $session $commands]
+    ngspice_check $text $what
+    return $text
 }
 
 # One word of the trim search in its session: the word, every earlier plot destroyed (a failed
 # operating point then leaves no old vector to print), the operating point, and prints of the current
 # into IOUTP's termination and of the sink's gate voltage (the trim characteristic's deck checks its
-# mismatch draws against it). Returns the session's output for the word.
+# mismatch draws against it). Returns the session's output for the word; a failed point fails.
 proc bench::trim_solve {session word} {
-    return [session_ask $session [concat [trim_alters $word] {"destroy all" op "let ifs = v(ioutp) / 1000" \
-        "print ifs" "let sink_gate = v(xbias.xtr.ns)" "print sink_gate"}]]
+    variable sessions
+    set deck [file tail [dict get $sessions $session deck]]
+    return [session_point $session [concat [trim_alters $word] {"destroy all" op "let ifs = v(ioutp) / 1000" \
+        "print ifs" "let sink_gate = v(xbias.xtr.ns)" "print sink_gate"}] "$deck, trim word $word, code 255"]
 }
 
 # The tester's procedure on the DC netlist of this run, in one ngspice session on trim.sp (its
 # transcript in trim.log, each word's part of it in trim_w<word>.log). One session in place of one
-# run a word saves a load of about 4 s a word: 3 to 5 words a search.
-proc bench::trim_here {folder {header {}}} {
+# run a word saves a load of about 4 s a word: 3 to 5 words a search. loop: the bias loop's
+# solution for the nodeset, found here at the reset word when not given.
+proc bench::trim_here {folder {header {}} {loop {}}} {
     if {$header eq ""} {
         set header [preamble spice/bias_gen.spice]
     }
+    if {$loop eq ""} {
+        set loop [loop_solution $folder $header $trim::reset_word]
+    }
     set deck [file join $folder trim.sp]
-    write_trim_session $header $deck
+    write_trim_session $header $deck $loop
     set session [session_open $deck]
     try {
         set result [trim::search [list trim::session_measure $folder [list bench::trim_solve $session]]]
@@ -472,14 +539,50 @@ proc bench::trim_here {folder {header {}}} {
     return $result
 }
 
+# The bias chain and filter of the DC netlist at a trim word, in its order and so with its mismatch
+# draws, and 16 master units at VM (as many as the array's masters) in place of the array, their
+# current through vmasters
+proc bench::bias_netlist {word} {
+    set lines [split [dc_netlist $word] \n]
+    set bias [lrange $lines 0 [lsearch -glob $lines {xfilter *}]]
+    for {set unit 0} {$unit < 16} {incr unit} {
+        lappend bias "xmaster$unit vm vm vmaster vmaster sg13_lv_pmos w=0.5u l=10.0u"
+    }
+    lappend bias "vmasters vdda vmaster 0"
+    return [join $bias \n]
+}
+
+# The bias loop's operating point at a trim word, on the bias netlist (bias_netlist, loop.sp in the
+# run folder): a deck of about 300 equations against the DC netlist's 5,700, whose operating point
+# converges where the DC netlist's from zero may not. From scratch the DC netlist's point at code
+# 255 failed every stepping at ss_cold sample 20260007 (singular matrix at xbias.xoa.z) and fell
+# back to a transient op, while the same point from a nodeset of the bias loop at this deck's
+# solution converged in gmin stepping (by hand, on that sample's decks). Returns a list of node
+# value pairs, every node of loop_nodes; a failed point fails.
+proc bench::loop_solution {folder header word} {
+    variable loop_nodes
+    set deck [file join $folder loop.sp]
+    write $deck [join [list "* the bias loop at trim word $word, the nodeset of the DC decks" $header \
+        [bias_netlist $word] [dc_options] ".control" "set num_threads=1" "option numdgt=10" "op" \
+        {*}[lmap node $loop_nodes {string cat "print v(" $node ")"}] "rusage" ".endc" ".end"] \n]
+    set log [ngspice $deck]
+    return [concat {*}[lmap node $loop_nodes {list $node [printed $log v($node)]}]]
+}
+
 # The operating points of the DC decks start with gmin stepping. From zero, ngspice's plain Newton
 # start does not converge on this netlist: every point of the linearity and trim decks fell back to
 # dynamic gmin stepping after it. Skipping it took the untrimmed linearity deck at tt from 38.6 to
 # 21.5 CPU seconds, and the six decks of linearity sample 1 at ss_cold from 123 to 109 s (signoff
 # sim, other work on the machine); the group currents agree within 2e-5 LSB and DNL and INL to their
-# sixth digit (ss_cold samples 1 and 2).
-proc bench::dc_options {} {
-    return ".option noopiter"
+# sixth digit (ss_cold samples 1 and 2). With loop (node value pairs, loop_solution), every point
+# also starts from a nodeset of the bias loop at that converged solution: ngspice holds the nodes
+# there in its first iterations and then lets them go, so the solution is the deck's own.
+proc bench::dc_options {{loop {}}} {
+    set lines [list ".option noopiter"]
+    if {[llength $loop]} {
+        lappend lines ".nodeset [join [lmap {node value} $loop {string cat v( $node )= $value}] { }]"
+    }
+    return [join $lines \n]
 }
 
 proc bench::report {name value} {

@@ -32,10 +32,10 @@ set groups [bench::groups]
 # netlist without probes, the deck of every bench's trim: the probes alone move the output at code
 # 255 by 4e-6 of itself (9.79648 against 9.79652e-05 A, tt sample 1, by hand), within
 # the simulator's reltol of 1e-4, and would let this bench's search part from the trim bench's.
-proc points_session {} {
+proc points_session {loop} {
     global header
     bench::write points.sp [join [list "* DC points, each trim word set in the session" $header \
-        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 0" [bench::dc_options] \
+        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 0" [bench::dc_options $loop] \
         ".control" "set num_threads=1" "set noaskquit" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         ".endc" ".end"] \n]
     return [bench::session_open points.sp]
@@ -50,15 +50,18 @@ proc sweep {session name word codes} {
     global groups
     set vectors [concat v(ioutp) v(ioutn) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
     set start [analysis_time $session]
-    # every earlier plot destroyed before each point: a failed operating point leaves no old vector
+    # every earlier plot destroyed before each point: a failed operating point leaves no old vector;
+    # a point that fails stops the bench with its word and code
     set text [bench::session_ask $session [bench::trim_alters $word]]
-    foreach code $codes {
-        file delete -force ${name}_$code.txt
-        append text \n [bench::session_ask $session [list "alter vcode $code" "destroy all" "op" \
-            "wrdata ${name}_$code.txt [join $vectors { }]"]]
+    try {
+        foreach code $codes {
+            file delete -force ${name}_$code.txt
+            append text \n [bench::session_point $session [list "alter vcode $code" "destroy all" "op" \
+                "wrdata ${name}_$code.txt [join $vectors { }]"] "points.sp, trim word $word, code $code"]
+        }
+    } finally {
+        bench::write $name.log "* DC points at trim word $word, from the session on points.sp\n$text"
     }
-    bench::write $name.log "* DC points at trim word $word, from the session on points.sp\n$text"
-    bench::ngspice_check $text "points.sp at trim word $word"
     set cpu [expr {[analysis_time $session] - $start}]
     set points [dict create]
     foreach code $codes {
@@ -126,9 +129,11 @@ proc show {result} {
     bench::report headroom_mv [expr {1000 * [dict get $result headroom]}]
 }
 
-# the trim search first, so that one ngspice runs at a time; the points do not depend on the order
-set trimmed [bench::trim_here $folder $header]
-set session [points_session]
+# the bias loop's solution at the reset word (loop.sp), the nodeset of both sessions; then the trim
+# search, so that one ngspice runs at a time; the points do not depend on the order
+set loop [bench::loop_solution $folder $header $trim::reset_word]
+set trimmed [bench::trim_here $folder $header $loop]
+set session [points_session $loop]
 try {
     set before [measure $session untrimmed $trim::reset_word]
     set after [measure $session trimmed [dict get $trimmed word]]

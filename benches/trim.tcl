@@ -9,7 +9,9 @@ set folder [bench::setting DIR]
 cd $folder
 set header [bench::preamble spice/bias_gen.spice]
 
-set result [bench::trim_here $folder $header]
+# the bias loop's solution at the reset word, the nodeset of every DC deck here
+set loop [bench::loop_solution $folder $header $trim::reset_word]
+set result [bench::trim_here $folder $header $loop]
 set word [dict get $result word]
 
 bench::report fs_error_pct [expr {abs([dict get $result error_pct])}]
@@ -41,14 +43,9 @@ for {set bit 4} {$bit >= 0} {incr bit -1} {
     set next "(floor(($whole + 1) / [expr {1 << $bit}]) - 2 * floor(($whole + 1) / [expr {2 << $bit}]))"
     lappend trim_bits "btrim$bit trim$bit 0 v = {vdd} * ($here + $part * ($next - $here))"
 }
-set lines [split [regsub -all -line {^vtrim\d.*\n} [bench::dc_netlist 0] {}] \n]
-set bias [lrange $lines 0 [lsearch -glob $lines {xfilter *}]]
-for {set unit 0} {$unit < 16} {incr unit} {
-    lappend bias "xmaster$unit vm vm vmaster vmaster sg13_lv_pmos w=0.5u l=10.0u"
-}
-lappend bias "vmasters vdda vmaster 0"
-bench::write words.sp [join [list "* master current against trim word" $header [join $bias \n] [join $trim_bits \n] \
-    "vword word 0 16" [bench::dc_options] \
+set bias [regsub -all -line {^vtrim\d.*\n} [bench::bias_netlist 0] {}]
+bench::write words.sp [join [list "* master current against trim word" $header $bias [join $trim_bits \n] \
+    "vword word 0 16" [bench::dc_options $loop] \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
     "op" "let sink_gate_16 = v(xbias.xtr.ns)" "print sink_gate_16" \
     "dc vword 0 31 [expr {1.0 / $substeps}]" "wrdata words.txt v(word) i(vmasters)" "rusage" ".endc" ".end"] \n]
@@ -64,7 +61,7 @@ set worst [trim::dnl_steps $full_scale]
 
 # trimmed full scale from -40 to 105 C
 bench::write drift.sp [join [list "* trimmed full scale over temperature" $header [bench::dc_netlist $word] \
-    "vcode code 0 255" [bench::dc_options] \
+    "vcode code 0 255" [bench::dc_options $loop] \
     ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
     "dc temp -40 105 5" "wrdata drift.txt v(ioutp)" "rusage" ".endc" ".end"] \n]
 bench::ngspice drift.sp

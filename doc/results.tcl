@@ -95,7 +95,7 @@ foreach spec $rows {
     }
     if {[dict exists $views $name]} {
         set tag [dict get $views $name]
-    } elseif {[regexp {^(model|logic|flow)\.} [dict get $spec figure]]} {
+    } elseif {[regexp {^(model|model_short|logic|flow)\.} [dict get $spec figure]]} {
         set tag "not built"
     } else {
         set tag "no figure"

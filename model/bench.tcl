@@ -32,26 +32,29 @@ namespace eval modelbench {
     variable trim_probe 24
 }
 
-# DC: group currents at code 255, full scale at VREF and VREF (1 + step), and at the probe word.
-# dc_deck writes dc.sp, dc_parameters reads its run.
+# DC: group currents at code 255, full scale at VREF and VREF (1 + step), and at the probe word,
+# each point from the nodeset of the bias loop's solution at the reset word (loop.sp). dc_deck
+# runs loop.sp and writes dc.sp, dc_parameters reads dc.sp's run.
 proc modelbench::dc_deck {vdd vref} {
     variable vref_step
     variable trim_probe
     set groups [bench::groups]
     set header [bench::preamble spice/bias_gen.spice]
+    set loop [bench::loop_solution [pwd] $header $trim::reset_word]
     set vectors [concat v(ioutp) v(ioutn) v(vgb) [lmap g $groups {string cat i(vprobe $g )}]]
-    set control [list "op" "wrdata dc_nominal.txt [join $vectors { }]" \
-        "alter vrefsrc = [expr {$vref * (1 + $vref_step)}]" "op" "wrdata dc_vref.txt v(ioutp) v(vgb)" \
-        "alter vrefsrc = $vref"]
+    set control [list [bench::point_mark "trim word $trim::reset_word, code 255"] "op" "wrdata dc_nominal.txt [join $vectors { }]" \
+        "alter vrefsrc = [expr {$vref * (1 + $vref_step)}]" \
+        [bench::point_mark "trim word $trim::reset_word, code 255, VREF [expr {1 + $vref_step}] times"] "op" \
+        "wrdata dc_vref.txt v(ioutp) v(vgb)" "alter vrefsrc = $vref"]
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend control "alter vtrim$bit = [expr {($trim_probe >> $bit) & 1 ? $vdd : 0}]"
     }
-    lappend control "op" "wrdata dc_trim.txt v(ioutp) v(vgb)"
+    lappend control [bench::point_mark "trim word $trim_probe, code 255"] "op" "wrdata dc_trim.txt v(ioutp) v(vgb)"
     foreach name {dc_nominal dc_vref dc_trim} {
         file delete -force $name.txt
     }
     bench::write dc.sp [join [list "* model parameters at DC: group currents, bias gain, trim step" $header \
-        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 255" [bench::dc_options] \
+        [bench::dc_netlist $trim::reset_word "{vdd}" 1] "vcode code 0 255" [bench::dc_options $loop] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         {*}$control "rusage" ".endc" ".end"] \n]
     return dc.sp

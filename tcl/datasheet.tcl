@@ -101,7 +101,7 @@ proc datasheet::configuration {root} {
 proc datasheet::view {row benches} {
     set bench [lindex [split [dict get $row figure] .] 0]
     switch -- $bench {
-        model { return model }
+        model - model_short { return model }
         logic { return RTL }
         flow { return "routed logic" }
     }

@@ -192,7 +192,7 @@ test session-trim-wrong-source {a trim word on a netlist without its sources fai
     } finally {
         bench::session_stop $session
     }
-} -returnCodes error -match glob -result {trim: ngspice at word 16: Error: no such device*}
+} -returnCodes error -match glob -result {trim: ngspice failed at word 16: ngspice failed on nosources.sp, trim word 16, code 255: Error: no such device*}
 
 # the trim meter on a session: a known resistor current, and a session that ends mid-search
 proc resistor_solve {session word} {
@@ -217,6 +217,73 @@ test session-trim-dead-reading {the trim meter on a dead session fails with the 
     after 200
     trim::session_measure $folder [list resistor_solve $session] 24 $trim::settle_us
 } -returnCodes error -match glob -result {trim: ngspice failed at word 24: ngspice session on *trimdead.sp ended*}
+
+# An operating point that fell back to a transient op: ngspice's own note, in a session's output
+# for one point and in a batch run's log with its points marked (tests/cases: the transcript of
+# linearity ss_cold sample 20260007 at code 255, and of its converged point at code 0)
+proc case {name} {
+    return [bench::read [file join $::root tests cases $name]]
+}
+
+test op-fallback-fails {a point whose operating point fell back to a transient op fails, named, with the steppings that failed} -body {
+    bench::ngspice_check [case op_transient_fallback.log] "points.sp, trim word 16, code 255"
+} -returnCodes error -result {ngspice on points.sp, trim word 16, code 255: no DC operating point: ngspice fell back to a transient op after Dynamic gmin stepping failed; singular matrix:  check node xbias.xoa.z; True gmin stepping failed; source stepping failed, which does not settle the bias filter}
+
+test op-converged-passes {a point that converged in gmin stepping passes} {
+    bench::ngspice_check [case op_converged.log] "points.sp, trim word 16, code 0"
+} {}
+
+test op-fallback-marked {in a batch log with marked points, the point that fell back is the one named} -body {
+    set log [join [list "clofold point: trim word 16, code 255" [case op_converged.log] \
+        "clofold point: trim word 24, code 255" [case op_transient_fallback.log] \
+        "clofold point: trim word 16, code 0" [case op_converged.log]] \n]
+    bench::ngspice_check $log dc.sp
+} -returnCodes error -match glob -result {ngspice on dc.sp, trim word 24, code 255: no DC operating point: *}
+
+test op-marked-converged {a batch log whose marked points all converged passes} {
+    bench::ngspice_check [join [list "clofold point: code 0" [case op_converged.log] \
+        "clofold point: code 255" [case op_converged.log]] \n] dc.sp
+} {}
+
+test point-mark {the mark a deck echoes before a point is the line ngspice_check reads} {
+    bench::point_mark "trim word 16, code 255"
+} {echo clofold point: trim word 16, code 255}
+
+# ngspice itself: an operating point with no DC solution (a current source into a capacitor) falls
+# back to a transient op, and the run and the session point fail with its note
+proc singular {folder name control} {
+    set deck [file join $folder $name.sp]
+    bench::write $deck [join [list "* no DC solution: a current source into a capacitor" "i1 0 a 1u" "c1 a 0 1n" \
+        ".control" {*}$control ".endc" ".end"] \n]
+    return $deck
+}
+
+test op-fallback-run {ngspice's transient-op fallback in a run fails the run, at its marked point} -body {
+    set folder [makeDirectory op_fallback_run]
+    bench::ngspice [singular $folder run [list [bench::point_mark "the capacitor"] op "print v(a)"]]
+} -returnCodes error -match glob -result {ngspice on *run.sp, the capacitor: no DC operating point: ngspice fell back to a transient op after *source stepping failed, which does not settle the bias filter}
+
+test op-fallback-session {ngspice's transient-op fallback in a session fails that point, named} -body {
+    set folder [makeDirectory op_fallback_session]
+    set session [bench::session_open [singular $folder held {"set noaskquit"}]]
+    try {
+        bench::session_point $session {"destroy all" op "print v(a)"} "held.sp, the capacitor"
+    } finally {
+        bench::session_stop $session
+    }
+} -returnCodes error -match glob -result {ngspice on held.sp, the capacitor: no DC operating point: *}
+
+test op-session-converged {a session point that converges passes and returns its output} {
+    set folder [makeDirectory op_session_converged]
+    set session [bench::session_open [divider_session $folder fine 1k]]
+    set text [bench::session_point $session {"destroy all" op "print v(b)"} "fine.sp, the divider"]
+    bench::session_close $session
+    format %.4f [bench::printed $text v(b)]
+} 0.5000
+
+test dc-options-nodeset {the DC decks' options hold the bias loop's nodeset when given one} {
+    list [bench::dc_options] [bench::dc_options {xbias.vg 0.57 vm 0.5}]
+} [list ".option noopiter" ".option noopiter\n.nodeset v(xbias.vg)=0.57 v(vm)=0.5"]
 
 test trim-alters {a trim word sets each vtrim source at vdda's level or at 0} {
     bench::trim_alters 18
