@@ -81,7 +81,7 @@ proc csbench::op_points {header codes} {
     set vectors [concat v(ioutp) v(ioutn) v(vgb) v(vm) [lmap g $groups {string cat v(s $g )}] [lmap g $groups {string cat i(vprobe $g )}]]
     set control {}
     foreach code $codes {
-        lappend control "alter vcode $code" [bench::point_mark "trim word $trim::reset_word, code $code"] "op" \
+        lappend control "alter vcode $code" [bench::point_mark "trim word $trim::reset_word code $code"] "op" \
             "wrdata op_$code.txt [join $vectors { }]"
         file delete -force op_$code.txt
     }

@@ -109,7 +109,8 @@ proc bench::ngspice_check {text deck} {
     output_check [string range $text $from end] $what
 }
 
-# The line a deck echoes before an operating point, so that ngspice_check names the point
+# The line a deck echoes before an operating point, so that ngspice_check names the point (words
+# and numbers: ngspice's echo drops commas)
 proc bench::point_mark {name} {
     return "echo clofold point: $name"
 }

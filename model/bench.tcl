@@ -42,14 +42,14 @@ proc modelbench::dc_deck {vdd vref} {
     set header [bench::preamble spice/bias_gen.spice]
     set loop [bench::loop_solution [pwd] $header $trim::reset_word]
     set vectors [concat v(ioutp) v(ioutn) v(vgb) [lmap g $groups {string cat i(vprobe $g )}]]
-    set control [list [bench::point_mark "trim word $trim::reset_word, code 255"] "op" "wrdata dc_nominal.txt [join $vectors { }]" \
+    set control [list [bench::point_mark "trim word $trim::reset_word code 255"] "op" "wrdata dc_nominal.txt [join $vectors { }]" \
         "alter vrefsrc = [expr {$vref * (1 + $vref_step)}]" \
-        [bench::point_mark "trim word $trim::reset_word, code 255, VREF [expr {1 + $vref_step}] times"] "op" \
+        [bench::point_mark "trim word $trim::reset_word code 255 VREF [expr {1 + $vref_step}] times"] "op" \
         "wrdata dc_vref.txt v(ioutp) v(vgb)" "alter vrefsrc = $vref"]
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend control "alter vtrim$bit = [expr {($trim_probe >> $bit) & 1 ? $vdd : 0}]"
     }
-    lappend control [bench::point_mark "trim word $trim_probe, code 255"] "op" "wrdata dc_trim.txt v(ioutp) v(vgb)"
+    lappend control [bench::point_mark "trim word $trim_probe code 255"] "op" "wrdata dc_trim.txt v(ioutp) v(vgb)"
     foreach name {dc_nominal dc_vref dc_trim} {
         file delete -force $name.txt
     }

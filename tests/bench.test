@@ -234,11 +234,11 @@ test op-converged-passes {a point that converged in gmin stepping passes} {
 } {}
 
 test op-fallback-marked {in a batch log with marked points, the point that fell back is the one named} -body {
-    set log [join [list "clofold point: trim word 16, code 255" [case op_converged.log] \
-        "clofold point: trim word 24, code 255" [case op_transient_fallback.log] \
-        "clofold point: trim word 16, code 0" [case op_converged.log]] \n]
+    set log [join [list "clofold point: trim word 16 code 255" [case op_converged.log] \
+        "clofold point: trim word 24 code 255" [case op_transient_fallback.log] \
+        "clofold point: trim word 16 code 0" [case op_converged.log]] \n]
     bench::ngspice_check $log dc.sp
-} -returnCodes error -match glob -result {ngspice on dc.sp, trim word 24, code 255: no DC operating point: *}
+} -returnCodes error -match glob -result {ngspice on dc.sp, trim word 24 code 255: no DC operating point: *}
 
 test op-marked-converged {a batch log whose marked points all converged passes} {
     bench::ngspice_check [join [list "clofold point: code 0" [case op_converged.log] \
@@ -246,8 +246,8 @@ test op-marked-converged {a batch log whose marked points all converged passes} 
 } {}
 
 test point-mark {the mark a deck echoes before a point is the line ngspice_check reads} {
-    bench::point_mark "trim word 16, code 255"
-} {echo clofold point: trim word 16, code 255}
+    bench::point_mark "trim word 16 code 255"
+} {echo clofold point: trim word 16 code 255}
 
 # ngspice itself: an operating point with no DC solution (a current source into a capacitor) falls
 # back to a transient op, and the run and the session point fail with its note

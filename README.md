@@ -176,7 +176,8 @@ run ends SIGNOFF OPEN with them.
 | powerdown | two decks whose currents add up: the analog side (bias, filter, array and the 32 cells' switch pairs at code 255, trim word 18) with PD high from 2 to 42 us, and the digital side (clk_gen and the 32 switch cells' flip-flops with their wire loads) with CLK96 at 96 MHz throughout, D changing until PD rises and held after, RST_N low two edges before PD rises and released two edges after it falls, as the control logic sequences them | pd_current_ua (VDDA plus VDDD in power-down, averaged in the transients after entry), pd_entry_us, pd_wake_us, wake_fs_error_pct, pd_toggles, pd_wake_phase_errors, ck_min_high_ns |
 | clock | clk_gen with its eight-cell loads, 16 mismatch samples a corner | phase_err_ps |
 | stimulus | the breakpoint-free sources and the records' 100 ps PWL, each through the kit buffers into clk_gen and the 32 flip-flops' D and CK loads, codes 0, 255, 0 | clk_rise_change_pct, clk_fall_change_pct, clk_shift_ps, arrival_change_ps |
-| model | block runs for the model's parameters, a 16-sample record on transistors and on the model, 16 mismatch draws of long records on the model | image_error_db, spur_error_db, short_sample_errors, image_dbc, sfdr_dbc, image_2mhz_dbc |
+| model | block runs for the model's parameters (DC, clk_gen, switch slice), 16 mismatch draws of long records on the model; no transistor record | image_dbc, sfdr_dbc, image_2mhz_dbc |
+| model_short | the same block runs, a 16-sample record on transistors and on the model | image_error_db, spur_error_db, short_sample_errors |
 | array (`cs_array.toml`) | the extracted array at DC, drains into their cells' switch pairs and the terminations, VM fed by the bias chain, VGB through bias_filter; 16 mismatch samples a corner | dnl_lsb, the S nets' and VGB's capacitance |
 | logic | `benches/logic.tcl`: clofold_ctrl around the model in Verilator (`benches/logic_bench.sv`), then clofold_ctrl alone in Icarus (`benches/logic_reset.sv`); no corners | failures, unknown_outputs |
 | flow | `flow/flow.tcl`: clofold_ctrl through the stock ORFS flow, then `flow/timing.tcl` on the routed block at the slow and fast corners; no corners | violations, setup_slack_ns, hold_slack_ns |
@@ -197,11 +198,19 @@ a trim search once where it started it once a word. The linearity bench of tt sa
 on the decks of a `signoff sim` run with other work on the machine, took 96.0 and 78.4 s of wall
 time before and 67.5 and 70.2 s after; the ss_cold nominal run 106.4 s before and 94.8 s after;
 `signoff sim` of trim at tt with 2 samples (three runs, two at a time) 77.4 s before and 60.1 s
-after. Each operating point starts afresh in dynamic
-gmin stepping: every figure of linearity and trim at tt (2 mismatch samples) and at ss_cold (the
-nominal run) equals that of one run a deck to its printed digits, with the same trim words. An
-ngspice error line, an aborted analysis, a missing reading or a session that ends early fails the
-bench as a failed run did.
+after. Each operating point starts in dynamic gmin stepping (a second `op` in a session starts
+from zero again, not from the last solution), with the same result as one run a deck: every
+figure of linearity and trim at tt (2 mismatch samples) and at ss_cold (the nominal run) equalled
+that of one run a deck to its printed digits, with the same trim words. From zero alone, one point
+of one draw found no DC solution (`doc/failures.md`, R36), so every DC deck (the trim search, the
+linearity points, the trim characteristic and drift, the model's DC run, the array bench) starts
+each point from a `.nodeset` of the bias loop's nodes (`bench::loop_nodes`) at a converged
+solution of the same corner and sample: `loop.sp` in the run folder, the bias chain and filter of
+the same netlist (the same mismatch draws) with 16 master units at VM in place of the array, whose
+operating point takes about a second. An ngspice error line, an aborted analysis, an operating
+point that fell back to ngspice's transient op (its note 'Transient op started'), a missing
+reading or a session that ends early fails the bench, naming the deck, trim word and code of the
+point.
 
 Every input of the whole-macro benches reaches the macro through a kit buffer (`sg13g2_buf_1`) from
 PWL sources with 100 ps edges; codes come from `benches/codes.tcl`, whose output
@@ -262,12 +271,17 @@ the first image. Parameters are read at time 0 from the file given by `+clofold_
 | glitch_on, glitch_off | charge a switch pair adds to IOUTP - IOUTN turning on and off | the same slice, fitted as the bits bench fits its record |
 | pairs_B | switch pairs in bit B's cell | spice/clofold.spice |
 
-The `model` bench (`tclsh model/bench.tcl`, `make model CORNER=tt`) runs one simulation at a time,
-so that it takes one core beside signoff's own parallel runs: the DC run, the clk_gen run and the
-switch slice that give the parameters (printed in its log), the model's Verilator build (one job)
-and its long records, then one short record on transistors (one 1.5 MHz cycle in 16 samples after
-two of pre-roll, trim word 16) and the model on the same codes: `image_error_db` and
-`spur_error_db` are the differences of the first image and of the largest in-band spur. The
+Two benches run the model, each one simulation at a time, so that it takes one core beside
+signoff's own parallel runs, and each with its own block runs: the DC run, the clk_gen run and the
+switch slice that give the parameters (printed in its log), then the model's Verilator build (one
+job). Both run the same code, `modelbench::blocks` in `model/bench.tcl`. The `model` bench
+(`tclsh model/bench.tcl long`, `make model CORNER=tt`) then runs the model's long records and holds
+no transistor record, so the planted PH3 fault, aimed at its `image_dbc`, reruns block runs and the
+model alone. The `model_short` bench (`tclsh model/bench.tcl short`, `make model-short CORNER=tt`)
+runs one short record on transistors (one 1.5 MHz cycle in 16 samples after two of pre-roll, trim
+word 16) and the model on the same codes: `image_error_db` and `spur_error_db` are the differences
+of the first image and of the largest in-band spur, and `short_sample_errors` counts the record's
+quarter-sample instants off the staircase, as the sine bench does. The
 clk_gen run ends one sample after the CLK96 edge of the sample it measures (the third), the latest
 phase edge the bench takes, and the slice half a period after its last measured step. Runs four
 samples (clk_gen) and half a period (slice) longer gave the same parameters and figures to every

@@ -81,6 +81,33 @@ Their figures are kept as the record of the run that made them.
 - **One linearity sample hung in gmin stepping for 16 minutes** (ss_cold, seed 7, the trimmed
   three-point `.dc` sweep from code 0 to 255 to 127). Fix: one fresh operating point a code
   (`alter` and `op`), 20 to 45 s a sample at every corner and seed.
+- **A linearity sample's DC point was a transient's end, not a DC solution** (R36). `signoff sim
+  signoff/clofold.toml linearity --corner ss_cold --samples 16 --seed 2026`: at sample 20260007 the
+  untrimmed point at code 255 (points.sp, trim word 16) failed dynamic gmin stepping, true gmin
+  stepping (singular matrix at xbias.xoa.z, the rppd resistors past their vmax) and source
+  stepping, and ngspice fell back to its transient op, 10 us from zero, which ended with VGB at
+  0.595 V against VM's 0.527 V, the bias still settling (about 21 % of full scale). The bench's
+  superposition check caught it (79 LSB) and the run failed, so nothing wrong was printed, but the
+  row depended on the draw. The same point converged in a run of the same deck without `noopiter`
+  (by hand), and in the trim search's deck (the netlist without its probes): which point fails
+  depends on the path that gmin stepping takes from zero, and any change to the netlist reorders
+  the draws. A second `op` in a session starts from zero again (ngspice's first iteration sets
+  every device to its junction start), so the previous solution is no start. Fix: every DC deck
+  (the trim search, the linearity points, the trim characteristic and drift, the model's DC run,
+  the array bench) starts each operating point from a `.nodeset` of the bias loop's 13 nodes
+  (`bench::loop_nodes`, named once in `benches/common.tcl`) at the converged solution of `loop.sp`:
+  the bias chain and filter of the same netlist, in the same order and so with the same mismatch
+  draws, and 16 master units at VM in place of the array (0.9 CPU seconds at ss_cold). ngspice
+  holds the nodes there in its first iterations and then lets them go. Sample 20260007 then
+  converged at every point (superposition within 0.00014 LSB; by hand on that sample's decks, then
+  in the runs below). And a transient-op fallback is now a failed point: ngspice's note 'Transient
+  op started' in a run's log or a session point's output fails the bench with the deck, the trim
+  word and the code and the steppings that failed (`bench::op_check`; batch decks with several
+  points echo a mark before each, and ngspice's stdout goes line by line so that its notes land
+  after their mark), with tests on that sample's transcript and on ngspice itself
+  (`tests/bench.test`, `op-*`). The transient decks (startup, powerdown, trim_settle) get the check
+  and no nodeset: a nodeset also seeds the transient's own operating point, and would pull the
+  forced-dead, zero-current and power-down starts towards the live state.
 - **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
   with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
   decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
