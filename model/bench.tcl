@@ -267,7 +267,7 @@ proc modelbench::transistor_deck {vdd codes first length} {
     set hold [bench::latch_hold [lindex $codes 0] $vdd]
     set body [bench::latch_body [bench::read [file join $::root benches macro_tran.sp]] $hold]
     set deck [file join [pwd] transistors.sp]
-    bench::write $deck [join [list "* model bench's short record at [bench::setting CORNER]" [bench::preamble] \
+    bench::write $deck [join [list "* model_short bench's record at [bench::setting CORNER]" [bench::preamble] \
         "vdda vdda 0 {vdd}" \
         ".param tstop=[format %.6e [codes::stop_time [expr {$first + $length}]]]" \
         [bench::trim_sources $trim::reset_word] ".include $include" ".ic [join [dict get $hold ic] { }]" $body ".end"] \n]

@@ -139,8 +139,8 @@ the open items. `make bench BENCH=opamp CORNER=ss_cold` runs one bench at one co
 `make linearity-full` runs the full 256-code DC sweep and `make crossings` the crossings
 (`doc/crossings.md`).
 
-Cores. Every bench runs one simulation process at a time (the model bench runs its ngspice decks
-and its Verilator records one after another; the flow routes on one thread), so a configuration's
+Cores. Every bench runs one simulation process at a time (the model benches run their ngspice
+decks and their Verilator records one after another; the flow routes on one thread), so a configuration's
 `-j` is the number of simulations it runs at once. `make signoff` gives each short configuration
 (`cs_array.toml`) one core and `clofold.toml` the rest of `nproc` (which follows `taskset`), so the
 machine never has more runnable simulations than cores. No bench runs under `nice`.
@@ -150,9 +150,10 @@ rows first and the project's after; a bench's runs (corner by corner, each corne
 in turn) join the queue at the first row that names the bench, and start in that order as `-j` slots
 free up. The planted faults run after every row has been judged, each fault's rerun on `-j` divided
 by the number of faults (one core each here: seven cores, five faults), so the model bench that the
-PH3 fault reruns runs its three corners one after another, the longest part of CI after the rows.
+PH3 fault reruns runs its three corners one after another; since the split it holds block runs and
+the model only (about 6 minutes a corner at tt against 13.2 with the transistor record, below).
 So the sine and ripple records (the lock's first rows) start first, then linearity, trim, opamp,
-startup, model, logic and flow; then the project's rows, of which the bits record comes first, then
+startup, model_short, model, logic and flow; then the project's rows, of which the bits record comes first, then
 the clock's and the trim's mismatch samples, trim_settle and the power-down bench. The order of the locked rows is fixed by the locked file.
 
 The project needs `signoff`, the tested sign-off command of this workplace, with ngspice, Magic,
@@ -412,9 +413,21 @@ source tried stopped the transient on 'timestep too small' (`doc/failures.md`, o
 `stimulus_breakpoints`). The power-down devices changed the points by under 1 %; the CPU a point
 of the sine fell by 15 % from the a3c48eb run to the ee25dbb run with the same step control, which
 these runs do not explain (the runs' other load differed: the DC benches now run one ngspice session
-each); the time points are the repeatable measure. The model bench runs its decks one after
-another; its clk_gen run stops one sample after its edges and the slice half a period after its
+each); the time points are the repeatable measure. The model benches run their decks one after
+another; the clk_gen run stops one sample after its edges and the slice half a period after its
 last step (the same figures).
+
+The model's two benches, split (`signoff sim signoff/clofold.toml model model_short --corner tt
+-j 2` on 504dccd, the two side by side with another bench's run beside them, array extracted):
+`model` took 370 s of wall time, 290 CPU seconds of ngspice (DC 24, clk_gen 131, slice 135), a
+29 s Verilator build and its 32 long records; `model_short` 808 s, 763 CPU seconds of ngspice,
+472 of them the record; 1180 CPU seconds for both. Their figures equal those of the single bench
+in the CI run of ee25dbb: image_error_db 0.07598, spur_error_db 0.04288, short_sample_errors 0,
+image_dbc -42.16, sfdr_dbc 54.44, image_2mhz_dbc -40.94. The planted PH3 fault, applied to a
+scratch checkout of dee0230 (`signoff sim ... model --corner tt -j 1`, one other bench's run
+beside it): image_dbc -29.01 dBc, so model_image_long fails as before, in 367 s of wall time and
+364 CPU seconds, against 13.2 minutes at tt for the whole bench's rerun in that CI run. The other
+two corners' reruns are not timed here.
 
 Where the CI run's time went (ee25dbb, start and end of each run read from its run folder):
 clofold's rows took 47 minutes on 7 slots: the sine and ripple records the first 23 minutes, the

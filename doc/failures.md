@@ -352,8 +352,12 @@ window as in the bits bench).
   and the PH3 fault's rerun of the model bench (short transistor record included) runs its three
   corners in turn: 38 minutes (13.2, 12.8 and 11.8) in the clean-clone CI run of ee25dbb, against
   25.6 minutes on two cores with three faults (a3c48eb); the whole run took 5106 s against 4906 s,
-  though the rows fell from 55 to 47 minutes. No fix here: the rerun shrinks only when the long
-  records get a bench of their own, which needs the lock's figure names moved (`model_fault_bench`).
+  though the rows fell from 55 to 47 minutes. Fix, once the lock moved the image agreement's figure
+  to `model_short.image_error_db`: the long records have a bench of their own (`model`: block runs
+  and the model, no transistor record) beside `model_short` (block runs, the short transistor
+  record and the model on its codes), one code path in `model/bench.tcl`. The PH3 rerun of `model`
+  took 367 s at tt (`signoff sim` on a scratch checkout of dee0230 with the fault applied, image
+  -29.01 dBc), against 13.2 minutes; not yet timed in CI.
 
 ## Power-down
 
