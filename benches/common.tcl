@@ -129,7 +129,7 @@ proc bench::output_check {text what} {
 # DC solution; its only trace is the note 'Transient op started'. Ten microseconds do not settle
 # the 56 pF bias filter (tau about 8 us), so such a point is a failed one (linearity ss_cold sample
 # 20260007, code 255: the bias still rising, 21 % of full scale). Fails with `what` (the deck and
-# point) and the last stepping that failed before it.
+# point) and the steppings that failed before it.
 proc bench::op_check {text what} {
     if {![regexp {(?m)^.*Transient op started.*$} $text]} {
         return
@@ -554,12 +554,12 @@ proc bench::bias_netlist {word} {
 }
 
 # The bias loop's operating point at a trim word, on the bias netlist (bias_netlist, loop.sp in the
-# run folder): a deck of about 300 equations against the DC netlist's 5,700, whose operating point
-# converges where the DC netlist's from zero may not. From scratch the DC netlist's point at code
-# 255 failed every stepping at ss_cold sample 20260007 (singular matrix at xbias.xoa.z) and fell
-# back to a transient op, while the same point from a nodeset of the bias loop at this deck's
-# solution converged in gmin stepping (by hand, on that sample's decks). Returns a list of node
-# value pairs, every node of loop_nodes; a failed point fails.
+# run folder): a deck without the array and the switch pairs (0.9 CPU seconds at ss_cold against 5 to
+# 10 s a point of the DC netlist's 5,700 equations). From zero the DC netlist's point at code 255
+# failed every stepping at ss_cold sample 20260007 (singular matrix at xbias.xoa.z) and fell back
+# to a transient op, while every point of that sample converged from a nodeset of the bias loop at
+# this deck's solution (the linearity bench by hand on that sample's decks, then signoff sim).
+# Returns a list of node value pairs, every node of loop_nodes; a failed point fails.
 proc bench::loop_solution {folder header word} {
     variable loop_nodes
     set deck [file join $folder loop.sp]

@@ -418,14 +418,14 @@ another; the clk_gen run stops one sample after its edges and the slice half a p
 last step (the same figures).
 
 The model's two benches, split (`signoff sim signoff/clofold.toml model model_short --corner tt
--j 2` on 504dccd, the two side by side with another bench's run beside them, array extracted):
+-j 2` on 504dccd, the two side by side with other work on the machine, array extracted):
 `model` took 370 s of wall time, 290 CPU seconds of ngspice (DC 24, clk_gen 131, slice 135), a
 29 s Verilator build and its 32 long records; `model_short` 808 s, 763 CPU seconds of ngspice,
-472 of them the record; 1180 CPU seconds for both. Their figures equal those of the single bench
+472 of them the record; 1180 CPU seconds in all for the command. Their figures equal those of the single bench
 in the CI run of ee25dbb: image_error_db 0.07598, spur_error_db 0.04288, short_sample_errors 0,
 image_dbc -42.16, sfdr_dbc 54.44, image_2mhz_dbc -40.94. The planted PH3 fault, applied to a
-scratch checkout of dee0230 (`signoff sim ... model --corner tt -j 1`, one other bench's run
-beside it): image_dbc -29.01 dBc, so model_image_long fails as before, in 367 s of wall time and
+scratch checkout of dee0230 (`signoff sim ... model --corner tt -j 1`, other work on the
+machine): image_dbc -29.01 dBc, so model_image_long fails as before, in 367 s of wall time and
 364 CPU seconds, against 13.2 minutes at tt for the whole bench's rerun in that CI run. The other
 two corners' reruns are not timed here.
 
