@@ -258,8 +258,9 @@ from it. Their figures are kept as the record of the run that made them.
      - partly closed: in the clean-clone CI run of ee25dbb (5106 s on 8 cores, both SIGNOFF PASS)
        the opamp ran at minute 25.8, the logic bench from 26.7 to 27.1 and the flow from 27.1 to
        28.5, each far inside its time-out; the run's 85 minutes are over the 60 aimed at
-       (``simulation_time``, ``model_fault_bench``: the PH3 fault's rerun alone took 38 minutes on
-       its one core); pinned to six cores (``taskset -c 0-5``, clean clone of e9f84fe) the same CI
+       (``simulation_time``; the PH3 fault's rerun alone took 38 minutes on its one core, since cut
+       by the model's two benches: the rerun of ``model`` holds no transistor record, 367 s at tt
+       by ``signoff sim``, not yet timed in CI); pinned to six cores (``taskset -c 0-5``, clean clone of e9f84fe) the same CI
        took 6300 s, both SIGNOFF PASS with the same figures, 15 minutes inside CI's 120
    * - R26
      - The crossings table was run on a development commit before the cells' last change and never
@@ -283,6 +284,20 @@ from it. Their figures are kept as the record of the run that made them.
        planted fault ``clock_gate_left_off.patch`` (3.04 uA and 58 clock edges at tt, signoff sim
        on a patched copy of 441da87); the logic bench's edge-by-edge sequence checks
      - closed: see the README's results for pd_current at each corner
+   * - R36
+     - ``signoff sim signoff/clofold.toml linearity --corner ss_cold --samples 16 --seed 2026``: at
+       sample 7 the operating point at code 255 failed every stepping and ngspice fell back to a
+       transient op, which stopped with the bias still rising (21 % of full scale). The
+       superposition check failed the run, but a row depended on the draw.
+     - high
+     - Every point of a DC deck starts from a nodeset of the bias loop at a converged solution of
+       the same corner and sample (``loop.sp``); a transient-op fallback in any run or session fails
+       the bench, naming the point (``doc/failures.md``).
+     - the linearity bench at three corners with ``--seed 2026`` (48 runs), trim at ss_cold with
+       ``--seed 2026``; ``op-*`` cases in ``tests/bench.test``
+     - closed: every point of the 48 linearity runs and 17 trim runs converged, no transient op in
+       any log (``signoff sim`` on dee0230, dc50c84 and abff6b3); the transient benches (startup,
+       powerdown, trim_settle) get the check only, not rerun here
    * - X1
      - A dead or miswired low bit (the four bit-0 D pins tied high) leaves every even code 1 LSB
        high: at most 0.5 LSB after the free offset, under the SFDR row, and the linearity bench

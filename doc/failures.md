@@ -98,9 +98,14 @@ Their figures are kept as the record of the run that made them.
   (`bench::loop_nodes`, named once in `benches/common.tcl`) at the converged solution of `loop.sp`:
   the bias chain and filter of the same netlist, in the same order and so with the same mismatch
   draws, and 16 master units at VM in place of the array (0.9 CPU seconds at ss_cold). ngspice
-  holds the nodes there in its first iterations and then lets them go. Sample 20260007 then
-  converged at every point (superposition within 0.00014 LSB; by hand on that sample's decks, then
-  in the runs below). And a transient-op fallback is now a failed point: ngspice's note 'Transient
+  holds the nodes there in its first iterations and then lets them go. With it, `signoff sim
+  signoff/clofold.toml linearity --samples 16 --seed 2026` (schematic bias chain, extracted array,
+  on dee0230 at tt and dc50c84 at ss_cold and ff_hot, the same linearity code) converged at every
+  point of all 48 runs, with no transient op and no failed stepping in any log: sample 20260007 at
+  ss_cold DNL 0.129 / 0.128 LSB untrimmed / trimmed, superposition within 0.00014 LSB; worst over
+  the samples DNL 0.1755 / 0.2149 / 0.1500 LSB and INL 0.1244 / 0.1535 / 0.1060 LSB at tt / ss_cold
+  / ff_hot. The seven ss_cold samples that had converged before (20260001 to 06 and 08) gave the
+  same DNL, INL and trim words to the sixth digit. And a transient-op fallback is now a failed point: ngspice's note 'Transient
   op started' in a run's log or a session point's output fails the bench with the deck, the trim
   word and the code and the steppings that failed (`bench::op_check`; batch decks with several
   points echo a mark before each, and ngspice's stdout goes line by line so that its notes land
