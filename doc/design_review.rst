@@ -6,7 +6,8 @@ concrete cases worked through it by hand (R1 to R12). The first cut was then rea
 run and the tt sine record in hand (R13 to R18), the plan of the next steps once more (R19 to R23),
 and the landed drawn array, model and logic with their CI (R24 to R26), and the plan for
 power-down (R30; R27, R28 and R31 concern the drawn switch cells and clock generator, not built
-yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as ``simulation_time``). Two cases of our own were
+yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as ``simulation_time``), and
+a DC point that did not converge in a run with another seed (R36). Two cases of our own were
 added after the first cut (X1, X2). Each row gives the failing case, its severity, the fix (or why
 there is none), the test or run that covers it, and where it stands. Open parts are also rows of
 ``signoff/pending``, which CI prints.
@@ -297,7 +298,9 @@ from it. Their figures are kept as the record of the run that made them.
        ``--seed 2026``; ``op-*`` cases in ``tests/bench.test``
      - closed: every point of the 48 linearity runs and 17 trim runs converged, no transient op in
        any log (``signoff sim`` on dee0230, dc50c84 and abff6b3); the transient benches (startup,
-       powerdown, trim_settle) get the check only, not rerun here
+       powerdown, trim_settle) get the check and no nodeset, and at tt, ss_cold and ff_hot (signoff
+       sim on 1a3829c) their operating points converged, with their figures as in the CI run of
+       ee25dbb
    * - X1
      - A dead or miswired low bit (the four bit-0 D pins tied high) leaves every even code 1 LSB
        high: at most 0.5 LSB after the free offset, under the SFDR row, and the linearity bench

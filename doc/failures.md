@@ -112,7 +112,11 @@ Their figures are kept as the record of the run that made them.
   after their mark), with tests on that sample's transcript and on ngspice itself
   (`tests/bench.test`, `op-*`). The transient decks (startup, powerdown, trim_settle) get the check
   and no nodeset: a nodeset also seeds the transient's own operating point, and would pull the
-  forced-dead, zero-current and power-down starts towards the live state.
+  forced-dead, zero-current and power-down starts towards the live state. Their operating points
+  converged at tt, ss_cold and ff_hot (`signoff sim` on 1a3829c, 33 logs, no transient op, no failed
+  stepping), with the figures of the CI run of ee25dbb. The trim bench at ss_cold with `--seed
+  2026` (nominal and 16 samples, on abff6b3) converged at every point too: fs_error_trimmed 0.321 %
+  as in that CI run, 0.497 % worst over the samples.
 - **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
   with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
   decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
