@@ -139,8 +139,8 @@ the open items. `make bench BENCH=opamp CORNER=ss_cold` runs one bench at one co
 `make linearity-full` runs the full 256-code DC sweep and `make crossings` the crossings
 (`doc/crossings.md`).
 
-Cores. Every bench runs one simulation process at a time (the model bench runs its ngspice decks
-and its Verilator records one after another; the flow routes on one thread), so a configuration's
+Cores. Every bench runs one simulation process at a time (the model benches run their ngspice
+decks and their Verilator records one after another; the flow routes on one thread), so a configuration's
 `-j` is the number of simulations it runs at once. `make signoff` gives each short configuration
 (`cs_array.toml`) one core and `clofold.toml` the rest of `nproc` (which follows `taskset`), so the
 machine never has more runnable simulations than cores. No bench runs under `nice`.
@@ -150,9 +150,10 @@ rows first and the project's after; a bench's runs (corner by corner, each corne
 in turn) join the queue at the first row that names the bench, and start in that order as `-j` slots
 free up. The planted faults run after every row has been judged, each fault's rerun on `-j` divided
 by the number of faults (one core each here: seven cores, five faults), so the model bench that the
-PH3 fault reruns runs its three corners one after another, the longest part of CI after the rows.
+PH3 fault reruns runs its three corners one after another; since the split it holds block runs and
+the model only (about 6 minutes a corner at tt against 13.2 with the transistor record, below).
 So the sine and ripple records (the lock's first rows) start first, then linearity, trim, opamp,
-startup, model, logic and flow; then the project's rows, of which the bits record comes first, then
+startup, model_short, model, logic and flow; then the project's rows, of which the bits record comes first, then
 the clock's and the trim's mismatch samples, trim_settle and the power-down bench. The order of the locked rows is fixed by the locked file.
 
 The project needs `signoff`, the tested sign-off command of this workplace, with ngspice, Magic,
@@ -176,7 +177,8 @@ run ends SIGNOFF OPEN with them.
 | powerdown | two decks whose currents add up: the analog side (bias, filter, array and the 32 cells' switch pairs at code 255, trim word 18) with PD high from 2 to 42 us, and the digital side (clk_gen and the 32 switch cells' flip-flops with their wire loads) with CLK96 at 96 MHz throughout, D changing until PD rises and held after, RST_N low two edges before PD rises and released two edges after it falls, as the control logic sequences them | pd_current_ua (VDDA plus VDDD in power-down, averaged in the transients after entry), pd_entry_us, pd_wake_us, wake_fs_error_pct, pd_toggles, pd_wake_phase_errors, ck_min_high_ns |
 | clock | clk_gen with its eight-cell loads, 16 mismatch samples a corner | phase_err_ps |
 | stimulus | the breakpoint-free sources and the records' 100 ps PWL, each through the kit buffers into clk_gen and the 32 flip-flops' D and CK loads, codes 0, 255, 0 | clk_rise_change_pct, clk_fall_change_pct, clk_shift_ps, arrival_change_ps |
-| model | block runs for the model's parameters, a 16-sample record on transistors and on the model, 16 mismatch draws of long records on the model | image_error_db, spur_error_db, short_sample_errors, image_dbc, sfdr_dbc, image_2mhz_dbc |
+| model | block runs for the model's parameters (DC, clk_gen, switch slice), 16 mismatch draws of long records on the model; no transistor record | image_dbc, sfdr_dbc, image_2mhz_dbc |
+| model_short | the same block runs, a 16-sample record on transistors and on the model | image_error_db, spur_error_db, short_sample_errors |
 | array (`cs_array.toml`) | the extracted array at DC, S nets into their cells' switch pairs and the terminations, VM fed by the bias chain, VCAS from it, VGB through bias_filter; 16 mismatch samples a corner; in each corner's nominal run an AC deck with every node of the array held at its operating point, the group nodes through a copy of the extracted array with them as ports | dnl_lsb, the units' and cascodes' headroom, the cascode device count; each S net's capacitance and their worst spread (s_cap_spread_pct), the ripple sum at 5.25 MHz (ripple_cap_pf) with its S and G parts, VGB's capacitance |
 | logic | `benches/logic.tcl`: clofold_ctrl around the model in Verilator (`benches/logic_bench.sv`), then clofold_ctrl alone in Icarus (`benches/logic_reset.sv`); no corners | failures, unknown_outputs |
 | flow | `flow/flow.tcl`: clofold_ctrl through the stock ORFS flow, then `flow/timing.tcl` on the routed block at the slow and fast corners; no corners | violations, setup_slack_ns, hold_slack_ns |
@@ -197,11 +199,19 @@ a trim search once where it started it once a word. The linearity bench of tt sa
 on the decks of a `signoff sim` run with other work on the machine, took 96.0 and 78.4 s of wall
 time before and 67.5 and 70.2 s after; the ss_cold nominal run 106.4 s before and 94.8 s after;
 `signoff sim` of trim at tt with 2 samples (three runs, two at a time) 77.4 s before and 60.1 s
-after. Each operating point starts afresh in dynamic
-gmin stepping: every figure of linearity and trim at tt (2 mismatch samples) and at ss_cold (the
-nominal run) equals that of one run a deck to its printed digits, with the same trim words. An
-ngspice error line, an aborted analysis, a missing reading or a session that ends early fails the
-bench as a failed run did.
+after. Each operating point starts in dynamic gmin stepping (a second `op` in a session starts
+from zero again, not from the last solution), with the same result as one run a deck: every
+figure of linearity and trim at tt (2 mismatch samples) and at ss_cold (the nominal run) equalled
+that of one run a deck to its printed digits, with the same trim words. From zero alone, one point
+of one draw found no DC solution (`doc/failures.md`, R36), so every DC deck (the trim search, the
+linearity points, the trim characteristic and drift, the model's DC run, the array bench) starts
+each point from a `.nodeset` of the bias loop's nodes (`bench::loop_nodes`) at a converged
+solution of the same corner and sample: `loop.sp` in the run folder, the bias chain and filter of
+the same netlist (the same mismatch draws) with 16 master units at VM in place of the array, whose
+operating point takes about a second. An ngspice error line, an aborted analysis, an operating
+point that fell back to ngspice's transient op (its note 'Transient op started'), a missing
+reading or a session that ends early fails the bench, naming the deck, trim word and code of the
+point.
 
 Every input of the whole-macro benches reaches the macro through a kit buffer (`sg13g2_buf_1`) from
 PWL sources with 100 ps edges; codes come from `benches/codes.tcl`, whose output
@@ -262,12 +272,17 @@ the first image. Parameters are read at time 0 from the file given by `+clofold_
 | glitch_on, glitch_off | charge a switch pair adds to IOUTP - IOUTN turning on and off | the same slice, fitted as the bits bench fits its record |
 | pairs_B | switch pairs in bit B's cell | spice/clofold.spice |
 
-The `model` bench (`tclsh model/bench.tcl`, `make model CORNER=tt`) runs one simulation at a time,
-so that it takes one core beside signoff's own parallel runs: the DC run, the clk_gen run and the
-switch slice that give the parameters (printed in its log), the model's Verilator build (one job)
-and its long records, then one short record on transistors (one 1.5 MHz cycle in 16 samples after
-two of pre-roll, trim word 16) and the model on the same codes: `image_error_db` and
-`spur_error_db` are the differences of the first image and of the largest in-band spur. The
+Two benches run the model, each one simulation at a time, so that it takes one core beside
+signoff's own parallel runs, and each with its own block runs: the DC run, the clk_gen run and the
+switch slice that give the parameters (printed in its log), then the model's Verilator build (one
+job). Both run the same code, `modelbench::blocks` in `model/bench.tcl`. The `model` bench
+(`tclsh model/bench.tcl long`, `make model CORNER=tt`) then runs the model's long records and holds
+no transistor record, so the planted PH3 fault, aimed at its `image_dbc`, reruns block runs and the
+model alone. The `model_short` bench (`tclsh model/bench.tcl short`, `make model-short CORNER=tt`)
+runs one short record on transistors (one 1.5 MHz cycle in 16 samples after two of pre-roll, trim
+word 16) and the model on the same codes: `image_error_db` and `spur_error_db` are the differences
+of the first image and of the largest in-band spur, and `short_sample_errors` counts the record's
+quarter-sample instants off the staircase, as the sine bench does. The
 clk_gen run ends one sample after the CLK96 edge of the sample it measures (the third), the latest
 phase edge the bench takes, and the slice half a period after its last measured step. Runs four
 samples (clk_gen) and half a period (slice) longer gave the same parameters and figures to every
@@ -398,9 +413,21 @@ source tried stopped the transient on 'timestep too small' (`doc/failures.md`, o
 `stimulus_breakpoints`). The power-down devices changed the points by under 1 %; the CPU a point
 of the sine fell by 15 % from the a3c48eb run to the ee25dbb run with the same step control, which
 these runs do not explain (the runs' other load differed: the DC benches now run one ngspice session
-each); the time points are the repeatable measure. The model bench runs its decks one after
-another; its clk_gen run stops one sample after its edges and the slice half a period after its
+each); the time points are the repeatable measure. The model benches run their decks one after
+another; the clk_gen run stops one sample after its edges and the slice half a period after its
 last step (the same figures).
+
+The model's two benches, split (`signoff sim signoff/clofold.toml model model_short --corner tt
+-j 2` on 504dccd, the two side by side with other work on the machine, array extracted):
+`model` took 370 s of wall time, 290 CPU seconds of ngspice (DC 24, clk_gen 131, slice 135), a
+29 s Verilator build and its 32 long records; `model_short` 808 s, 763 CPU seconds of ngspice,
+472 of them the record; 1180 CPU seconds in all for the command. Their figures equal those of the single bench
+in the CI run of ee25dbb: image_error_db 0.07598, spur_error_db 0.04288, short_sample_errors 0,
+image_dbc -42.16, sfdr_dbc 54.44, image_2mhz_dbc -40.94. The planted PH3 fault, applied to a
+scratch checkout of dee0230 (`signoff sim ... model --corner tt -j 1`, other work on the
+machine): image_dbc -29.01 dBc, so model_image_long fails as before, in 367 s of wall time and
+364 CPU seconds, against 13.2 minutes at tt for the whole bench's rerun in that CI run. The other
+two corners' reruns are not timed here.
 
 Where the CI run's time went (ee25dbb, start and end of each run read from its run folder):
 clofold's rows took 47 minutes on 7 slots: the sine and ripple records the first 23 minutes, the

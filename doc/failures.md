@@ -81,6 +81,42 @@ Their figures are kept as the record of the run that made them.
 - **One linearity sample hung in gmin stepping for 16 minutes** (ss_cold, seed 7, the trimmed
   three-point `.dc` sweep from code 0 to 255 to 127). Fix: one fresh operating point a code
   (`alter` and `op`), 20 to 45 s a sample at every corner and seed.
+- **A linearity sample's DC point was a transient's end, not a DC solution** (R36). `signoff sim
+  signoff/clofold.toml linearity --corner ss_cold --samples 16 --seed 2026`: at sample 20260007 the
+  untrimmed point at code 255 (points.sp, trim word 16) failed dynamic gmin stepping, true gmin
+  stepping (singular matrix at xbias.xoa.z, the rppd resistors past their vmax) and source
+  stepping, and ngspice fell back to its transient op, 10 us from zero, which ended with VGB at
+  0.595 V against VM's 0.527 V, the bias still settling (about 21 % of full scale). The bench's
+  superposition check caught it (79 LSB) and the run failed, so nothing wrong was printed, but the
+  row depended on the draw. The same point converged in a run of the same deck without `noopiter`
+  (by hand), and in the trim search's deck (the netlist without its probes): which point fails
+  depends on the path that gmin stepping takes from zero, and any change to the netlist reorders
+  the draws. A second `op` in a session starts from zero again (ngspice's first iteration sets
+  every device to its junction start), so the previous solution is no start. Fix: every DC deck
+  (the trim search, the linearity points, the trim characteristic and drift, the model's DC run,
+  the array bench) starts each operating point from a `.nodeset` of the bias loop's 13 nodes
+  (`bench::loop_nodes`, named once in `benches/common.tcl`) at the converged solution of `loop.sp`:
+  the bias chain and filter of the same netlist, in the same order and so with the same mismatch
+  draws, and 16 master units at VM in place of the array (0.9 CPU seconds at ss_cold). ngspice
+  holds the nodes there in its first iterations and then lets them go. With it, `signoff sim
+  signoff/clofold.toml linearity --samples 16 --seed 2026` (schematic bias chain, extracted array,
+  on dee0230 at tt and dc50c84 at ss_cold and ff_hot, the same linearity code) converged at every
+  point of all 48 runs, with no transient op and no failed stepping in any log: sample 20260007 at
+  ss_cold DNL 0.129 / 0.128 LSB untrimmed / trimmed, superposition within 0.00014 LSB; worst over
+  the samples DNL 0.1755 / 0.2149 / 0.1500 LSB and INL 0.1244 / 0.1535 / 0.1060 LSB at tt / ss_cold
+  / ff_hot. The seven ss_cold samples that had converged before (20260001 to 06 and 08) gave the
+  same DNL, INL and trim words to the sixth digit. And a transient-op fallback is now a failed point: ngspice's note 'Transient
+  op started' in a run's log or a session point's output fails the bench with the deck, the trim
+  word and the code and the steppings that failed (`bench::op_check`; batch decks with several
+  points echo a mark before each, and ngspice's stdout goes line by line so that its notes land
+  after their mark), with tests on that sample's transcript and on ngspice itself
+  (`tests/bench.test`, `op-*`). The transient decks (startup, powerdown, trim_settle) get the check
+  and no nodeset: a nodeset also seeds the transient's own operating point, and would pull the
+  forced-dead, zero-current and power-down starts towards the live state. Their operating points
+  converged at tt, ss_cold and ff_hot (`signoff sim` on 1a3829c, 33 logs, no transient op, no failed
+  stepping), with the figures of the CI run of ee25dbb. The trim bench at ss_cold with `--seed
+  2026` (nominal and 16 samples, on abff6b3) converged at every point too: fs_error_trimmed 0.321 %
+  as in that CI run, 0.497 % worst over the samples.
 - **The whole-macro transient ran at 60 ps a time point** (3327 points and 190 s for 200 ns at tt)
   with reltol 1e-4 and a 0.25 ns step limit. Fix: reltol 1e-3 and a 1 ns limit for the transient
   decks (the DC benches keep 1e-4): 102 s for the same 200 ns.
@@ -374,8 +410,12 @@ window as in the bits bench).
   and the PH3 fault's rerun of the model bench (short transistor record included) runs its three
   corners in turn: 38 minutes (13.2, 12.8 and 11.8) in the clean-clone CI run of ee25dbb, against
   25.6 minutes on two cores with three faults (a3c48eb); the whole run took 5106 s against 4906 s,
-  though the rows fell from 55 to 47 minutes. No fix here: the rerun shrinks only when the long
-  records get a bench of their own, which needs the lock's figure names moved (`model_fault_bench`).
+  though the rows fell from 55 to 47 minutes. Fix, once the lock moved the image agreement's figure
+  to `model_short.image_error_db`: the long records have a bench of their own (`model`: block runs
+  and the model, no transistor record) beside `model_short` (block runs, the short transistor
+  record and the model on its codes), one code path in `model/bench.tcl`. The PH3 rerun of `model`
+  took 367 s at tt (`signoff sim` on a scratch checkout of dee0230 with the fault applied, image
+  -29.01 dBc), against 13.2 minutes; not yet timed in CI.
 
 ## Power-down
 
