@@ -228,7 +228,7 @@ XNNS NS PD VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u $ sink gate pull-down; off, pA a
 * cascode 200 / 45 / 372 mV over their V_dsat (benches/msb_slice.tcl, nominal devices).
 XMRS NR NS VSSA VSSA sg13_lv_nmos w=8u l=8u $ replica sink, copy of XMS: 1.57 uA at word 16
 XMRSC VCD NC NR VSSA sg13_lv_nmos w=32u l=8u $ replica sink cascode, copy of XMSC
-XPR2 VCD VCD XR VDDA sg13_lv_pmos w=4.96u l=0.5u $ cascode replica: 16 x CAS_W0, CAS_L
+XPR2 VCD VCD XR VDDA sg13_lv_pmos w=4.8u l=0.5u $ cascode replica: 16 x CAS_W0, CAS_L
 XPR1 XR VCD VDDA VDDA sg13_lv_pmos w=3.5u l=10u $ unit replica in triode: V_SD = unit V_dsat + margin
 * Filter to VSSA: at 5.25 MHz VCAS stands still against VSSA, so the group nodes G do not follow
 * VDDA ripple onto their long tracks. R x (C + 1.6 pF of cascode gates) about 1.4 us: still

@@ -35,9 +35,9 @@ namespace eval csmap {
     # one PMOS cascode a group, between its unit drains (node G{p}_{b}) and its S net, gate VCAS:
     # width CAS_W0 * 2^b, so every cascode runs at the same current density; CAS_NF fingers a bit
     # (bit 0 first), few, since Magic extracts a device a finger
-    variable CAS_W0 0.31    ;# um, bit 0; bit 7 39.68 um = 8 x 4.96 um (one tile pitch), weak inversion at ss_cold
+    variable CAS_W0 0.30    ;# um, bit 0; bit 7 38.4 um = 8 x 4.8 um (fits one 6.48 um tile pitch), weak inversion at ss_cold
     variable CAS_L 0.5      ;# um: gain about 90 at ss_cold (0.2 um: 60) for 15 mV more V_dsat
-    variable CAS_NF {1 1 1 1 1 2 4 8}  ;# 4.96 um fingers from bit 4 up: 19 a sub-DAC, 76 in all
+    variable CAS_NF {1 1 1 1 1 2 4 8}  ;# 4.8 um fingers from bit 4 up: 19 a sub-DAC, 76 in all
     # Cascode columns, one beside each edge of the array where its S nets leave: sub-DACs 0 and 1
     # on the left, 2 and 3 on the right, 16 a side in tile order, one slot a cascode at the
     # switch-cell tile pitch (103.7 um / 16 tiles), each cascode under its own S exit

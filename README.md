@@ -35,7 +35,7 @@ blocks are simulated from their schematics.
 | bias_vi | `spice/bias_vi.spice` | 64 pass PMOS units, each its own instance, and 56 kOhm rppd: I_REF = VREF/R = 5.4 uA |
 | bias_trim | `spice/bias_trim.spice` | 58-unit base plus 16/8/4/2/1 binary segments (each segment unit four base units, two legs of two in series, for half the mismatch), cascoded 4:1 NMOS sink into VM; step 1.31 % at tt; VCAS, the cascodes' gate: a copy of the sink through a replica of one group's stack at the master current (cascode of 16 x CAS_W0 as a diode over a 3.5/10 um unit-type device in triode), 300 kOhm rppd and 3 pF of cap_cmim to VSSA, pulled to VDDA in power-down |
 | bias_filter | `spice/bias_filter.spice` | 142 kOhm rppd and 16.8 pF of cap_cmim to VDDA (20 kHz with the array gates); the power-down pull-ups of VM and VGB with their PD inverter |
-| cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; ports VDDA VSSA VM VGB VCAS S0_0 ... S3_7; one PMOS cascode a group from the unit drains G{p}_{b} to S{p}_{b}, gate VCAS, 0.31 x 2^b / 0.5 um (bit 7 eight fingers of 4.96 um), 76 fingers in all, in a column beside each edge, 16 a side at the 6.48 um tile pitch under their S exits; drawn, 244.6 x 103.7 um, 0.0254 mm² with dummies and rings (budget 0.03; LVS of the signoff run of d07d5f6) |
+| cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; ports VDDA VSSA VM VGB VCAS S0_0 ... S3_7; one PMOS cascode a group from the unit drains G{p}_{b} to S{p}_{b}, gate VCAS, 0.30 x 2^b / 0.5 um (bit 7 eight fingers of 4.8 um), 76 fingers in all, in a column beside each edge, 16 a side at the 6.48 um tile pitch under their S exits; drawn, 244.6 x 103.7 um, 0.0254 mm² with dummies and rings (budget 0.03; LVS of the signoff run of d07d5f6) |
 | sw_ff | `spice/sw_ff.spice` | static master-slave flip-flop, falling output leads so SP_N/SN_N cross low |
 | sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1.5 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
 | clk_gen | `spice/clk_gen.spice` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers |
