@@ -423,7 +423,9 @@ The model's two benches, split (`signoff sim signoff/clofold.toml model model_sh
 29 s Verilator build and its 32 long records; `model_short` 808 s, 763 CPU seconds of ngspice,
 472 of them the record; 1180 CPU seconds in all for the command. Their figures equal those of the single bench
 in the CI run of ee25dbb: image_error_db 0.07598, spur_error_db 0.04288, short_sample_errors 0,
-image_dbc -42.16, sfdr_dbc 54.44, image_2mhz_dbc -40.94. The planted PH3 fault, applied to a
+image_dbc -42.16, sfdr_dbc 54.44, image_2mhz_dbc -40.94. Rerun on ffc90ad, with the DC run's
+nodeset (the DC notes above): the same figures (spur_error_db 0.0428792 against 0.0428787), `model`
+381 s and `model_short` 807 s of wall time. The planted PH3 fault, applied to a
 scratch checkout of dee0230 (`signoff sim ... model --corner tt -j 1`, other work on the
 machine): image_dbc -29.01 dBc, so model_image_long fails as before, in 367 s of wall time and
 364 CPU seconds, against 13.2 minutes at tt for the whole bench's rerun in that CI run. The other
