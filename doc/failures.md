@@ -398,7 +398,9 @@ benches), on the commits named.
   would remove the larger term; it is the array's drawing, outside this step. The ripple bench
   on the schematic (`signoff sim signoff/clofold.toml ripple --corner tt --schematic` on faee96f's
   circuits, the benches of cc6727b) reads sidebands of -56.2 / -58.2 dBc against -60.0 / -62.1 dBc
-  in the CI run of ee25dbb (array extracted, no cascodes): still 10 dB inside -46 dBc, but the
+  in the CI run of ee25dbb (array extracted, no cascodes), and -55.0 / -56.4 at ss_cold, -57.7 /
+  -60.1 at ff_hot (same run, `--corner ss_cold,ff_hot`; -59.7 / -59.3 and -62.9 / -62.8 in the CI
+  run): still 9 dB inside -46 dBc, but the
   schematic array carries no wire loads, so the G tracks' 3 to 5.6 pF are not in it; at -13.8 dB
   they would add about 0.7 to 1.2 pF's worth (23 to 40 nA/mV) on the extracted array. Open until
   the array is drawn with its cascodes.
