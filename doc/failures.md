@@ -404,3 +404,11 @@ benches), on the commits named.
   schematic array carries no wire loads, so the G tracks' 3 to 5.6 pF are not in it; at -13.8 dB
   they would add about 0.7 to 1.2 pF's worth (23 to 40 nA/mV) on the extracted array. Open until
   the array is drawn with its cascodes.
+- **Linearity at ss_cold, mismatch sample 13: no operating point at trim word 24** (`signoff sim
+  signoff/clofold.toml linearity --corner ss_cold --schematic -j 1` on a30184a: 15 of 16 samples
+  DNL at most 0.227 LSB, INL 0.125 LSB; sample 13 stopped in its trim search, "Transient op failed,
+  timestep too small", trouble at the op-amp's bias node). From zero, dynamic gmin stepping, source
+  stepping and the transient op all gave up on the bias chain with its new replica. A hand run of
+  the sample's trim deck at word 24 converged with a first guess for VCAS and VCD (IOUTP 100.097 uA,
+  VCAS 0.358 V, the same to 5e-6 with either guess). Fix: the DC netlist sets
+  `.nodeset v(vcas)={vdd - 0.68} v(xbias.xtr.vcd)={vdd - 0.68}` (e96c739).
