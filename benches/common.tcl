@@ -480,11 +480,13 @@ proc bench::dc_netlist {word {supply "{vdd}"} {probes 0}} {
         }
     }
     lappend lines "rtermp ioutp 0 1k" "rtermn ioutn 0 1k"
-    # VCAS and its replica's node a first guess for the operating point (VDDA - VCAS is 0.62 to
-    # 0.72 V over the corners): without it, ss_cold mismatch sample 13 at trim word 24 failed its
-    # operating point (gmin and source stepping and the transient op all gave up); the guess is
-    # released after the first iterations, so the solution is the same (IOUTP within 5e-6 of itself)
-    lappend lines ".nodeset v(vcas)={vdd - 0.68} v(xbias.xtr.vcd)={vdd - 0.68}"
+    # VCAS, its replica's node and the 32 group nodes a first guess for the operating point
+    # (VDDA - VCAS is 0.62 to 0.72 V over the corners, VDDA - V(G) 0.21 to 0.28 V): without it,
+    # ss_cold mismatch sample 13 at trim word 24 failed its operating point (gmin and source
+    # stepping and the transient op all gave up), and with VCAS alone sample 9 at word 26 was still
+    # in gmin stepping after 4 minutes (9 s with the group nodes); the guess is released after the
+    # first iterations, so the solution is the same (IOUTP within 5e-6 of itself)
+    lappend lines ".nodeset v(vcas)={vdd - 0.68} v(xbias.xtr.vcd)={vdd - 0.68} [join [lmap g [groups] {string cat "v(xarray.g$g)={vdd - 0.22}"}] { }]"
     return [join $lines \n]
 }
 
