@@ -410,5 +410,7 @@ benches), on the commits named.
   timestep too small", trouble at the op-amp's bias node). From zero, dynamic gmin stepping, source
   stepping and the transient op all gave up on the bias chain with its new replica. A hand run of
   the sample's trim deck at word 24 converged with a first guess for VCAS and VCD (IOUTP 100.097 uA,
-  VCAS 0.358 V, the same to 5e-6 with either guess). Fix: the DC netlist sets
-  `.nodeset v(vcas)={vdd - 0.68} v(xbias.xtr.vcd)={vdd - 0.68}` (e96c739).
+  VCAS 0.358 V, the same to 5e-6 with either guess). With that guess alone (e96c739) sample 9
+  sat in gmin stepping at word 26 for over 4 minutes; a hand run of its deck converged in 9 s
+  with the 32 group nodes guessed too. Fix: the DC netlist sets `.nodeset v(vcas)={vdd - 0.68}
+  v(xbias.xtr.vcd)={vdd - 0.68}` and `v(xarray.g{p}_{b})={vdd - 0.22}` for every group (a498bb4).
