@@ -487,7 +487,19 @@ benches), on the commits named.
   would remove the larger term; it is the array's drawing, outside this step. The ripple bench
   on the schematic (`signoff sim signoff/clofold.toml ripple --corner tt --schematic` on faee96f's
   circuits, the benches of cc6727b) reads sidebands of -56.2 / -58.2 dBc against -60.0 / -62.1 dBc
-  in the CI run of ee25dbb (array extracted, no cascodes): still 10 dB inside -46 dBc, but the
+  in the CI run of ee25dbb (array extracted, no cascodes), and -55.0 / -56.4 at ss_cold, -57.7 /
+  -60.1 at ff_hot (same run, `--corner ss_cold,ff_hot`; -59.7 / -59.3 and -62.9 / -62.8 in the CI
+  run): still 9 dB inside -46 dBc, but the
   schematic array carries no wire loads, so the G tracks' 3 to 5.6 pF are not in it; at -13.8 dB
   they would add about 0.7 to 1.2 pF's worth (23 to 40 nA/mV) on the extracted array. Open until
   the array is drawn with its cascodes.
+- **Linearity at ss_cold, mismatch sample 13: no operating point at trim word 24** (`signoff sim
+  signoff/clofold.toml linearity --corner ss_cold --schematic -j 1` on a30184a: 15 of 16 samples
+  DNL at most 0.227 LSB, INL 0.125 LSB; sample 13 stopped in its trim search, "Transient op failed,
+  timestep too small", trouble at the op-amp's bias node). From zero, dynamic gmin stepping, source
+  stepping and the transient op all gave up on the bias chain with its new replica. A hand run of
+  the sample's trim deck at word 24 converged with a first guess for VCAS and VCD (IOUTP 100.097 uA,
+  VCAS 0.358 V, the same to 5e-6 with either guess). With that guess alone (e96c739) sample 9
+  sat in gmin stepping at word 26 for over 4 minutes; a hand run of its deck converged in 9 s
+  with the 32 group nodes guessed too. Fix: the DC netlist sets `.nodeset v(vcas)={vdd - 0.68}
+  v(xbias.xtr.vcd)={vdd - 0.68}` and `v(xarray.g{p}_{b})={vdd - 0.22}` for every group (a498bb4).
