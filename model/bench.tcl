@@ -13,6 +13,7 @@ source [file join $model_folder .. benches codes.tcl]
 source [file join $model_folder .. benches spectrum.tcl]
 source [file join $model_folder .. benches array.tcl]
 source [file join $model_folder .. benches slice.tcl]
+source [file join $model_folder .. tcl array_map.tcl]
 
 namespace eval modelbench {
     variable phases 4
@@ -151,7 +152,10 @@ proc modelbench::phase_parameters {log start} {
 }
 
 # One sub-DAC's eight cells of the macro's sw_cell design, fed by kit PMOS units of the array's
-# size from a 16-unit master, each bit turned on and off alone on one buffered phase. Bits 5 to 7
+# size from a 16-unit master through their groups' cascodes (csmap::cascode), whose gate VCAS
+# comes from the bias chain at the reset trim word, its VM sinking a 16-unit master of its own (the
+# replica in bias_trim then runs at the macro's untrimmed master current, as the short record does);
+# each bit turned on and off alone on one buffered phase. Bits 5 to 7
 # give the settling (50 % and 90 % crossings of their step); bits 0 to 4 take bit 5's, since their
 # own small steps are buried in the glitch. The glitch charges q_on and q_off of a switch pair come
 # from the fit of spectrum::glitch_fit over all 16 steps. slice_deck writes slice.sp and returns
@@ -171,15 +175,25 @@ proc modelbench::slice_deck {vdd} {
     # short of a CLK96 period after its capture
     set stop [expr {$first + ([llength $codes] - 1.5) * $period}]
     set unit [expr {100e-6 / 1020}]
-    set lines [list "* model parameters: switch cell settling and glitch, one sub-DAC" [bench::preamble {spice/sw_cell.spice}] \
+    set lines [list "* model parameters: switch cell settling and glitch, one sub-DAC" \
+        [bench::preamble {spice/sw_cell.spice spice/bias_gen.spice}] \
         "vdda vdda 0 {vdd}" "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
         "xmaster vgb vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=16" "imaster vgb 0 [expr {16 * $unit}]"]
+    set trims {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {($trim::reset_word >> $bit) & 1 ? "{vdd}" : 0}]"
+        lappend trims trim$bit
+    }
+    lappend lines "vrefsrc vref 0 {vref}" "vpd pd 0 0" "xbias vdda 0 vref [join $trims { }] pd vm_bias vcas bias_gen" \
+        "xmaster_bias vm_bias vm_bias vdda vdda sg13_lv_pmos w=0.5u l=10u m=16"
     lappend lines "vclk clksrc 0 [slice::pwl [slice::clock_points $first $period $stop]]" "xckbuf ck clksrc vstim 0 sg13g2_buf_2" "xcwck ck 0 cparasitic c=30f"
     set held {}
     for {set b 0} {$b < $bits} {incr b} {
         set cell [expr {[lindex $pairs $b] == 1 ? "sw_cell" : "sw_cell[lindex $pairs $b]"}]
+        lassign [csmap::cascode $b] w l nf
         lappend lines "vd$b dsrc$b 0 [slice::pwl [slice::data_points $codes $b $first $period]]" "xdbuf$b d$b dsrc$b vstim 0 sg13g2_buf_1" \
-            "xu$b s$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=[expr {1 << $b}]" \
+            "xu$b g$b vgb vdda vdda sg13_lv_pmos w=0.5u l=10u m=[expr {1 << $b}]" \
+            "xcas$b s$b vcas g$b vdda sg13_lv_pmos w=[format %g $w]u l=[format %g $l]u ng=$nf" \
             "xc$b vdda 0 vddd 0 d$b ck s$b ioutp ioutn $cell"
         foreach {node level} {m 0 mb 1 s 0 sb 1} {
             lappend held "v(xc$b.xff.$node)=[expr {$level ? $vdd : 0}]"
