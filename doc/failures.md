@@ -503,3 +503,23 @@ benches), on the commits named.
   sat in gmin stepping at word 26 for over 4 minutes; a hand run of its deck converged in 9 s
   with the 32 group nodes guessed too. Fix: the DC netlist sets `.nodeset v(vcas)={vdd - 0.68}
   v(xbias.xtr.vcd)={vdd - 0.68}` and `v(xarray.g{p}_{b})={vdd - 0.22}` for every group (a498bb4).
+- **The ripple sum and bit 7's cascode headroom pull against each other at ss_cold** (open as
+  `cs_array:spec:ripple_cap`). The ripple sum of the extracted array (S and G nets to VDDA, n-well,
+  VGB and VM at 5.25 MHz) is 1.257 pF at tt and 1.335 pF at ss_cold against 1.0 pF with the
+  replica's VCAS (array bench, `signoff sim signoff/cs_array.toml array --samples 0` on 6b87420):
+  0.79 and 0.85 pF of it is the units' drain-gate coupling on the group nodes, which is large
+  while the units sit 40 to 50 mV over their V_dsat and falls about twofold for each 50 mV more.
+  Three tries: (1) the replica as built (unit 41.9 mV and cascode 40.0 mV over their V_dsat at
+  ss_cold, trimmed, linearity bench on the schematic): ripple sum missed at every corner; (2) VCAS
+  0.74 to 0.86 V under VDDA at tt (a stand-in in place of the replica, signoff run of
+  signoff/cs_array.toml on 685695f and d07d5f6): 0.957 / 0.885 pF at tt, but at ss_cold the units
+  need about 0.26 V of V_SD for it, which leaves bit 7's cascode, with V(S) at 0.729 V, about
+  0.09 V against its V_dsat of 0.10 V plus 30 mV; (3) a wider sw_pair to lower bit 7's V(S)
+  (`tclsh benches/msb_slice.tcl ss_cold FOLDER PAIR 0.11` and `tclsh benches/glitch_slice.tcl`,
+  nominal devices, on 22180bd's circuits): 2 um switches with 4 um isolation bring V(S) to 0.691 V
+  and the cascode to 82 mV over its V_dsat (3 um with 6 um: 0.658 V, 114 mV), enough for about
+  50 mV more of unit headroom, but the turn-on charge at ss_cold is -0.75 fC a cell with 2 um
+  dummies, -0.80 with 1.5 um, -0.83 with 3 um and -1.20 with 1 um (ff_hot: -0.28 with 1.5 um),
+  against 0.7 fC. Kept: (1), which holds the carry, both headroom budgets and the glitch; the
+  ripple rows keep 9 dB and more of margin on the schematic (sidebands -55.0 / -56.4 dBc at
+  ss_cold), and the budget stays open with its figures.
