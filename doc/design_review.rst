@@ -6,8 +6,9 @@ concrete cases worked through it by hand (R1 to R12). The first cut was then rea
 run and the tt sine record in hand (R13 to R18), the plan of the next steps once more (R19 to R23),
 and the landed drawn array, model and logic with their CI (R24 to R26), and the plan for
 power-down (R30; R27, R28 and R31 concern the drawn switch cells and clock generator, not built
-yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as ``simulation_time``), and
-a DC point that did not converge in a run with another seed (R36). Two cases of our own were
+yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as ``simulation_time``), a
+DC point that did not converge in a run with another seed (R36), and the plan of the cascoded array
+groups (R32 to R35; R33 concerns the drawn clock generator). Two cases of our own were
 added after the first cut (X1, X2). Each row gives the failing case, its severity, the fix (or why
 there is none), the test or run that covers it, and where it stands. Open parts are also rows of
 ``signoff/pending``, which CI prints.
@@ -285,6 +286,54 @@ from it. Their figures are kept as the record of the run that made them.
        planted fault ``clock_gate_left_off.patch`` (3.04 uA and 58 clock edges at tt, signoff sim
        on a patched copy of 441da87); the logic bench's edge-by-edge sequence checks
      - closed: see the README's results for pd_current at each corner
+   * - R32
+     - With VCAS referred to VDDA, the group nodes follow the 5.25 MHz ripple, and their tracks, which
+       run the array's rows to its edge (3 to 5.6 pF over the VSSA shield), steer C dV/dt into the
+       output: 100 to 185 nA/mV against the 50 nA/mV budget, sidebands at -46 to -41 dBc against the
+       -46 dBc rows.
+     - high
+     - VCAS comes from a replica in the bias chain that tracks the unit's V_dsat below VDDA at DC and
+       is held against VSSA at 5.25 MHz by its cap_cmim to VSSA, so G stands still; the ripple budget
+       is one sum, at most 1.0 pF, over the G and S nets to whatever moves against them.
+     - ``ripple_cap`` row of ``signoff/cs_array.toml`` (the array bench's AC design aid on the
+       extracted array); the ripple rows at tt, ss_cold and ff_hot
+     - open: the sum is 1.257 pF at tt and 1.335 pF at ss_cold against 1.0 pF (``signoff sim
+       signoff/cs_array.toml array --samples 0`` on 6b87420, extracted array), 0.79 and 0.85 pF of
+       it the units' drain-gate coupling on G (``cs_array:spec:ripple_cap`` in ``signoff/pending``,
+       three tries in ``doc/failures.md``); the ripple rows it guards are met at the three corners
+       (README results, CI run named there)
+   * - R33
+     - The planted PH3 fault patches clk_gen's schematic only. Once clk_gen has its layout key,
+       every bench simulates its extraction, so the fault changes nothing and the faults check fails.
+     - high
+     - A circuit fault in a drawn leaf is drawn too: one patch to the schematic and the layout
+       script, its ``build`` remaking the GDS, so LVS matches and the extraction carries the slip.
+     - the PH3 fault caught in CI after clk_gen is drawn
+     - not built yet: clk_gen is not drawn, and the fault still patches its schematic, which every
+       bench simulates today (``review_R33`` in ``signoff/pending``)
+   * - R34
+     - Magic extracts every finger as a device and the simulated netlist keeps them all, so
+       cascodes of 2^b fingers of one size would add 1020 devices to every whole-macro run (about
+       +40 %, the ss_cold sine record from 1,393 to about 1,950 CPU s).
+     - medium
+     - One cascode a group, its width scaled with 2^b, drawn with few fingers (at most 160
+       extracted cascode devices in all); a cascode need not match as the units do.
+     - ``cascode_devices`` row of ``signoff/cs_array.toml``; each whole-macro run's time points and
+       CPU against the run before (README, simulation time)
+     - closed: 76 extracted cascode devices (``signoff sim signoff/cs_array.toml array`` on
+       6b87420); the whole-macro runs' figures before and after are in the README's table
+   * - R35
+     - VCAS sits at VDDA after power-down or a dead start and must fall about 0.7 V before the units
+       leave triode. Filtered as VGB is (56 pF) and pulled down by a one-unit replica, it would slew
+       at 1.75 mV/us: about 400 us against the 100 us start-up and wake rows.
+     - high
+     - VCAS has a few pF only (it reaches the current through g_ds alone) and a replica sink that
+       slews it at least 30 mV/us from VDDA; the start-up and power-down benches start VCAS at VDDA
+       and print its slew.
+     - ``startup`` and ``pd_wake`` rows at tt, ss_cold and ff_hot, with ``dead_vcas_slew_mv_us``
+       and ``pd_vcas_slew_mv_us`` printed
+     - closed: see the README's results (CI run named there) for the start-up and wake times and
+       the slew at each corner
    * - R36
      - ``signoff sim signoff/clofold.toml linearity --corner ss_cold --samples 16 --seed 2026``: at
        sample 7 the operating point at code 255 failed every stepping and ngspice fell back to a
