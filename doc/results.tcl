@@ -21,7 +21,7 @@ proc read_text {path} {
 
 # [[spec]] rows of both configurations and their locks, in order
 set rows {}
-foreach file {signoff/clofold.limits.toml signoff/clofold.toml signoff/cs_array.limits.toml} {
+foreach file {signoff/clofold.limits.toml signoff/clofold.toml signoff/cs_array.limits.toml signoff/cs_array.toml} {
     set text [read_text [file join $root $file]]
     foreach part [lrange [split [string map {"\n\[\[spec\]\]\n" \x01} $text] \x01] 1 end] {
         set part [lindex [split [string map {"\n\[" \x02} $part] \x02] 0]
