@@ -49,13 +49,15 @@ from it. Their figures are kept as the record of the run that made them.
      - medium
      - Unit g_ds/I at most 2.2 %/V at tt and ss_cold; cells stay identical.
      - linearity bench (DNL at the MSB with nominal devices)
-     - closed for the row with a change of plan that departs from the specification's 32
-       identical cells (pending ``identical_cells``): bits 6 and 7 switch through two and four
-       copies of the one sw_pair, so no pair carries more than 3.14 uA and V(S) stops at bit 5's
-       level; systematic MSB carry -0.04 LSB at ss_cold (``benches/msb_slice.tcl``), DNL at most
-       0.393 LSB over 16 samples at ss_cold (extracted array). Identical one-pair cells leave
-       -0.14 to -0.41 LSB at ss_cold over seven sizings. The unit's g_ds/I budget is still missed
-       at ss_cold (pending ``budget_unit_gds``)
+     - closed, with the 32 cells identical again: each group's PMOS cascode (architecture,
+       "Cascoded groups and identical cells") holds the unit drains whatever V(S) does, so every
+       cell holds one sw_pair. Systematic carry at code 128 -0.018 to -0.046 LSB over the three
+       corners and six crossings (``benches/msb_slice.tcl``, nominal devices, figures in
+       ``doc/crossings.md``); DNL at most 0.214 LSB over 16 samples at ss_cold (CI run of cca534e,
+       extracted array). Before, bits 6 and 7 switched through two and four copies of the pair
+       (-0.04 LSB, DNL 0.262). The cascode's output resistance, the unit budget's successor, misses
+       its 0.02 % (pending ``budget_unit_gds``), and the headroom budgets of unit and cascode hold
+       on nominal devices, not over the mismatch samples (pending ``budget_cascode_headroom``)
    * - R4
      - Latches with no DC state at t = 0 resolve during the record and kick VGB, which relaxes over
        the filter's time constant.
@@ -134,11 +136,13 @@ from it. Their figures are kept as the record of the run that made them.
        cascode node and the gate feedthrough mended at their cause.
      - bits bench (``glitch_per_cell``, ``cell_steps``); sine at every corner (SFDR and its
        stretch row); glitch read-back tests in ``tests/spectrum.test``
-     - the smaller cell raised the MSB DNL at ss_cold to 0.745 LSB (CI run of a0516ec); with bits 6
-       and 7 made of two and four pairs (R3) the glitch is counted a switch pair, and the budget
-       holds a pair, not a cell (pending ``budget_glitch_cell``). Closed for the rows (CI run of
-       324915f, extracted array): glitch 0.21 / 0.40 / 0.44 fC a pair, cell_steps 0 at every
-       corner, SFDR 55.11 / 54.99 / 52.34 dBc (stretch 50 met), DNL at most 0.393 LSB
+     - the smaller cell raised the MSB DNL at ss_cold to 0.745 LSB (CI run of a0516ec); while bits
+       6 and 7 were made of two and four pairs the budget held a pair, not a cell. Closed with one
+       pair in every cell (CI run of cca534e, extracted array): glitch 0.34 / 0.52 / 0.28 fC a
+       toggled cell at tt / ss_cold / ff_hot, the largest single-cell step 0.39 / 0.66 / 0.44 fC
+       (``glitch_cell_max_fc``, printed), cell_steps 0 at every corner, SFDR 54.77 / 54.76 /
+       54.87 dBc (stretch 50 met, the record's own quantisation); at the six crossings, see
+       ``doc/crossings.md``
    * - R14
      - A ``.dc`` sweep at tt once landed on a zero-current state (both outputs at -2.3 mV); the
        forced-dead start-up run did not reach it, so a dead power-up was not excluded.
@@ -297,11 +301,13 @@ from it. Their figures are kept as the record of the run that made them.
        is one sum, at most 1.0 pF, over the G and S nets to whatever moves against them.
      - ``ripple_cap`` row of ``signoff/cs_array.toml`` (the array bench's AC design aid on the
        extracted array); the ripple rows at tt, ss_cold and ff_hot
-     - open: the sum is 1.257 pF at tt and 1.335 pF at ss_cold against 1.0 pF (``signoff sim
-       signoff/cs_array.toml array --samples 0`` on 6b87420, extracted array), 0.79 and 0.85 pF of
-       it the units' drain-gate coupling on G (``cs_array:spec:ripple_cap`` in ``signoff/pending``,
-       three tries in ``doc/failures.md``); the ripple rows it guards are met at the three corners
-       (README results, CI run named there)
+     - open: the sum is 1.257 / 1.335 / 1.193 pF at tt / ss_cold / ff_hot against 1.0 pF (CI run
+       of cca534e, extracted array; the same on 6b87420), 0.79 and 0.85 pF of it at tt and ss_cold
+       the units' drain-gate coupling on G (``cs_array:spec:ripple_cap`` in ``signoff/pending``,
+       three tries in ``doc/failures.md``), so cs_array's sign-off ends SIGNOFF OPEN. The ripple
+       rows it guards are met at the three corners with 8 dB and more to spare (sidebands -55.97 /
+       -54.25 / -57.85 dBc against -46, the same CI run), 4 to 6 dB above the run before the
+       cascodes
    * - R33
      - The planted PH3 fault patches clk_gen's schematic only. Once clk_gen has its layout key,
        every bench simulates its extraction, so the fault changes nothing and the faults check fails.
@@ -320,8 +326,9 @@ from it. Their figures are kept as the record of the run that made them.
        extracted cascode devices in all); a cascode need not match as the units do.
      - ``cascode_devices`` row of ``signoff/cs_array.toml``; each whole-macro run's time points and
        CPU against the run before (README, simulation time)
-     - closed: 76 extracted cascode devices (``signoff sim signoff/cs_array.toml array`` on
-       6b87420); the whole-macro runs' figures before and after are in the README's table
+     - closed: 76 extracted cascode devices (CI run of cca534e); each whole-macro record's time
+       points within 1 % of the CI run of ee25dbb and its CPU within +3.6 % (README, simulation
+       time)
    * - R35
      - VCAS sits at VDDA after power-down or a dead start and must fall about 0.7 V before the units
        leave triode. Filtered as VGB is (56 pF) and pulled down by a one-unit replica, it would slew
@@ -332,8 +339,9 @@ from it. Their figures are kept as the record of the run that made them.
        and print its slew.
      - ``startup`` and ``pd_wake`` rows at tt, ss_cold and ff_hot, with ``dead_vcas_slew_mv_us``
        and ``pd_vcas_slew_mv_us`` printed
-     - closed: see the README's results (CI run named there) for the start-up and wake times and
-       the slew at each corner
+     - closed (CI run of cca534e, extracted array): VCAS slews 188 / 163 / 189 mV/us from VDDA in
+       the forced-dead start and 195 / 174 / 196 mV/us in the wake at tt / ss_cold / ff_hot;
+       startup 70.4 / 82.1 / 59.9 us and pd_wake 76.3 / 87.9 / 66.7 us against 100
    * - R36
      - ``signoff sim signoff/clofold.toml linearity --corner ss_cold --samples 16 --seed 2026``: at
        sample 7 the operating point at code 255 failed every stepping and ngspice fell back to a

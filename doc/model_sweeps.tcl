@@ -2,7 +2,8 @@
 # the 10-bit, eight-phase version (the table in doc/next_version.md), from the parameters that a
 # model bench run printed. Needs verilator and gnuplot.
 # usage: tclsh doc/model_sweeps.tcl MODEL_RUN_FOLDER RUN_NAME
-# (MODEL_RUN_FOLDER: a model bench's run folder, e.g. build/signoff/clofold.sim.model/spec/model/tt)
+# (MODEL_RUN_FOLDER: a model or model_short bench's run folder, e.g.
+# build/signoff/clofold.sim.model/spec/model/tt)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
@@ -26,7 +27,13 @@ proc read_params {path} {
     close $in
     return $params
 }
-set params [read_params [file join $run short.params]]
+# the model bench writes long.params; a run folder of model_short (or of the single model bench
+# before the split) holds short.params
+set params_file [file join $run long.params]
+if {![file exists $params_file]} {
+    set params_file [file join $run short.params]
+}
+set params [read_params $params_file]
 set log [file join $run command.log]
 set in [open $log]
 set text [read $in]

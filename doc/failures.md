@@ -523,3 +523,18 @@ benches), on the commits named.
   against 0.7 fC. Kept: (1), which holds the carry, both headroom budgets and the glitch; the
   ripple rows keep 9 dB and more of margin on the schematic (sidebands -55.0 / -56.4 dBc at
   ss_cold), and the budget stays open with its figures.
+- **The headroom budgets of the cascoded groups hold on nominal devices but not over the mismatch
+  samples** (open as `budget_cascode_headroom`). At ss_cold, trimmed, the least unit sits 40.9 mV
+  and the least cascode 40.5 mV over its V_dsat on nominal devices (`signoff sim
+  signoff/clofold.toml linearity --corner ss_cold --samples 0` on c3831dd, extracted array), but
+  the 16 mismatch samples of the CI run of cca534e read down to 31.4 mV for a unit and 26.0 mV for
+  a cascode (samples 5 and 13 under the 30 mV budget, trimmed to words 26 and 24). The two margins
+  share the 0.32 V that VDDA leaves under bit 7's V(S), and they move apart from sample to sample
+  (sample 11: unit 31.7, cascode 41.3 mV; sample 5: 38.4 and 26.0), so no common shift of VCAS
+  holds both in every sample. Not fixed: more room needs a lower V(S), that is a wider sw_pair,
+  whose turn-on charge exceeds the 0.7 fC glitch at ss_cold (try (3) above). The rows the budget
+  guards hold over the same samples: DNL at most 0.214 LSB, trimmed full scale within 0.69 %.
+- **`doc/model_sweeps.tcl` read `short.params`, which the model bench no longer writes** once the
+  model's long records had a bench of their own (`model` writes `long.params`, `model_short`
+  `short.params`): the sweep from the CI run of cca534e's model folder stopped on the missing file.
+  Fix: it reads `long.params` and falls back to `short.params`.
