@@ -51,9 +51,9 @@ from it. Their figures are kept as the record of the run that made them.
      - linearity bench (DNL at the MSB with nominal devices)
      - closed, with the 32 cells identical again: each group's PMOS cascode (architecture,
        "Cascoded groups and identical cells") holds the unit drains whatever V(S) does, so every
-       cell holds one sw_pair. Systematic carry at code 128 -0.018 to -0.046 LSB over the three
-       corners and six crossings (``benches/msb_slice.tcl``, nominal devices, figures in
-       ``doc/crossings.md``); DNL at most 0.214 LSB over 16 samples at ss_cold (CI run of cca534e,
+       cell holds one sw_pair. Systematic carry at code 128 -0.0185 to -0.0467 LSB over the three
+       corners and six crossings (``benches/msb_slice.tcl`` on 05ef412, nominal devices, figures
+       in ``doc/crossings.md``; -0.0467 at ss_hot, where bit 7's cascode sits under its V_dsat); DNL at most 0.214 LSB over 16 samples at ss_cold (CI run of cca534e,
        extracted array). Before, bits 6 and 7 switched through two and four copies of the pair
        (-0.04 LSB, DNL 0.262). The cascode's output resistance, the unit budget's successor, misses
        its 0.02 % (pending ``budget_unit_gds``), and the headroom budgets of unit and cascode hold
@@ -112,7 +112,8 @@ from it. Their figures are kept as the record of the run that made them.
        least headroom; the ss MOS, bcs passives, 1.08 V, -40 C crossing is run.
      - sine, ripple and linearity runs; ``make crossings`` (``doc/crossings.md``)
      - closed: ss_bcs crossing (``make crossings`` on commit 5565329): least headroom 426 mV,
-       trimmed full scale 0.21 %, DNL 0.381 LSB (``doc/crossings.md``)
+       trimmed full scale 0.21 %, DNL 0.381 LSB (``doc/crossings.md``); with the cascoded groups
+       (``make crossings`` on 05ef412): least headroom 336 mV, trimmed 0.14 %, DNL 0.157 LSB
    * - R11
      - About 2,400 devices at about 24 ms a time point make a 2.8 us run take 12.5 min.
      - medium
@@ -276,7 +277,10 @@ from it. Their figures are kept as the record of the run that made them.
      - ``doc/crossings.md``
      - closed: ``make crossings`` (as ``make -j5 crossing-runs`` and ``crossings/table.tcl``) on
        a clean clone of f432abe, the commit that landed the power-down circuits, with the
-       power-down bench and the start from power-down added; the table names that commit
+       power-down bench and the start from power-down added; the table names that commit. Rerun
+       on a clean clone of 05ef412 (the circuits of cca534e, the cascoded groups), two simulations
+       at a time: 39 of 40 runs exit 0, the powerdown run at ff_wcs exit 1 on its tt-only
+       pd_current (1.38 uA of leakage at 105 C); the table names that commit
    * - R30
      - With PD high and CLK96 running, as the logic needs to receive the wake frame, clk_gen's
        clock drivers (about 23 fF) still toggle: 2.7 uA at tt against the 1 uA budget, and with

@@ -124,12 +124,15 @@ is simulated from its netlist.
 What sets the tightest figures (CI run of cca534e): DNL at ss_cold (0.214 LSB of 0.5) is the MSB
 transition, code 127 to 128, of one mismatch sample (sample 11, the worst at every corner; 28 of the
 32 untrimmed and trimmed figures at ss_cold read at most 0.16 LSB); the systematic carry there is
--0.018 to -0.046 LSB over the corners and crossings (`benches/msb_slice.tcl`, nominal devices). SFDR
+-0.0185 to -0.0467 LSB over the corners and crossings (`benches/msb_slice.tcl` on 05ef412, nominal
+devices), nearest its 0.05 LSB budget at the ss_hot crossing, where bit 7's cascode sits under its
+V_dsat (`doc/crossings.md`). SFDR
 (54.76 to 54.87 dBc) now sits at the 64-sample record's own quantisation spur at every corner (the
 model with ideal parameters gives 54.84 dBc on the same codes, `doc/next_version.md`), so the
 glitch (0.34 / 0.52 / 0.28 fC a toggled cell) no longer sets it. The glitch's largest single-cell
 step reads 0.66 fC at ss_cold (glitch_cell_max_fc, printed, against the fitted row's 0.52 and the
-0.7 budget), near the budget. The ripple sidebands (-54.25 dBc at ss_cold against -46) are 4 to
+0.7 budget), near the budget, and 0.79 fC at the ss_hot crossing, over it (`doc/crossings.md`;
+the fitted row reads 0.20 fC there). The ripple sidebands (-54.25 dBc at ss_cold against -46) are 4 to
 6 dB above the run before the cascodes: the group nodes carry the units' drain-gate coupling to VGB,
 which follows VDDA (ripple sum 1.34 pF at ss_cold against the 1.0 pF budget, `ripple_cap`). The
 trimmed full scale at ff_hot (0.45 %, and 0.69 % worst over the mismatch samples) sits within half

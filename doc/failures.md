@@ -534,6 +534,21 @@ benches), on the commits named.
   holds both in every sample. Not fixed: more room needs a lower V(S), that is a wider sw_pair,
   whose turn-on charge exceeds the 0.7 fC glitch at ss_cold (try (3) above). The rows the budget
   guards hold over the same samples: DNL at most 0.214 LSB, trimmed full scale within 0.69 %.
+- **At the ss_hot crossing bit 7's cascode leaves saturation** (open as `budget_cascode_headroom`;
+  `make crossings` and `tclsh benches/msb_slice.tcl ss_hot` on 05ef412, schematic). Trimmed, with
+  the output at 110 mV, the least cascode reads -29.7 and -27.1 mV against its V_dsat on the two
+  mismatch samples (bit 7 in all four sub-DACs; -18.3 mV on nominal devices at 50 mV), while the
+  least unit keeps 45 mV. Cause: at 105 C, ss and 1.08 V the unit's V_dsat rises to 0.234 V (0.168
+  at ss_cold) and the cascode's, in weak inversion, to about 0.15 V, while bit 7's V(S) stays at
+  0.666 V: VDDA leaves 0.414 V for both, 0.030 V short of their V_dsat plus 30 mV each, so no VCAS
+  holds both; the replica tracks the unit's V_dsat and gives the unit the room. Effect: bit 7's
+  group current moves 0.79 % for V(S) from 0.45 to 0.80 V (0.12 % at ss_cold), the carry to code
+  128 reads -0.0467 LSB (budget 0.05, the closest of the nine corners), DNL 0.164 LSB and the
+  superposition check 0.009 LSB. Not fixed: it needs a lower V(S) for bit 7 (a wider sw_pair, whose
+  turn-on charge exceeds the 0.7 fC glitch at ss_cold, try (3) of the ripple note above) or units of
+  a smaller V_dsat (a larger W/L at the unit's current, which costs matching for the same area: a new
+  array); the budget is set at ss_cold, where it holds on
+  nominal devices.
 - **`doc/model_sweeps.tcl` read `short.params`, which the model bench no longer writes** once the
   model's long records had a bench of their own (`model` writes `long.params`, `model_short`
   `short.params`): the sweep from the CI run of cca534e's model folder stopped on the missing file.
