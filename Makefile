@@ -31,31 +31,48 @@ UNIT_TESTS := tclsh tests/all.tcl
 unit:
 	$(UNIT_TESTS)
 
-# The unit tests run on the first short configuration's core once that configuration has ended
-# (they take one core, and the short configurations end long before clofold's rows), so they add
-# nothing to the wall time; with no short configuration they run first. The target fails if they
-# or any configuration fail.
+# The unit tests run on the first short configuration's lane once that configuration has ended
+# (they take one core, and the short configurations end before clofold's planted faults), so they
+# add nothing to the wall time; with no short configuration they run first. The target fails if
+# they or any configuration fail.
 test: $(LAYOUTS)
 	$(if $(SHORT_CONFIGS),@$(MAKE) --no-print-directory signoff AFTER_SHORT='$(UNIT_TESTS)',$(UNIT_TESTS) && $(MAKE) --no-print-directory signoff)
 
 # Every configuration in signoff/ (the *.limits.toml files are included, not run), side by side.
 # Every bench runs one simulation process at a time, so a configuration's -j is the number of
-# simulations it runs at once, and the -j of all of them adds up to the cores this process may use
-# (nproc follows taskset): one core for each short configuration, the rest for clofold's rows.
+# simulations it runs at once, and at no time do the runs hold more simulations than the cores this
+# process may use (nproc follows taskset). clofold's run has two parts: its rows, as many at once
+# as its -j, then its planted faults, one core each (signoff gives each fault -j // faults cores,
+# at least one), which leave the other cores idle. So where the cores outnumber clofold's faults
+# by at least one a short configuration, clofold gets every core, and the short configurations wait
+# until its faults begin (signoff makes build/signoff/clofold/faults then) or its run ends, and
+# share the cores its faults leave: with 8 cores and 5 faults, clofold's rows run 8 at once and
+# cs_array then runs with -j 3. With fewer cores, each short configuration gets one core from the
+# start and clofold the rest.
 # Each run's output goes to build/signoff-NAME.log and is printed when it ends; the target fails if
 # any run fails.
 NPROC := $(shell nproc)
 SHORT_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
-MAIN_JOBS := $(shell n=$$(( $(NPROC) - $(words $(SHORT_CONFIGS)) )); [ $$n -ge 1 ] && echo $$n || echo 1)
-jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),1)
+MAIN_NAME := $(basename $(notdir $(CONFIG)))
+MAIN_FAULTS := $(shell grep -c '^\[\[fault\]\]' $(CONFIG))
+SPARE := $(shell echo $$(( $(NPROC) - $(MAIN_FAULTS) )))
+# yes: the short configurations run beside clofold's faults
+LATE := $(shell [ $(words $(SHORT_CONFIGS)) -ge 1 ] && [ $(SPARE) -ge $(words $(SHORT_CONFIGS)) ] && echo yes)
+MAIN_JOBS := $(if $(LATE),$(NPROC),$(shell n=$$(( $(NPROC) - $(words $(SHORT_CONFIGS)) )); [ $$n -ge 1 ] && echo $$n || echo 1))
+SHORT_JOBS := $(if $(LATE),$(shell echo $$(( $(SPARE) / $(words $(SHORT_CONFIGS)) ))),1)
+jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),$(SHORT_JOBS))
 log_of = build/signoff-$(basename $(notdir $(1))).log
+# a late lane waits for clofold's faults to begin, or for its run (pid $$mainpid) to end
+wait_main = while [ ! -d build/signoff/$(MAIN_NAME)/faults ] && kill -0 $$mainpid 2>/dev/null; do sleep 10; done; \
+	echo "$(1): started after clofold's rows, $$(( $$(date +%s) - begin )) s in" > $(call log_of,$(1));
 # one configuration in the background, its exit code and wall time at the end of its log
-run_config = ( start=$$(date +%s); $(SIGNOFF) run $(1) -j $(call jobs_of,$(1)) > $(call log_of,$(1)) 2>&1; \
+run_config = ( $(if $(2),$(call wait_main,$(1)),: > $(call log_of,$(1));) \
+	start=$$(date +%s); $(SIGNOFF) run $(1) -j $(call jobs_of,$(1)) >> $(call log_of,$(1)) 2>&1; \
 	code=$$?; echo "$(1): exit $$code after $$(( $$(date +%s) - start )) s" >> $(call log_of,$(1)); \
 	$(if $(and $(AFTER_SHORT),$(filter $(1),$(firstword $(SHORT_CONFIGS)))),$(call after_short,$(1))) \
 	exit $$code ) & \
 	pids="$$pids $$!:$(call log_of,$(1))";
-# AFTER_SHORT: a command run on the first short configuration's core after it, its output added to
+# AFTER_SHORT: a command run on the first short configuration's lane after it, its output added to
 # that configuration's log; its failure fails the lane
 after_short = start=$$(date +%s); echo >> $(call log_of,$(1)); echo "$(AFTER_SHORT):" >> $(call log_of,$(1)); \
 	$(AFTER_SHORT) >> $(call log_of,$(1)) 2>&1 || code=1; \
@@ -63,8 +80,10 @@ after_short = start=$$(date +%s); echo >> $(call log_of,$(1)); echo "$(AFTER_SHO
 
 signoff: $(LAYOUTS)
 	@mkdir -p build
-	@echo "signoff: $(foreach c,$(CONFIGS),$(c) with -j $(call jobs_of,$(c));) $(NPROC) cores"
-	@pids=""; $(foreach c,$(CONFIGS),$(call run_config,$(c))) \
+	@echo "signoff: $(foreach c,$(CONFIG) $(SHORT_CONFIGS),$(c) with -j $(call jobs_of,$(c));) $(NPROC) cores$(if $(LATE),; the short configurations after clofold's rows)"
+	@rm -rf build/signoff/$(MAIN_NAME)/faults; begin=$$(date +%s); pids=""; \
+	$(call run_config,$(CONFIG)) mainpid=$$!; \
+	$(foreach c,$(SHORT_CONFIGS),$(call run_config,$(c),$(LATE))) \
 	status=0; \
 	for pair in $$pids; do \
 		wait $${pair%%:*} || status=1; \

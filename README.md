@@ -157,7 +157,7 @@ simulates, it first builds the layout that the configurations list (`build/cs_ar
 test` builds the array's layout (`make layout`, Magic, into `build/cs_array.gds`), then runs
 `signoff run` on every configuration in `signoff/`, side by side: `clofold.toml` (the whole macro,
 kind models) and `cs_array.toml` (the drawn array, kind analog); the unit tests of the measurement
-code (`make unit`, ending on 'N passed, N failed') run on cs_array's core after its run, and their
+code (`make unit`, ending on 'N passed, N failed') run on cs_array's lane after its run, and their
 output ends `build/signoff-cs_array.log`. CI (`.ci/run`) does the same and prints
 the open items. `make bench BENCH=opamp CORNER=ss_cold` runs one bench at one corner. Outside CI,
 `make linearity-full` runs the full 256-code DC sweep and `make crossings` the crossings
@@ -165,15 +165,25 @@ the open items. `make bench BENCH=opamp CORNER=ss_cold` runs one bench at one co
 
 Cores. Every bench runs one simulation process at a time (the model benches run their ngspice
 decks and their Verilator records one after another; the flow routes on one thread), so a configuration's
-`-j` is the number of simulations it runs at once. `make signoff` gives each short configuration
-(`cs_array.toml`) one core and `clofold.toml` the rest of `nproc` (which follows `taskset`), so the
-machine never has more runnable simulations than cores. No bench runs under `nice`.
+`-j` is the number of simulations it runs at once. clofold's run has two parts, its rows and then
+its five planted faults, which signoff runs one core each and which leave the other cores idle.
+So `make signoff` gives `clofold.toml` every core of `nproc` (which follows `taskset`), and the
+short configurations (`cs_array.toml`) wait until clofold's faults begin (signoff makes
+`build/signoff/clofold/faults` then; they start anyway if clofold's run ends first) and share the
+cores the faults leave: on 8 cores clofold's rows run 8 at once and cs_array then runs with `-j 3`,
+on 6 cores 6 and `-j 1`. Where the cores do not outnumber the faults by one a short configuration,
+each short configuration gets one core from the start and clofold the rest. Either way the machine
+never has more runnable simulations than cores. No bench runs under `nice`. This order was set after
+the last whole CI run below (cca534e gave clofold 7 cores and cs_array 1 from the start); its saving
+is estimated from that run's times, not measured by a whole run: clofold's rows on 8 slots in place
+of 7 (48.4 minutes of rows at 7 slots, about 42 at 8), with cs_array's 19 minutes and the unit tests
+moved beside the 17-minute faults.
 
 Order. signoff queues a configuration's runs in the order of its `[[spec]]` rows, the locked file's
 rows first and the project's after; a bench's runs (corner by corner, each corner's mismatch samples
 in turn) join the queue at the first row that names the bench, and start in that order as `-j` slots
 free up. The planted faults run after every row has been judged, each fault's rerun on `-j` divided
-by the number of faults (one core each here: seven cores, five faults), so the model bench that the
+by the number of faults (one core each here: eight cores, five faults), so the model bench that the
 PH3 fault reruns runs its three corners one after another; since the split it holds block runs and
 the model only (about 6 minutes a corner at tt against 13.2 with the transistor record, below).
 So the sine and ripple records (the lock's first rows) start first, then linearity, trim, opamp,
@@ -494,12 +504,21 @@ and 11.8 minutes at tt, ss_cold and ff_hot on its one core; vgb_pullup_polarity 
 whole run 5106 s with both configurations SIGNOFF PASS; 17,570 CPU seconds of ngspice analyses in
 clofold's rows.
 
-Pinned to six cores (`taskset -c 0-5` on the whole `.ci/run`, a clean clone of e9f84fe, the
-documents commit after ee25dbb, with `make sim` on a seventh core beside it for its first 27
-minutes): exit 0 after 6300 s, 105 minutes, both configurations SIGNOFF PASS with every figure
-equal to the eight-core run's (values.csv byte for byte). clofold got 5 slots: its rows took 68
-minutes and its faults 37 (the PH3 rerun 37 minutes on its one core); cs_array and the unit tests
-22.5 minutes beside them. That is inside CI's 120 minutes, by 15.
+Pinned to six cores (`taskset -c 0-5 bash .ci/run` with an empty HOME, a clean clone of 05ef412,
+the circuits of cca534e, on 25 December 2026, with the order of that time: clofold 5 cores, cs_array
+1): exit 0 after 9153 s, 153 minutes, clofold SIGNOFF PASS (40 of 40 rows, 5 of 5 faults) and
+cs_array SIGNOFF OPEN as in the eight-core run, and every figure of the results table the same
+(`doc/results.tcl` on its values.csv writes the same table). clofold's rows took 6872 s on 5
+slots and its faults 2276 s (the PH3 rerun 1541 / 706 / 1557 s at ss_cold / tt / ff_hot,
+vgb_pullup_polarity 24 minutes, clock_gate_left_off 6); cs_array took 2068 s and the unit tests 85
+s beside them. That is 33 minutes over CI's 120. The machine ran slower that day than in the
+eight-core run: the sine records took 2320 / 2538 / 2444 CPU s against 1355 / 1420 / 1348, the unit
+tests 85 s against 40, and two more simulations ran on cores 6 and 7 for the whole run (the
+crossings, the seeded linearity runs and `make sim`, whose sine record at tt took 1985 CPU s with
+one other simulation beside it). At the eight-core run's speed the same work is about 90 minutes
+(9153 s / 1.7); the six-core run of e9f84fe, before the cascoded groups, took 6300 s. The order set
+since (clofold on all 6 cores, cs_array with 1 once clofold's faults begin) is not timed on six
+cores.
 
 ## Plots
 
