@@ -361,7 +361,13 @@ from it. Their figures are kept as the record of the run that made them.
        any log (``signoff sim`` on dee0230, dc50c84 and abff6b3); the transient benches (startup,
        powerdown, trim_settle) get the check and no nodeset, and at tt, ss_cold and ff_hot (signoff
        sim on 1a3829c) their operating points converged, with their figures as in the CI run of
-       ee25dbb
+       ee25dbb. With the cascoded groups (the circuits of cca534e, ``signoff sim
+       signoff/clofold.toml linearity --corner C --samples 16 --seed 2026 -j 1`` on a clean clone
+       of 05ef412, extracted array): the 48 runs converged at every point with no transient op in
+       any log; sample 20260007 at ss_cold reads DNL 0.124 / 0.117 LSB untrimmed / trimmed and
+       99.60 uA at trim word 24; the worst over the 48 is DNL 0.221 and INL 0.138 LSB (ss_cold,
+       sample 20260009; tt 0.196 / 0.120, ff_hot 0.172 / 0.106), and the trimmed headroom at ss_cold
+       is at least 31.5 mV for a unit and 30.2 mV for a cascode over their V_dsat
    * - X1
      - A dead or miswired low bit (the four bit-0 D pins tied high) leaves every even code 1 LSB
        high: at most 0.5 LSB after the free offset, under the SFDR row, and the linearity bench
