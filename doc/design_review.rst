@@ -268,7 +268,13 @@ from it. Their figures are kept as the record of the run that made them.
        (``simulation_time``; the PH3 fault's rerun alone took 38 minutes on its one core, since cut
        by the model's two benches: the rerun of ``model`` holds no transistor record, 367 s at tt
        by ``signoff sim``, not yet timed in CI); pinned to six cores (``taskset -c 0-5``, clean clone of e9f84fe) the same CI
-       took 6300 s, both SIGNOFF PASS with the same figures, 15 minutes inside CI's 120
+       took 6300 s, both SIGNOFF PASS with the same figures, 15 minutes inside CI's 120. With the
+       cascoded groups: 3942 s on 8 cores (clean clone of cca534e, nothing else running; the PH3
+       rerun 17.3 minutes, three corners of ``model`` in turn), still over 60; on 6 cores (clean
+       clone of 05ef412) 9153 s, over CI's 120, on a day the machine ran about 1.7 times slower and
+       with two more simulations beside it (README, simulation time). Since then ``make signoff``
+       gives clofold every core and starts the short configurations when its faults begin, sharing
+       the cores they leave; not yet timed by a whole run
    * - R26
      - The crossings table was run on a development commit before the cells' last change and never
        on what landed.
