@@ -92,6 +92,12 @@ The trim rows are taken at 27 C and 1.2 V with each corner's process and passive
 tester. Rows with mismatch hold 16 fixed-seed samples a corner. More corners, crossing process,
 supply, temperature and passives, are in `doc/crossings.md`.
 
+At the crossing of the slow process with 1.08 V and 105 C (ss_hot in `doc/crossings.md`, schematic
+runs on 05ef412), bit 7's cascodes sit under their V_dsat (-18 mV on nominal devices, -30 mV worst
+over two mismatch samples), so bit 7's current follows its switch node more there: the systematic
+carry at code 128 reads -0.047 LSB (0.018 to 0.040 LSB at the sign-off corners) and DNL 0.164 LSB
+on the two samples; every row with a limit is still met at that crossing.
+
 ## Electrical characteristics
 
 min and max are taken over the corners and, where a row has them, its mismatch samples. typ is the
