@@ -415,7 +415,19 @@ window as in the bits bench).
   and the model, no transistor record) beside `model_short` (block runs, the short transistor
   record and the model on its codes), one code path in `model/bench.tcl`. The PH3 rerun of `model`
   took 367 s at tt (`signoff sim` on a scratch checkout of dee0230 with the fault applied, image
-  -29.01 dBc), against 13.2 minutes; not yet timed in CI.
+  -29.01 dBc), against 13.2 minutes; not yet timed in CI. In the clean-clone CI run of cca534e it
+  took 17.3 minutes for its three corners (6.6, 5.4, 5.4), still the faults' tail.
+- **CI at 153 minutes on six cores, about 120 on eight, on a slow day** (clean clones of 05ef412
+  and 754d446, 25 December 2026): the machine ran each sine record in about 2400 CPU s against
+  1355 to 1420 in the run of cca534e, so the same work took about 1.7 times as long; the planted
+  faults' tail is the PH3 rerun, whose model bench spends 60 to 70 % of its time in the switch
+  slice, a 739 ns transient at a fixed 0.02 ns step. Tried, not taken: the same deck (tt) with a
+  0.1 or 0.25 ns maximum step ran in 120 or 83 s against about 350 s, but moved the integrated
+  glitch windows by up to 5.6e-14 V s (0.056 fC into the 1 kOhm terminations) against a fitted
+  glitch of about 0.2 fC, and the model's spur agreement, which those glitch figures feed, sits at
+  1.59 dB of 2.0; open under `simulation_time` until the slice's step is studied against the model
+  rows. Fix made for the cores the faults leave idle: `make signoff` gives clofold every core and
+  starts the short configurations when its faults begin.
 
 ## Power-down
 
