@@ -417,8 +417,9 @@ window as in the bits bench).
   took 367 s at tt (`signoff sim` on a scratch checkout of dee0230 with the fault applied, image
   -29.01 dBc), against 13.2 minutes; not yet timed in CI. In the clean-clone CI run of cca534e it
   took 17.3 minutes for its three corners (6.6, 5.4, 5.4), still the faults' tail.
-- **CI at 153 minutes on six cores, about 120 on eight, on a slow day** (clean clones of 05ef412
-  and 754d446, 25 December 2026): the machine ran each sine record in about 2400 CPU s against
+- **CI at 153 minutes on six cores, and near 120 on eight, on a slow day** (clean clones of
+  05ef412 and 754d446, 25 December 2026; on eight cores clofold's rows ended at 5052 s, and the run
+  was not followed to its end): the machine ran each sine record in about 2400 CPU s against
   1355 to 1420 in the run of cca534e, so the same work took about 1.7 times as long; the planted
   faults' tail is the PH3 rerun, whose model bench spends 60 to 70 % of its time in the switch
   slice, a 739 ns transient at a fixed 0.02 ns step. Tried, not taken: the same deck (tt) with a
