@@ -178,7 +178,7 @@ the last whole CI run below (cca534e gave clofold 7 cores and cs_array 1 from th
 is estimated from that run's times, not measured by a whole run: clofold's rows on 8 slots in place
 of 7 (48.4 minutes of rows at 7 slots, about 42 at 8), with cs_array's 19 minutes and the unit tests
 moved beside the 17-minute faults. On a clean clone of 754d446, on a day the machine ran about 1.7 times slower
-(README, six cores, below), clofold's rows ended at 5052 s on 8 slots, against 6872 s on 5 that day,
+(the six-core run under Simulation time), clofold's rows ended at 5052 s on 8 slots, against 6872 s on 5 that day,
 and cs_array started then with `-j 3` beside the five faults; that run was not followed to its end.
 
 Order. signoff queues a configuration's runs in the order of its `[[spec]]` rows, the locked file's
