@@ -54,7 +54,8 @@ test: $(LAYOUTS)
 NPROC := $(shell nproc)
 SHORT_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 MAIN_NAME := $(basename $(notdir $(CONFIG)))
-MAIN_FAULTS := $(shell grep -c '^\[\[fault\]\]' $(CONFIG))
+# planted faults of clofold's configuration and the file it includes
+MAIN_FAULTS := $(shell cat $(CONFIG) $(shell sed -n 's/^include *= *"\(.*\)"/\1/p' $(CONFIG)) | grep -c '^\[\[fault\]\]')
 SPARE := $(shell echo $$(( $(NPROC) - $(MAIN_FAULTS) )))
 # yes: the short configurations run beside clofold's faults
 LATE := $(shell [ $(words $(SHORT_CONFIGS)) -ge 1 ] && [ $(SPARE) -ge $(words $(SHORT_CONFIGS)) ] && echo yes)
@@ -64,7 +65,7 @@ jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),$(SHORT_JOBS))
 log_of = build/signoff-$(basename $(notdir $(1))).log
 # a late lane waits for clofold's faults to begin, or for its run (pid $$mainpid) to end
 wait_main = while [ ! -d build/signoff/$(MAIN_NAME)/faults ] && kill -0 $$mainpid 2>/dev/null; do sleep 10; done; \
-	echo "$(1): started after clofold's rows, $$(( $$(date +%s) - begin )) s in" > $(call log_of,$(1));
+	echo "$(1): started $$(( $$(date +%s) - begin )) s in, once $(MAIN_NAME)'s faults began or its run ended" > $(call log_of,$(1));
 # one configuration in the background, its exit code and wall time at the end of its log
 run_config = ( $(if $(2),$(call wait_main,$(1)),: > $(call log_of,$(1));) \
 	start=$$(date +%s); $(SIGNOFF) run $(1) -j $(call jobs_of,$(1)) >> $(call log_of,$(1)) 2>&1; \
