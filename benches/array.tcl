@@ -36,7 +36,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $::root tcl linearity.tcl]
-source [file join $here spectrum.tcl]
+source [file join $::root tcl spectrum.tcl]
 
 namespace eval csbench {
     # leaf blocks beside the array, from their schematics, and the parent of the bias chain

@@ -14,7 +14,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $::root tcl linearity.tcl]
-source [file join $here spectrum.tcl]
+source [file join $::root tcl spectrum.tcl]
 
 set full [expr {[lindex $argv 0] eq "--full"}]
 set folder [bench::setting DIR]

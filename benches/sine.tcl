@@ -5,7 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here codes.tcl]
-source [file join $here spectrum.tcl]
+source [file join $::root tcl spectrum.tcl]
 
 if {[llength $argv] < 1 || [llength $argv] > 2 || [lindex $argv 1] ni {"" sine bits sine_2mhz}} {
     error "usage: tclsh benches/sine.tcl DECK ?sine|bits|sine_2mhz?"

@@ -4,7 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-source [file join $here spectrum.tcl]
+source [file join $::root tcl spectrum.tcl]
 
 set folder [bench::setting DIR]
 cd $folder

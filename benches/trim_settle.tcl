@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
-source [file join $here spectrum.tcl]
+source [file join $::root tcl spectrum.tcl]
 source [file join $bench::root tcl settle.tcl]
 
 set folder [bench::setting DIR]

@@ -5,7 +5,7 @@
 #   Needs gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches spectrum.tcl]
+source [file join $root tcl spectrum.tcl]
 source [file join $root tcl linearity.tcl]
 source [file join $root tcl trim.tcl]
 

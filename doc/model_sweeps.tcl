@@ -7,7 +7,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
-source [file join $root benches spectrum.tcl]
+source [file join $root tcl spectrum.tcl]
 
 if {[llength $argv] != 2} {
     error "usage: tclsh doc/model_sweeps.tcl MODEL_RUN_FOLDER RUN_NAME"

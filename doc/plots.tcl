@@ -3,7 +3,7 @@
 # usage: tclsh doc/plots.tcl ?RUN_FOLDER? (default: the folder that `make sim` leaves)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root benches spectrum.tcl]
+source [file join $root tcl spectrum.tcl]
 source [file join $root benches codes.tcl]
 
 set run [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build signoff clofold.sim.sine spec sine tt]}]

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model model.tcl]
-source [file join $root benches spectrum.tcl]
+source [file join $root tcl spectrum.tcl]
 source [file join $root tests cases records.tcl]
 
 proc near {value expected tolerance} {

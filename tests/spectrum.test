@@ -1,10 +1,10 @@
-# Tests of benches/spectrum.tcl
+# Tests of tcl/spectrum.tcl
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches common.tcl]
-source [file join $root benches spectrum.tcl]
+source [file join $root tcl spectrum.tcl]
 source [file join $root tests cases records.tcl]
 source [file join $root tests cases glitch_records.tcl]
 
