@@ -46,8 +46,9 @@ test: $(LAYOUTS)
 # at least one), which leave the other cores idle. So where the cores outnumber clofold's faults
 # by at least one a short configuration, clofold gets every core, and the short configurations wait
 # until its faults begin (signoff makes build/signoff/clofold/faults then) or its run ends, and
-# share the cores its faults leave: with 8 cores and 5 faults, clofold's rows run 8 at once and
-# cs_array then runs with -j 3. With fewer cores, each short configuration gets one core from the
+# share the cores its faults leave, the remainder to the last: with 8 cores and 5 faults, clofold's
+# rows run 8 at once, then clk_gen runs with -j 1 and cs_array with -j 2. With fewer cores, each
+# short configuration gets one core from the
 # start and clofold the rest.
 # Each run's output goes to build/signoff-NAME.log and is printed when it ends; the target fails if
 # any run fails.
@@ -61,7 +62,9 @@ SPARE := $(shell echo $$(( $(NPROC) - $(MAIN_FAULTS) )))
 LATE := $(shell [ $(words $(SHORT_CONFIGS)) -ge 1 ] && [ $(SPARE) -ge $(words $(SHORT_CONFIGS)) ] && echo yes)
 MAIN_JOBS := $(if $(LATE),$(NPROC),$(shell n=$$(( $(NPROC) - $(words $(SHORT_CONFIGS)) )); [ $$n -ge 1 ] && echo $$n || echo 1))
 SHORT_JOBS := $(if $(LATE),$(shell echo $$(( $(SPARE) / $(words $(SHORT_CONFIGS)) ))),1)
-jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),$(SHORT_JOBS))
+# the cores left over go to the last short configuration (cs_array, the longest of them)
+LAST_JOBS := $(if $(LATE),$(shell echo $$(( $(SHORT_JOBS) + $(SPARE) % $(words $(SHORT_CONFIGS)) ))),1)
+jobs_of = $(if $(filter $(CONFIG),$(1)),$(MAIN_JOBS),$(if $(filter $(lastword $(SHORT_CONFIGS)),$(1)),$(LAST_JOBS),$(SHORT_JOBS)))
 log_of = build/signoff-$(basename $(notdir $(1))).log
 # a late lane waits for clofold's faults to begin, or for its run (pid $$mainpid) to end
 wait_main = while [ ! -d build/signoff/$(MAIN_NAME)/faults ] && kill -0 $$mainpid 2>/dev/null; do sleep 10; done; \
@@ -155,7 +158,7 @@ crossings:
 crossing-runs: $(CROSS_RUNS)
 
 # a run's exit code is kept in its log; the table marks a run that did not finish
-build/crossings/%.log: | build/cs_array.gds
+build/crossings/%.log: | $(LAYOUTS)
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim crossings/clofold.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) \
 		--samples $(or $(CROSS_SAMPLES_$(notdir $*)),0) -j 1 --out build/crossings/$* > $@.part 2>&1; \

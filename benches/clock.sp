@@ -1,5 +1,6 @@
-* clock.sp: clk_gen bench, phase error, edge rates and VDDD current at 96 MHz
+* clock.sp: clk_gen bench, phase edges against their CLK96 edges, phase error, edge rates and VDDD current at 96 MHz
 .include spice/clk_gen.spice
+.include benches/ck_load.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=1.2
@@ -21,15 +22,16 @@ XBRS rst_n rsin vstim 0 sg13g2_buf_1
 VPD pd 0 0
 XDUT vddd 0 clk96 rst_n pd ph0 ph1 ph2 ph3 clk_gen
 
-* loads: 8 switch-cell CK pins x 4 fF, plus 40 fF wire each
-C0 ph0 0 32f
-C1 ph1 0 32f
-C2 ph2 0 32f
-C3 ph3 0 32f
-XW0 ph0 0 cparasitic c=40f
-XW1 ph1 0 cparasitic c=40f
-XW2 ph2 0 cparasitic c=40f
-XW3 ph3 0 cparasitic c=40f
+* each phase line as clofold.spice has it: its eight cells' CK inputs and the line's wire estimate
+* (about 250 um of Metal2 from clk_gen's edge along its column of cells)
+XL0 vddd 0 ph0 ck_load
+XL1 vddd 0 ph1 ck_load
+XL2 vddd 0 ph2 ck_load
+XL3 vddd 0 ph3 ck_load
+XW0 ph0 0 cparasitic c=30f
+XW1 ph1 0 cparasitic c=30f
+XW2 ph2 0 cparasitic c=30f
+XW3 ph3 0 cparasitic c=30f
 
 .option method=gear reltol=1e-4
 .tran 20p 200n
@@ -197,6 +199,50 @@ if iavg > 0
 end
 let idd_ua = -1e6*iavg
 
+* phase_errors: with edge 1 the first CLK96 rising edge after RST_N rises, PHk's n-th rising edge
+* after the release (n = 0, 1, ...) belongs to CLK96 edge 4n + k + 1 and must come within 2.6 ns
+* after it, over 16 CLK96 periods; a missing, extra or late edge counts. Edges are read at VDDD/2
+* on the macro's pins (the buffered clk96 and rst_n). A rising edge that a measure does not find
+* keeps -1 and counts as missing (the tph measures are the bench's may_fail).
+let trel_m = -1
+meas tran trel_m when v(rst_n)=$&vh rise=1
+if trel_m < 0
+  let nfail = nfail + 1
+end
+let ck = vector(17)
+let j = 1
+while j <= 16
+  let tck_j = -1
+  meas tran tck_j when v(clk96)=$&vh rise=$&j td=$&trel_m
+  if tck_j < trel_m
+    let nfail = nfail + 1
+  end
+  let ck[j] = tck_j
+  let j = j + 1
+end
+let wend = ck[16] + 2.6e-9
+let phase_errors = 0
+foreach k 0 1 2 3
+  let n = 0
+  while n <= 4
+    let r = n + 1
+    let tph = -1
+    meas tran tph when v(ph$k)=$&vh rise=$&r td=$&trel_m
+    if n < 4
+      let e = 4*n + $k + 1
+      let te = ck[e]
+      if tph < te | tph > te + 2.6e-9
+        let phase_errors = phase_errors + 1
+      end
+    else
+      if tph > 0 & tph <= wend
+        let phase_errors = phase_errors + 1
+      end
+    end
+    let n = n + 1
+  end
+end
+
 let ph0_rise_ps = 1e12*ta0
 let ph1_rise_ps = 1e12*ta1
 let ph2_rise_ps = 1e12*ta2
@@ -209,6 +255,7 @@ echo "RESULTS"
 print ph0_rise_ps ph1_rise_ps ph2_rise_ps ph3_rise_ps
 print ph0_err_ps ph1_err_ps ph2_err_ps ph3_err_ps
 print phase_err_ps
+print phase_errors
 print ck2ph_ps
 print tr_max_ps tf_max_ps
 print idd_ua

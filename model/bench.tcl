@@ -105,7 +105,7 @@ proc modelbench::dc_parameters {log vref} {
     return [list $params $extra]
 }
 
-# clk_gen with eight sw_ff clock loads and the wire estimate on each phase; rising edges of the
+# clk_gen with its eight cells' CK inputs and the wire estimate on each phase; rising edges of the
 # four phases in the third sample, against that sample's CLK96 edge at the source. The run ends
 # one sample after that edge, the latest edge that phase_parameters takes; PH3 rises a few tenths
 # of a nanosecond after the sample's fourth CLK96 edge. phase_deck writes clock.sp and returns
@@ -116,18 +116,16 @@ proc modelbench::phase_deck {vdd} {
     set start [codes::clock_edge [expr {$codes::first_ph0 + 4 * $sample}]]
     set stop [expr {$start + 4 * $codes::t96}]
     set lines [list "* model parameters: clk_gen phase edges with their loads" \
-        [bench::preamble {}] \
+        [bench::preamble {}] ".include [file join $::root benches ck_load.spice]" \
         "vddd vddd 0 {vdd}" "vstim vstim 0 {vdd}" \
         [codes::clock_source $stop] [codes::reset_source] \
         "xclkbuf clk96 clksrc vstim 0 sg13g2_buf_1" "xrstbuf rst_n rstsrc vstim 0 sg13g2_buf_1" \
-        "vpd pd 0 0" "xclk vddd 0 clk96 rst_n pd ph0 ph1 ph2 ph3 clk_gen" "vdzero dzero 0 0"]
+        "vpd pd 0 0" "xclk vddd 0 clk96 rst_n pd ph0 ph1 ph2 ph3 clk_gen"]
     set meas {}
     for {set p 0} {$p < $phases} {incr p} {
-        # the phase line as clofold.spice has it: eight flip-flop clocks and its wire
-        for {set k 0} {$k < 8} {incr k} {
-            lappend lines "xload${p}_$k vddd 0 dzero ph$p q${p}_$k qb${p}_$k sw_ff"
-        }
-        lappend lines "xcwph$p ph$p 0 cparasitic c=30f"
+        # the phase line as clofold.spice has it: its eight cells' CK inputs (the clock bench's
+        # load, benches/ck_load.spice) and its wire
+        lappend lines "xload$p vddd 0 ph$p ck_load" "xcwph$p ph$p 0 cparasitic c=30f"
         lappend meas "meas tran edge$p when v(ph$p)=[expr {$vdd / 2}] rise=1 td=[format %.6e [expr {$start - 2e-9}]]"
     }
     # pivtol as in benches/macro_tran.sp: at ss_cold it took this run from 203 to 126 CPU seconds with

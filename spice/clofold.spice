@@ -50,8 +50,9 @@ xcell3_5 VDDA VSSA VDDD VSSD D5 PH3 S3_5 IOUTP IOUTN sw_cell
 xcell3_6 VDDA VSSA VDDD VSSD D6 PH3 S3_6 IOUTP IOUTN sw_cell
 xcell3_7 VDDA VSSA VDDD VSSD D7 PH3 S3_7 IOUTP IOUTN sw_cell
 
-* wire loads until drawn: each phase line spans its eight cells (about 250 um of Metal2),
-* each output bus all 32 cells and the route to the pin (about 600 um)
+* wire loads between the leaves until the top level is drawn: each phase line from clk_gen's edge
+* along its eight cells (about 250 um of Metal2; clk_gen's own wiring is in its extraction), each
+* output bus all 32 cells and the route to the pin (about 600 um)
 xcwph0 PH0 VSSD cparasitic c=30f
 xcwph1 PH1 VSSD cparasitic c=30f
 xcwph2 PH2 VSSD cparasitic c=30f

@@ -289,4 +289,25 @@ test trim-alters {a trim word sets each vtrim source at vdda's level or at 0} {
     bench::trim_alters 18
 } {{alter vtrim4 dc = @vdda[dc]} {alter vtrim3 dc = 0} {alter vtrim2 dc = 0} {alter vtrim1 dc = @vdda[dc]} {alter vtrim0 dc = 0}}
 
+# The clock bench's phase-line load stands in for eight switch cells' CK inputs: its first four
+# devices are sw_ff's clock inverters, node for node and size for size, m = 8 aside.
+proc device_lines {path names} {
+    set found [dict create]
+    foreach line [split [bench::read $path] \n] {
+        set words [split [regsub -all {\s+} [string trim [lindex [split $line \$] 0]] " "] " "]
+        set name [lindex $words 0]
+        if {$name in $names} {
+            dict set found $name [lsearch -all -inline -not -glob [lrange $words 1 end] m=*]
+        }
+    }
+    return $found
+}
+
+test ck-load-copies-sw-ff {ck_load's clock inverters are sw_ff's} {
+    set names {xc1n xc1p xc2n xc2p}
+    set load [device_lines [file join $root benches ck_load.spice] $names]
+    set cell [device_lines [file join $root spice sw_ff.spice] $names]
+    list [dict size $load] [expr {$load eq $cell}]
+} {4 1}
+
 cleanupTests
