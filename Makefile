@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 # Every target that simulates first builds the layouts that the configurations list (signoff reads
 # every cell's layout when it loads a configuration, whichever bench runs).
-LAYOUTS := build/cs_array.gds
+LAYOUTS := build/cs_array.gds build/clk_gen.gds
 
 # the sine bench at one corner, with its figures
 sim: $(LAYOUTS)
@@ -92,15 +92,20 @@ signoff: $(LAYOUTS)
 	done; \
 	exit $$status
 
-# the drawn array, from the map of tcl/array_map.tcl; the GDS stays in build/
-layout: build/cs_array.gds
+# the drawn array, from the map of tcl/array_map.tcl, and the clock generator; the GDS stays in build/
+layout: build/cs_array.gds build/clk_gen.gds
 
 build/cs_array.gds: layout/cs_array.tcl tcl/array_map.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && CS_ARRAY_GDS=../cs_array.gds $(MAGIC) ../../layout/cs_array.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep "cs_array layout:" build/layout/magic.log
 
-# the committed picture of the drawn array
+build/clk_gen.gds: layout/clk_gen.tcl
+	rm -rf build/layout-clk_gen && mkdir -p build/layout-clk_gen
+	cd build/layout-clk_gen && CLK_GEN_GDS=../clk_gen.gds $(MAGIC) ../../layout/clk_gen.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep "clk_gen layout:" build/layout-clk_gen/magic.log
+
+# the committed pictures of the drawn array and clock generator
 layout-png: layout
 	klayout -zz -r doc/layout_png.py
 
