@@ -332,6 +332,16 @@ dict for {net side} $EDGE_NET {
     lassign [dict get $ivals $net] a b
     dict set ivals $net [expr {$side eq "left" ? [list 0.0 $b] : [list $a $W]}]
 }
+# the PH tracks of a side end together, at the inner end of the inner chain's output, so the four
+# outputs have the same length of track
+set ph_in [dict create left 0.0 right $W]
+dict for {net side} $EDGE_NET {
+    lassign [dict get $ivals $net] a b
+    dict set ph_in $side [expr {$side eq "left" ? max([dict get $ph_in left], $b) : min([dict get $ph_in right], $a)}]
+}
+dict for {net side} $EDGE_NET {
+    dict set ivals $net [expr {$side eq "left" ? [list 0.0 [dict get $ph_in left]] : [list [dict get $ph_in right] $W]}]
+}
 dict for {net ab} $ivals {
     lassign $ab a b
     if {$b - $a < 0.8} { dict set ivals $net [list [expr {($a + $b) / 2 - 0.4}] [expr {($a + $b) / 2 + 0.4}]] }
@@ -348,6 +358,11 @@ dict for {net ab} $ivals {
 }
 set items [lsort -real -decreasing -index 0 $items]
 set occupied [dict create]   ;# track -> list of intervals
+# Fixed tracks: PH0/PH2 on track 1 beside the VSSD track, PH1/PH3 on track 2 with a VSSD shield
+# (track 3) over the same length above it: each output has one PH net and one VSSD line beside it.
+set FIXED {PH0 1 PH2 1 PH1 2 PH3 2}
+set shield [list [list 0.0 [expr {[dict get $ph_in left] + 0.3}]] [list [expr {[dict get $ph_in right] - 0.3}] $W]]
+dict set occupied 3 $shield
 proc fits {k ab} {
     global occupied
     lassign $ab a b
@@ -360,8 +375,13 @@ proc fits {k ab} {
 }
 proc take {k ab} { global occupied; dict lappend occupied $k $ab }
 set track [dict create]
+dict for {n k} $FIXED {
+    dict lappend occupied $k [dict get $ivals $n]
+    dict set track $n $k
+}
 foreach it $items {
     set group [lindex $it 1]
+    if {[dict exists $FIXED [lindex $group 0]]} continue
     if {[llength $group] == 1} {
         set n [lindex $group 0]
         for {set k 1} {![fits $k [dict get $ivals $n]]} {incr k} {}
@@ -490,7 +510,12 @@ foreach v $vias {
         lappend cuts [list via2 $x $yv] [list via3 $x $yv] [list via3 $x $yt]
     }
 }
-# the tracks
+# the tracks, and the VSSD shields over the PH1 and PH3 tracks
+foreach iv $shield {
+    lassign $iv a b
+    set y [expr {$YT0 + 3 * $PITCH}]
+    rect metal3 [expr {max($a, 0.2)}] [expr {$y - 0.1}] [expr {min($b, $W - 0.2)}] [expr {$y + 0.1}]
+}
 dict for {net k} $track {
     lassign [dict get $ivals $net] a b
     set y [ytrack $net]
@@ -506,8 +531,9 @@ rect ntap 0.3 $YVR [expr {$W - 0.3}] [expr {$YVR + 1.0}]
 rect ntapc 0.5 [expr {$YVR + 0.35}] [expr {$W - 0.5}] [expr {$YVR + 0.65}]
 foreach xs [list 0.5 [expr {$W - 0.5}]] {
     set yt [ytrack VSSD]
-    rect metal2 [expr {$xs - 0.15}] 0.3 [expr {$xs + 0.15}] [expr {$yt + 0.15}]
-    lappend cuts [list via1 $xs 0.5] [list via2 $xs $yt]
+    set ysh [expr {$YT0 + 3 * $PITCH}]
+    rect metal2 [expr {$xs - 0.15}] 0.3 [expr {$xs + 0.15}] [expr {$ysh + 0.15}]
+    lappend cuts [list via1 $xs 0.5] [list via2 $xs $yt] [list via2 $xs $ysh]
     set yt [ytrack VDDD]
     rect metal2 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$YVR + 0.7}]
     lappend cuts [list via2 $xs $yt] [list via1 $xs [expr {$YVR + 0.5}]]
