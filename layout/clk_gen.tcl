@@ -408,7 +408,7 @@ dict set ivals VSSD [list 0.2 [expr {$W - 0.2}]]
 dict set ivals VDDD [list 0.2 [expr {$W - 0.2}]]
 set YT0 [expr {$YNG + 0.8}]
 proc ytrack {net} { global track YT0 PITCH; return [expr {$YT0 + $PITCH * [dict get $track $net]}] }
-set YPG [expr {[ytrack VDDD] + 0.8}]
+set YPG [expr {[ytrack VDDD] + 0.9}]   ;# PMOS gate pads' metal2 0.29 um clear of an NMOS stub ending on the VDDD track
 # the n-well tap strip above the tallest PMOS diffusion
 set ptop 0.0
 foreach dv $devs {
