@@ -566,3 +566,22 @@ benches), on the commits named.
   model's long records had a bench of their own (`model` writes `long.params`, `model_short`
   `short.params`): the sweep from the CI run of cca534e's model folder stopped on the missing file.
   Fix: it reads `long.params` and falls back to `short.params`.
+
+## clk_gen layout
+
+Drawn by `layout/clk_gen.tcl` (`make layout`); DRC, LVS and extraction by
+`signoff run signoff/clk_gen.toml --only drc,lvs,pex`, capacitances from
+`signoff extract signoff/clk_gen.toml clk_gen` (wiring capacitance summed over each net's couplings).
+
+- **V1.c, 236 errors, and V1.c1, 59: via1 on 0.2 um metal1 pads.** Magic's 0.2 um via1 box is a
+  0.19 um cut, so a 0.2 um pad left 0.005 um beside it against 0.01 um. Fix: the drain and source
+  via pads 0.26 um wide (0.3 um long for the 0.05 um endcaps).
+- **NW.e, 2 errors: n-well tap strip 0.2 um from the n-well's edge** at both ends, against 0.24 um.
+  Fix: the strip starts 0.3 um in.
+- **PH nets 24 % apart (5.3 to 6.6 fF).** PH0's track ended at its own chain, PH1's ran on over
+  PH0's chain, and each had other neighbours. Fix: the PH tracks of a side end together, PH0/PH2
+  beside the VSSD track and PH1/PH3 under a VSSD line of the same length; 10 % left (6.37 against
+  6.99 fF): PH1's PMOS stub crosses the s1 and a0 tracks, which start beside its chain, where
+  PH0's crosses none. Not fixed further; 0.6 fF is under 1 % of the 80 fF that a PH output drives.
+- **M2.b, 1 error, in the clock-gate fault's layout only:** XNG1's metal2 stub up to the VDDD track
+  ended 0.19 um under XPG1's gate pad. Fix: the PMOS gate line 0.9 um above the VDDD track (0.8).
