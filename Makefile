@@ -175,5 +175,5 @@ build/crossings/%.log: | $(LAYOUTS)
 RUN ?= run of $(shell git rev-parse --short HEAD)
 .PHONY: datasheet
 datasheet:
-	tclsh doc/datasheet.tcl build/signoff/clofold/spec/values.csv "$(RUN)" build/signoff/cs_array/spec/values.csv "$(RUN)"
+	tclsh doc/datasheet.tcl build/signoff/clofold/spec/values.csv "$(RUN)" build/signoff/cs_array/spec/values.csv "$(RUN)" build/signoff/clk_gen/spec/values.csv "$(RUN)"
 	tclsh doc/datasheet_plots.tcl "$(RUN)" build/signoff/clofold/spec

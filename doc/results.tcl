@@ -19,9 +19,9 @@ proc read_text {path} {
     return $text
 }
 
-# [[spec]] rows of both configurations and their locks, in order
+# [[spec]] rows of every configuration and their locks, in order
 set rows {}
-foreach file {signoff/clofold.limits.toml signoff/clofold.toml signoff/cs_array.limits.toml signoff/cs_array.toml} {
+foreach file {signoff/clofold.limits.toml signoff/clofold.toml signoff/cs_array.limits.toml signoff/cs_array.toml signoff/clk_gen.limits.toml signoff/clk_gen.toml} {
     set text [read_text [file join $root $file]]
     foreach part [lrange [split [string map {"\n\[\[spec\]\]\n" \x01} $text] \x01] 1 end] {
         set part [lindex [split [string map {"\n\[" \x02} $part] \x02] 0]
@@ -71,12 +71,12 @@ foreach {values_path run_name} $argv {
     }
 }
 
-# the view each row's figure comes from, as the datasheet names it (extracted array, schematic,
-# layout, model, RTL, routed logic), beside signoff's own tag of the run
+# the view each row's figure comes from, as the datasheet names it (extracted array, extracted
+# clk_gen, schematic, layout, model, RTL, routed logic), beside signoff's own tag of the run
 set config [datasheet::configuration $root]
 set design_views [dict create]
 foreach row [dict get $config rows] {
-    dict set design_views [dict get $row name] [datasheet::view $row [dict get $config benches]]
+    dict set design_views [dict get $row name] [datasheet::view $row [dict get $config benches] [dict get $config drawn]]
 }
 
 set table [list "| row | limit | tt | ss_cold | ff_hot | unit | view | signoff's tag | run |" "|---|---|---|---|---|---|---|---|---|"]
