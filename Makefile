@@ -6,7 +6,7 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs sine-2mhz model model-short logic flow
+.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs crossings-clk_gen sine-2mhz model model-short logic flow
 
 # Every target that simulates first builds the layouts that the configurations list (signoff reads
 # every cell's layout when it loads a configuration, whichever bench runs).
@@ -161,6 +161,14 @@ crossings:
 	tclsh crossings/table.tcl $(CROSS_RUNS)
 
 crossing-runs: $(CROSS_RUNS)
+
+# The clock generator's benches alone (clock, powerdown) at the six crossings, for a commit that
+# changes clk_gen only; their own table in doc/crossings.md. CROSS_JOBS simulations at a time.
+CROSS_CLK_RUNS := $(foreach b,clock powerdown,$(foreach c,$(CROSSINGS),build/crossings/$(c)/$(b).log))
+CROSS_JOBS ?= 2
+crossings-clk_gen:
+	$(MAKE) -j$(CROSS_JOBS) $(CROSS_CLK_RUNS)
+	tclsh crossings/table.tcl --table clk_gen $(CROSS_CLK_RUNS)
 
 # a run's exit code is kept in its log; the table marks a run that did not finish
 build/crossings/%.log: | $(LAYOUTS)
