@@ -63,8 +63,8 @@ set DEVICES {
     XNG1  n 1.2  1 0.13  nck   en     VSSD
     XPC1  p 1.2  1 0.13  ckb   CLK96  VDDD
     XPG1  p 0.3  1 0.13  ckb   en     VDDD
-    XNC2  n 0.6  1 0.13  ck    ckb    VSSD
-    XPC2  p 1.2  1 0.13  ck    ckb    VDDD
+    XNC2  n 1.2  1 0.13  ck    ckb    VSSD
+    XPC2  p 2.4  1 0.13  ck    ckb    VDDD
     XNR1  n 0.3  1 0.13  rb    RST_N  VSSD
     XPR1  p 0.45 1 0.13  rb    RST_N  VDDD
     XNR2  n 0.3  1 0.13  r     rb     VSSD
@@ -160,28 +160,37 @@ set DEVICES {
 }
 
 # Rows, left half from the left edge to the middle; the right half is the twins, mirrored.
-# The phase chains outermost (their outputs leave at the edge), then flip-flop 1 (its slave next to
-# PH0's pre-driver), the d1 gate beside flip-flop 1's master, flip-flop 2, the d2 gate, the latch.
-set N_LEFT {XNO0 XNE0 XNO1 XNE1 XNK15 XNK16 XNT13 XNM11 XNK11 XNK12 XNT11 XNA11 XNA12
-            XNK25 XNK26 XNT23 XNM21 XNK21 XNK22 XNT21 XNA21 XNA22 XNL1}
-set P_LEFT {XPO0 XPE0 XPO1 XPE1 XPK15 XPK16 XPT13 XPM11 XPK11 XPK12 XPT11 XPA11 XPA12
-            XPK25 XPK26 XPT23 XPM21 XPK21 XPK22 XPT21 XPA21 XPA22 XPS1 XPS2 XPL1}
+# The left half is flip-flop 1 whole. Its slave first: the Q side then the /Q side mirrored about
+# the slave's keepers (a name with ~ is placed mirrored, as a right-half device is): output stage,
+# pre-driver, the D gate that reads the slave node (d2b = NAND(s1), d2 = NOR(s1b)), slave gate,
+# clock switch, keeper. Each slave node's loads sit beside it and its cross-coupled twin's keeper
+# is the next slot over, so s1 and s1b are short mirror images, a0 and a2 likewise. Then the
+# master, toward the middle so that the D gate outputs from flip-flop 2 have less to cross; its
+# output drivers five slots apart, as the slave gates are, so that q1m and q1mb have one length.
+# The right half is flip-flop 2, the global mirror image, its /Q side where flip-flop 1's Q side
+# is (s2b the image of s1, s2 of s1b), so PH0 and PH1 still leave at the left edge, PH2 and PH3
+# at the right.
+set N_LEFT {XNO0 XNE0 XNB22 XNB21 XNT13 XNK16 XNK15 ~XNK17 ~XNK18 ~XNT14 ~XNA21 ~XNA22 ~XNE2 ~XNO2
+            XNM11 XNT11 XNK12 XNK11 ~XNK13 ~XNM12 ~XNK14 ~XNT12 XNL1}
+set P_LEFT {XPO0 XPE0 XPB22 XPB21 XPT13 XPK16 XPK15 ~XPK17 ~XPK18 ~XPT14 ~XPA21 ~XPA22 ~XPE2 ~XPO2
+            XPM11 XPT11 XPK12 XPK11 ~XPK13 ~XPM12 ~XPK14 ~XPT12 XPS1 XPS2 XPL1}
 set N_MID {XNG1 XNC1 XNC2 XNR1 XNR2 XNP}
 set P_MID {XPG1 XPC1 XPC2 XPR1 XPR2 XPP}
+# global twins: flip-flop 1's Q side and flip-flop 2's /Q side, flip-flop 1's /Q side and 2's Q side
 set TWIN_DEV {
-    XNO0 XNO2  XNE0 XNE2  XNO1 XNO3  XNE1 XNE3  XPO0 XPO2  XPE0 XPE2  XPO1 XPO3  XPE1 XPE3
-    XNK15 XNK17  XNK16 XNK18  XNT13 XNT14  XNM11 XNM12  XNK11 XNK13  XNK12 XNK14  XNT11 XNT12
-    XPK15 XPK17  XPK16 XPK18  XPT13 XPT14  XPM11 XPM12  XPK11 XPK13  XPK12 XPK14  XPT11 XPT12
-    XNK25 XNK27  XNK26 XNK28  XNT23 XNT24  XNM21 XNM22  XNK21 XNK23  XNK22 XNK24  XNT21 XNT22
-    XPK25 XPK27  XPK26 XPK28  XPT23 XPT24  XPM21 XPM22  XPK21 XPK23  XPK22 XPK24  XPT21 XPT22
-    XNA11 XNB11  XNA12 XNB12  XNA21 XNB21  XNA22 XNB22  XPA11 XPB11  XPA12 XPB12  XPA21 XPB21
-    XPA22 XPB22  XNL1 XNL2  XPS1 XPS3  XPS2 XPS4  XPL1 XPL2
+    XNT11 XNT22  XNK12 XNK24  XNK11 XNK23  XNM11 XNM22  XNO0 XNO3  XNE0 XNE3  XNB22 XNB12  XNB21 XNB11
+    XNT13 XNT24  XNK16 XNK28  XNK15 XNK27  XNK17 XNK25  XNK18 XNK26  XNT14 XNT23  XNA21 XNA11
+    XNA22 XNA12  XNE2 XNE1  XNO2 XNO1  XNM12 XNM21  XNK13 XNK21  XNK14 XNK22  XNT12 XNT21
+    XPT11 XPT22  XPK12 XPK24  XPK11 XPK23  XPM11 XPM22  XPO0 XPO3  XPE0 XPE3  XPB22 XPB12  XPB21 XPB11
+    XPT13 XPT24  XPK16 XPK28  XPK15 XPK27  XPK17 XPK25  XPK18 XPK26  XPT14 XPT23  XPA21 XPA11
+    XPA22 XPA12  XPE2 XPE1  XPO2 XPO1  XPM12 XPM21  XPK13 XPK21  XPK14 XPK22  XPT12 XPT21
+    XNL1 XNL2  XPS1 XPS3  XPS2 XPS4  XPL1 XPL2
 }
 # twin nets: a pair shares a track where their intervals do not meet, else takes adjacent ones
 set TWIN_NET {
-    PH0 PH2  PH1 PH3  a0 a2  a1 a3  s1 s1b  s2 s2b  m1 m1b  m2 m2b  q1m q1mb  q2m q2mb  d1 d1b
-    d2 d2b  en enb  pa pb  pm1a pm1b  nm1a nm1b  ps1a ps1b  ns1a ns1b  pm2a pm2b  nm2a nm2b
-    ps2a ps2b  ns2a ns2b  na1 nb1  na2 nb2
+    PH0 PH3  PH2 PH1  a0 a3  a2 a1  s1 s2b  s1b s2  m1 m2b  m1b m2  q1m q2mb  q1mb q2m  d1 d2b
+    d1b d2  en enb  pa pb  pm1a pm2b  nm1a nm2b  pm1b pm2a  nm1b nm2a  ps1a ps2b  ns1a ns2b
+    ps1b ps2a  ns1b ns2a  na1 na2  nb1 nb2
 }
 # ports in the schematic's order; the PH outputs leave at an edge
 set PORTS {VDDD VSSD CLK96 RST_N PD PH0 PH1 PH2 PH3}
@@ -206,8 +215,8 @@ set twin [dict create]
 foreach {a b} $TWIN_DEV { dict set twin $a $b; dict set twin $b $a }
 set netwin [dict create]
 foreach {a b} $TWIN_NET { dict set netwin $a $b; dict set netwin $b $a }
-set placed_names [concat $N_LEFT $P_LEFT $N_MID $P_MID]
-foreach name [concat $N_LEFT $P_LEFT] { lappend placed_names [dict get $twin $name] }
+set placed_names [string map {~ ""} [concat $N_LEFT $P_LEFT $N_MID $P_MID]]
+foreach name [string map {~ ""} [concat $N_LEFT $P_LEFT]] { lappend placed_names [dict get $twin $name] }
 if {[llength [lsort -unique $placed_names]] != [dict size $dev] || [llength $placed_names] != [dict size $dev]} {
     fail "rows place [llength $placed_names] devices, the table has [dict size $dev]"
 }
@@ -256,12 +265,14 @@ proc row_x {left mid} {
         set x [expr {$x + 2 * $h}]
     }
     set x [expr {-$wmid / 2.0}]
-    foreach n [lreverse $left] {
+    foreach m [lreverse $left] {
+        set n [string trimleft $m ~]
+        set f [expr {$n ne $m}]
         set h [half_slot $n]
         if {abs($h - [half_slot [dict get $twin $n]]) > 1e-9} { fail "$n and its twin differ in width" }
         set x [expr {$x - $h}]
-        dict set pos $n [list $x 0]
-        dict set pos [dict get $twin $n] [list [expr {-$x}] 1]
+        dict set pos $n [list $x $f]
+        dict set pos [dict get $twin $n] [list [expr {-$x}] [expr {1 - $f}]]
         set x [expr {$x - $h}]
     }
     return [list $pos [expr {-$x}]]
@@ -358,11 +369,19 @@ dict for {net ab} $ivals {
 }
 set items [lsort -real -decreasing -index 0 $items]
 set occupied [dict create]   ;# track -> list of intervals
-# Fixed tracks: PH0/PH2 on track 1 beside the VSSD track, PH1/PH3 on track 2 with a VSSD shield
-# (track 3) over the same length above it: each output has one PH net and one VSSD line beside it.
-set FIXED {PH0 1 PH2 1 PH1 2 PH3 2}
-set shield [list [list 0.0 [expr {[dict get $ph_in left] + 0.3}]] [list [expr {[dict get $ph_in right] - 0.3}] $W]]
-dict set occupied 3 $shield
+# Fixed tracks: PH0 and PH1 on tracks 1 and 2 between the VSSD track and a VSSD shield (track 3),
+# PH2 and PH3 on tracks 4 and 5 under a second shield (track 6), both shields along the whole cell:
+# each output has one PH net and one VSSD line beside it, and each PH twin pair the image of the
+# other. Then the slave nodes, s1 and its image s2b on track 7, s1b and s2 on track 8, under a third
+# shield (track 9), and the four pre-driver outputs on track 10 under a fourth (track 11): each
+# slave node has one VSSD line and its own cross-coupled twin beside it, each a_k two VSSD lines,
+# and every other net of its flip-flop lies above, so that each crosses them alike. Nothing else
+# takes tracks 7, 8 and 10. (A patched table that stretches a slave node over another leaves it to
+# the tracks above.)
+set FIXED {PH0 1 PH1 2 PH2 4 PH3 5 s1 7 s2b 7 s1b 8 s2 8 a0 10 a3 10 a2 10 a1 10}
+set SHIELDS {3 6 9 11}
+set RESERVED {7 8 10}
+foreach k $SHIELDS { dict set occupied $k [list [list 0.0 $W]] }
 proc fits {k ab} {
     global occupied
     lassign $ab a b
@@ -376,12 +395,14 @@ proc fits {k ab} {
 proc take {k ab} { global occupied; dict lappend occupied $k $ab }
 set track [dict create]
 dict for {n k} $FIXED {
+    if {![fits $k [dict get $ivals $n]]} continue
     dict lappend occupied $k [dict get $ivals $n]
     dict set track $n $k
 }
+foreach k $RESERVED { dict lappend occupied $k [list 0.0 $W] }
 foreach it $items {
-    set group [lindex $it 1]
-    if {[dict exists $FIXED [lindex $group 0]]} continue
+    set group [lmap n [lindex $it 1] {expr {[dict exists $track $n] ? [continue] : $n}}]
+    if {[llength $group] == 0} continue
     if {[llength $group] == 1} {
         set n [lindex $group 0]
         for {set k 1} {![fits $k [dict get $ivals $n]]} {incr k} {}
@@ -511,10 +532,9 @@ foreach v $vias {
     }
 }
 # the tracks, and the VSSD shields over the PH1 and PH3 tracks
-foreach iv $shield {
-    lassign $iv a b
-    set y [expr {$YT0 + 3 * $PITCH}]
-    rect metal3 [expr {max($a, 0.2)}] [expr {$y - 0.1}] [expr {min($b, $W - 0.2)}] [expr {$y + 0.1}]
+foreach k $SHIELDS {
+    set y [expr {$YT0 + $k * $PITCH}]
+    rect metal3 0.2 [expr {$y - 0.1}] [expr {$W - 0.2}] [expr {$y + 0.1}]
 }
 dict for {net k} $track {
     lassign [dict get $ivals $net] a b
@@ -531,9 +551,10 @@ rect ntap 0.3 $YVR [expr {$W - 0.3}] [expr {$YVR + 1.0}]
 rect ntapc 0.5 [expr {$YVR + 0.35}] [expr {$W - 0.5}] [expr {$YVR + 0.65}]
 foreach xs [list 0.5 [expr {$W - 0.5}]] {
     set yt [ytrack VSSD]
-    set ysh [expr {$YT0 + 3 * $PITCH}]
+    set ysh [expr {$YT0 + [lindex $SHIELDS end] * $PITCH}]
     rect metal2 [expr {$xs - 0.15}] 0.3 [expr {$xs + 0.15}] [expr {$ysh + 0.15}]
-    lappend cuts [list via1 $xs 0.5] [list via2 $xs $yt] [list via2 $xs $ysh]
+    lappend cuts [list via1 $xs 0.5] [list via2 $xs $yt]
+    foreach k $SHIELDS { lappend cuts [list via2 $xs [expr {$YT0 + $k * $PITCH}]] }
     set yt [ytrack VDDD]
     rect metal2 [expr {$xs - 0.15}] [expr {$yt - 0.15}] [expr {$xs + 0.15}] [expr {$YVR + 0.7}]
     lappend cuts [list via2 $xs $yt] [list via1 $xs [expr {$YVR + 0.5}]]

@@ -21,13 +21,13 @@ XPL1 en enb VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper
 XNL2 enb en VSSD VSSD sg13_lv_nmos w=0.15u l=1u ng=1 $ keeper twin, weak
 XPL2 enb en VDDD VDDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ keeper twin
 
-* clock drivers, 16 latch gates (6.6 um) on each of ck and ckb
-XNC1 ckb CLK96 nck VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ NAND, 2 x the inverter's 0.6 um in series: same fall
+* clock drivers, 16 latch gates (6.6 um) on each of ck and ckb, and the drawn wire: ~65 fF each
+XNC1 ckb CLK96 nck VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ NAND, 1.2 um: the widest one finger under the channel
 XNG1 nck en VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ NAND gate input, static while running
-XPC1 ckb CLK96 VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ ckb ~13 fF, 2x n, equal edges
+XPC1 ckb CLK96 VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ ckb ~67 fF drawn; its rise closes the slaves, not timed
 XPG1 ckb en VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds ckb high while gated, small: ckb load
-XNC2 ck ckb VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ ck ~10 fF, edge < 100 ps
-XPC2 ck ckb VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ 2x n, equal edges
+XNC2 ck ckb VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ ck ~65 fF drawn, edge < 100 ps
+XPC2 ck ckb VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ 2x n: ck's rise opens the slaves
 
 * reset buffer, static
 XNR1 rb RST_N VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static, small
