@@ -14,14 +14,18 @@
 # stubs of a device sit 0.46 um apart. VSSD and VDDD also have a track each (bottom and top of the
 # channel), strapped to the rails at both ends, for any gate tied to a rail.
 #
-# Twin nodes (R9): the cell is mirror-symmetric about its centre line. The left half holds the Q
-# side of both flip-flops (s1, m1, q1m, d1, s2, ...), the PH0 and PH1 buffer chains and the en side
-# of the gate latch; the right half holds each device's twin at the mirrored place with its drain
-# and source swapped, so twin nets get mirrored stubs and intervals. Tracks are taken in pairs:
-# twins whose intervals do not meet share a track, the cross-coupled ones (s1/s1b, m1/m1b, ...)
-# take two adjacent tracks with mirrored intervals. Clock drivers, reset buffer and PD inverter,
-# which have no twins, sit in the middle. PH0 and PH1 leave on their tracks at the left edge, PH2
-# and PH3 on the mirrored tracks at the right edge; the four buffer chains are identical copies.
+# Twin nodes (R9): the cell is mirror-symmetric about its centre line. The left half holds flip-flop
+# 1 whole (its Q side, then its /Q side mirrored about the slave's keepers), the PH0 and PH2 chains
+# and the en side of the gate latch; the right half holds each device's twin at the mirrored place
+# with its drain and source swapped: flip-flop 2, its /Q side the image of flip-flop 1's Q side
+# (s2b of s1, s2 of s1b). Each slave node meets its D gate, pre-driver and cross-coupled keeper in
+# a few slots, so the four slave nodes are short and alike; the long routes are the D gate outputs
+# (flip-flop 1's D gates read flip-flop 2), the clocks and the PH lines. The slave nodes, the
+# pre-driver outputs and the PH lines have fixed tracks between VSSD shields; the rest are taken in
+# twin pairs: twins whose intervals do not meet share a track, others take two adjacent ones. Clock
+# drivers, reset buffer and PD inverter, which have no twins, sit in the middle. PH0 and PH1 leave
+# on their tracks at the left edge, PH2 and PH3 at the right edge, all four tracks one length;
+# the four buffer chains are identical copies.
 #
 # The device table names each terminal's net: changing a net there rewires the layout the same way
 # as the schematic (tests/faults/*.patch).
@@ -65,10 +69,10 @@ set DEVICES {
     XPG1  p 0.3  1 0.13  ckb   en     VDDD
     XNC2  n 1.2  1 0.13  ck    ckb    VSSD
     XPC2  p 2.4  1 0.13  ck    ckb    VDDD
-    XNR1  n 0.3  1 0.13  rb    RST_N  VSSD
-    XPR1  p 0.45 1 0.13  rb    RST_N  VDDD
-    XNR2  n 0.3  1 0.13  r     rb     VSSD
-    XPR2  p 0.45 1 0.13  r     rb     VDDD
+    XNR1  n 0.6  1 0.13  rb    RST_N  VSSD
+    XPR1  p 0.9  1 0.13  rb    RST_N  VDDD
+    XNR2  n 0.9  1 0.13  r     rb     VSSD
+    XPR2  p 1.35 1 0.13  r     rb     VDDD
     XPA11 p 0.45 1 0.13  na1   s2     VDDD
     XPA12 p 0.45 1 0.13  d1    rb     na1
     XNA11 n 0.3  1 0.13  d1    s2     VSSD

@@ -29,11 +29,12 @@ XPG1 ckb en VDDD VDDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds ckb high while ga
 XNC2 ck ckb VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ ck ~65 fF drawn, edge < 100 ps
 XPC2 ck ckb VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ 2x n: ck's rise opens the slaves
 
-* reset buffer, static
-XNR1 rb RST_N VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static, small
-XPR1 rb RST_N VDDD VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ static, small
-XNR2 r rb VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ static, small
-XPR2 r rb VDDD VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ static, small
+* reset buffer, static; rb and r run 27 and 31 fF across the drawn cell, and the released reset
+* must reach both masters before the next CLK96 edge (2.6 ns in the clock bench) at ss_cold
+XNR1 rb RST_N VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ rb 27 fF drawn
+XPR1 rb RST_N VDDD VDDD sg13_lv_pmos w=0.9u l=0.13u ng=1 $ rb 27 fF drawn
+XNR2 r rb VSSD VSSD sg13_lv_nmos w=0.9u l=0.13u ng=1 $ r 31 fF drawn, fan-out ~4 from rb
+XPR2 r rb VDDD VDDD sg13_lv_pmos w=1.35u l=0.13u ng=1 $ r 31 fF drawn: its rise frees d1b
 
 * D gates. Reset is synchronous: while RST_N is low, d1 = d2 = 0, so Q1 = Q2 = 0 from
 * the next CLK96 rising edge on; the clock must run. NOR and NAND use the same widths,

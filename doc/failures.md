@@ -585,3 +585,28 @@ Drawn by `layout/clk_gen.tcl` (`make layout`); DRC, LVS and extraction by
   PH0's crosses none. Not fixed further; 0.6 fF is under 1 % of the 80 fF that a PH output drives.
 - **M2.b, 1 error, in the clock-gate fault's layout only:** XNG1's metal2 stub up to the VDDD track
   ended 0.19 um under XPG1's gate pad. Fix: the PMOS gate line 0.9 um above the VDDD track (0.8).
+- **Phase error, first cut: +75 / -61 / +44 / -58 ps (PH0..PH3) at tt, +130 / -107 / +63 / -86 at
+  ss_cold; CLK96 to PH 1148 ps at tt, 1968 at ss_cold (schematic 0.3 ps, 276 ps).** The halves held
+  the Q sides of both flip-flops against the /Q sides, so every slave node crossed the centre to its
+  twin's keeper (34 to 42 fF of wire) and s1 ran on to flip-flop 2's NAND: FF1's slave nodes 7 fF
+  heavier, ~17 ps a fF at tt. And ck/ckb, drawn at 56 fF, hung on drivers sized for 10 fF. Fix:
+  each flip-flop whole in one half, Q and /Q sides mirrored about the slave keepers, D gate and
+  pre-driver beside the slave node they read; slave nodes, pre-driver outputs and PH lines on fixed
+  tracks between VSSD shields; the ck driver 1.2 / 2.4 um. Slave nodes 20.0 to 20.4 fF, errors
+  under 5 ps at tt and ff_hot.
+- **Keeper stack nodes across the cell (a try, not kept).** With the keeper a slave node gates moved
+  into its own cluster, the slave nodes were local but the keepers' stack nodes ps1a.. crossed the
+  cell at 15 to 31 fF, more than the slave node they are switched onto as the clock falls: a charge
+  share of half the supply. Fix: the cross-coupled pair side by side (each flip-flop in one half).
+- **RST_N release a CLK96 period late at ss_cold** (first_edge 2, clock_phases missed 16 edges) with
+  the masters at the outer end of each half: d1, d1b ran 40 to 56 um from flip-flop 2's D gates and
+  the released reset no longer reached the master in the 2.6 ns the bench leaves. Fix: the masters
+  toward the middle (d nets 21 to 27 fF). Still 2.84 ns to the first PH0 edge at ss_cold (one
+  clock_phases edge late) with the drawn rb/r (27/31 fF) on the 0.3/0.45 um reset buffer. Fix: the
+  reset buffer 0.6/0.9 then 0.9/1.35 um: 1.2 ns earlier.
+- **CNT.f, Cnt.g1, Cnt.g2, 10 errors: a 2.0 um one-finger NMOS** (the NAND clock driver widened)
+  reached the substrate tap strip under the NMOS row. Fix: the NAND kept at 1.2 um, the widest one
+  finger that fits; the ck inverter 1.2 / 2.4 um.
+- **Slave nodes 1.2 fF and pre-driver outputs 1.5 fF apart** with free tracks: the allocator put a0
+  beside s1 and long single nets (d2b, rb) beside one twin and not its image; PH0/PH3 16 to 20 ps
+  late at tt. Fix: fixed, reserved tracks for s and a_k between VSSD shields (27 tracks, 21.3 um).
