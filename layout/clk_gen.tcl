@@ -171,13 +171,16 @@ set DEVICES {
 # is the next slot over, so s1 and s1b are short mirror images, a0 and a2 likewise. Then the
 # master, toward the middle so that the D gate outputs from flip-flop 2 have less to cross; its
 # output drivers five slots apart, as the slave gates are, so that q1m and q1mb have one length.
+# Between the inner PH chain and the master an empty stretch (+PHGAP, 1.0 um): PH0's chain has the
+# cell edge beside it, so the inner chain's output stubs get nothing beside them either; 0.53 um
+# from q1m's stubs they took 1.4 fF of it, PH2 (and PH1 of q2mb) 5 % over PH0 and PH3.
 # The right half is flip-flop 2, the global mirror image, its /Q side where flip-flop 1's Q side
 # is (s2b the image of s1, s2 of s1b), so PH0 and PH1 still leave at the left edge, PH2 and PH3
 # at the right.
 set N_LEFT {XNO0 XNE0 XNB22 XNB21 XNT13 XNK16 XNK15 ~XNK17 ~XNK18 ~XNT14 ~XNA21 ~XNA22 ~XNE2 ~XNO2
-            XNM11 XNT11 XNK12 XNK11 ~XNK13 ~XNM12 ~XNK14 ~XNT12 XNL1}
+            +PHGAP XNM11 XNT11 XNK12 XNK11 ~XNK13 ~XNM12 ~XNK14 ~XNT12 XNL1}
 set P_LEFT {XPO0 XPE0 XPB22 XPB21 XPT13 XPK16 XPK15 ~XPK17 ~XPK18 ~XPT14 ~XPA21 ~XPA22 ~XPE2 ~XPO2
-            XPM11 XPT11 XPK12 XPK11 ~XPK13 ~XPM12 ~XPK14 ~XPT12 XPS1 XPS2 XPL1}
+            +PHGAP XPM11 XPT11 XPK12 XPK11 ~XPK13 ~XPM12 ~XPK14 ~XPT12 XPS1 XPS2 XPL1}
 set N_MID {XNG1 XNC1 XNC2 XNR1 XNR2 XNP}
 set P_MID {XPG1 XPC1 XPC2 XPR1 XPR2 XPP}
 # global twins: flip-flop 1's Q side and flip-flop 2's /Q side, flip-flop 1's /Q side and 2's Q side
@@ -206,6 +209,7 @@ set YNG 3.0         ;# NMOS gate contacts' centre; the tallest NMOS reaches 1.65
 set PITCH 0.46      ;# track pitch, metal3 0.2 um wide
 set SIDE 1.2        ;# cell edge to the first device slot: rail straps there
 set VP 0.46         ;# via pad offset of a one-finger device's drain and source from its gate
+set PHGAP 1.0       ;# empty stretch between the inner PH chain and the master: PH0's chain has the edge
 
 if {[catch {
 
@@ -219,8 +223,9 @@ set twin [dict create]
 foreach {a b} $TWIN_DEV { dict set twin $a $b; dict set twin $b $a }
 set netwin [dict create]
 foreach {a b} $TWIN_NET { dict set netwin $a $b; dict set netwin $b $a }
-set placed_names [string map {~ ""} [concat $N_LEFT $P_LEFT $N_MID $P_MID]]
-foreach name [string map {~ ""} [concat $N_LEFT $P_LEFT]] { lappend placed_names [dict get $twin $name] }
+set left_names [string map {~ ""} [lsearch -all -inline -not [concat $N_LEFT $P_LEFT] +*]]
+set placed_names [concat $left_names $N_MID $P_MID]
+foreach name $left_names { lappend placed_names [dict get $twin $name] }
 if {[llength [lsort -unique $placed_names]] != [dict size $dev] || [llength $placed_names] != [dict size $dev]} {
     fail "rows place [llength $placed_names] devices, the table has [dict size $dev]"
 }
@@ -270,6 +275,11 @@ proc row_x {left mid} {
     }
     set x [expr {-$wmid / 2.0}]
     foreach m [lreverse $left] {
+        if {[string index $m 0] eq "+"} {
+            # an empty stretch, by the name of its width
+            set x [expr {$x - [set ::[string range $m 1 end]]}]
+            continue
+        }
         set n [string trimleft $m ~]
         set f [expr {$n ne $m}]
         set h [half_slot $n]
