@@ -610,3 +610,9 @@ Drawn by `layout/clk_gen.tcl` (`make layout`); DRC, LVS and extraction by
 - **Slave nodes 1.2 fF and pre-driver outputs 1.5 fF apart** with free tracks: the allocator put a0
   beside s1 and long single nets (d2b, rb) beside one twin and not its image; PH0/PH3 16 to 20 ps
   late at tt. Fix: fixed, reserved tracks for s and a_k between VSSD shields (27 tracks, 21.3 um).
+- **PH nets 5.3 % apart (26.56 / 27.77 / 27.96 / 26.81 fF, PH0..PH3)**, over the 5 % budget, with
+  each PH track between one VSSD line and its twin. PH0's and PH3's chains have the cell edge on
+  their outer side; the inner chains' (PH2 in the left half, PH1 in the right) output stubs stood
+  0.53 um from the master output's stubs (q1m, q2mb: 1.3 to 1.4 fF). Fix: an empty 1.0 um stretch
+  between the inner chain and the master (82.8 um wide): 27.27 / 27.54 / 27.65 / 27.51 fF, 1.4 %;
+  slave nodes unchanged (20.00 to 20.42 fF), a1/a2 0.1 fF lighter. Phase error at tt 5.3 ps (4.7).
