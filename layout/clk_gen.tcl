@@ -101,14 +101,14 @@ set DEVICES {
     XPK14 p 0.45 1 0.13  m1b   ckb    pm1b
     XNK14 n 0.3  1 0.13  m1b   ck     nm1b
     XNK13 n 0.3  1 0.13  nm1b  m1     VSSD
-    XNM11 n 0.6  1 0.13  q1m   m1b    VSSD
-    XPM11 p 1.2  1 0.13  q1m   m1b    VDDD
-    XNM12 n 0.6  1 0.13  q1mb  m1     VSSD
-    XPM12 p 1.2  1 0.13  q1mb  m1     VDDD
-    XNT13 n 0.6  1 0.13  q1m   ck     s1
-    XPT13 p 0.6  1 0.13  q1m   ckb    s1
-    XNT14 n 0.6  1 0.13  q1mb  ck     s1b
-    XPT14 p 0.6  1 0.13  q1mb  ckb    s1b
+    XNM11 n 1.2  1 0.13  q1m   m1b    VSSD
+    XPM11 p 2.4  1 0.13  q1m   m1b    VDDD
+    XNM12 n 1.2  1 0.13  q1mb  m1     VSSD
+    XPM12 p 2.4  1 0.13  q1mb  m1     VDDD
+    XNT13 n 1.2  1 0.13  q1m   ck     s1
+    XPT13 p 1.2  1 0.13  q1m   ckb    s1
+    XNT14 n 1.2  1 0.13  q1mb  ck     s1b
+    XPT14 p 1.2  1 0.13  q1mb  ckb    s1b
     XPK15 p 0.45 1 0.13  ps1a  s1b    VDDD
     XPK16 p 0.45 1 0.13  s1    ck     ps1a
     XNK16 n 0.3  1 0.13  s1    ckb    ns1a
@@ -129,14 +129,14 @@ set DEVICES {
     XPK24 p 0.45 1 0.13  m2b   ckb    pm2b
     XNK24 n 0.3  1 0.13  m2b   ck     nm2b
     XNK23 n 0.3  1 0.13  nm2b  m2     VSSD
-    XNM21 n 0.6  1 0.13  q2m   m2b    VSSD
-    XPM21 p 1.2  1 0.13  q2m   m2b    VDDD
-    XNM22 n 0.6  1 0.13  q2mb  m2     VSSD
-    XPM22 p 1.2  1 0.13  q2mb  m2     VDDD
-    XNT23 n 0.6  1 0.13  q2m   ck     s2
-    XPT23 p 0.6  1 0.13  q2m   ckb    s2
-    XNT24 n 0.6  1 0.13  q2mb  ck     s2b
-    XPT24 p 0.6  1 0.13  q2mb  ckb    s2b
+    XNM21 n 1.2  1 0.13  q2m   m2b    VSSD
+    XPM21 p 2.4  1 0.13  q2m   m2b    VDDD
+    XNM22 n 1.2  1 0.13  q2mb  m2     VSSD
+    XPM22 p 2.4  1 0.13  q2mb  m2     VDDD
+    XNT23 n 1.2  1 0.13  q2m   ck     s2
+    XPT23 p 1.2  1 0.13  q2m   ckb    s2
+    XNT24 n 1.2  1 0.13  q2mb  ck     s2b
+    XPT24 p 1.2  1 0.13  q2mb  ckb    s2b
     XPK25 p 0.45 1 0.13  ps2a  s2b    VDDD
     XPK26 p 0.45 1 0.13  s2    ck     ps2a
     XNK26 n 0.3  1 0.13  s2    ckb    ns2a
@@ -145,20 +145,20 @@ set DEVICES {
     XPK28 p 0.45 1 0.13  s2b   ck     ps2b
     XNK28 n 0.3  1 0.13  s2b   ckb    ns2b
     XNK27 n 0.3  1 0.13  ns2b  s2     VSSD
-    XNE0  n 0.8  1 0.13  a0    s1     VSSD
-    XPE0  p 1.6  1 0.13  a0    s1     VDDD
+    XNE0  n 1.2  1 0.13  a0    s1     VSSD
+    XPE0  p 2.4  1 0.13  a0    s1     VDDD
     XNO0  n 2.5  2 0.13  PH0   a0     VSSD
     XPO0  p 5.0  2 0.13  PH0   a0     VDDD
-    XNE1  n 0.8  1 0.13  a1    s2     VSSD
-    XPE1  p 1.6  1 0.13  a1    s2     VDDD
+    XNE1  n 1.2  1 0.13  a1    s2     VSSD
+    XPE1  p 2.4  1 0.13  a1    s2     VDDD
     XNO1  n 2.5  2 0.13  PH1   a1     VSSD
     XPO1  p 5.0  2 0.13  PH1   a1     VDDD
-    XNE2  n 0.8  1 0.13  a2    s1b    VSSD
-    XPE2  p 1.6  1 0.13  a2    s1b    VDDD
+    XNE2  n 1.2  1 0.13  a2    s1b    VSSD
+    XPE2  p 2.4  1 0.13  a2    s1b    VDDD
     XNO2  n 2.5  2 0.13  PH2   a2     VSSD
     XPO2  p 5.0  2 0.13  PH2   a2     VDDD
-    XNE3  n 0.8  1 0.13  a3    s2b    VSSD
-    XPE3  p 1.6  1 0.13  a3    s2b    VDDD
+    XNE3  n 1.2  1 0.13  a3    s2b    VSSD
+    XPE3  p 2.4  1 0.13  a3    s2b    VDDD
     XNO3  n 2.5  2 0.13  PH3   a3     VSSD
     XPO3  p 5.0  2 0.13  PH3   a3     VDDD
 }

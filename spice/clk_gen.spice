@@ -77,15 +77,15 @@ XPK14 m1b ckb pm1b VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ clock switch twin
 XNK14 m1b ck nm1b VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clock switch twin
 XNK13 nm1b m1 VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper twin
 * master outputs, static drivers for the slave write
-XNM11 q1m m1b VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ writes ~8 fF via TG
-XPM11 q1m m1b VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ writes ~8 fF via TG
-XNM12 q1mb m1 VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ twin
-XPM12 q1mb m1 VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twin
+XNM11 q1m m1b VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ writes the drawn slave node (~20 fF) via the TG; 2x for phase mismatch
+XPM11 q1m m1b VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ 2x n; sized with the TG against the phase mismatch (16 samples)
+XNM12 q1mb m1 VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ twin
+XPM12 q1mb m1 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ twin
 * flip-flop 1, slave, open while CK high: s1 = Q1, s1b = /Q1
-XNT13 q1m ck s1 VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ TG, ~8 fF node
-XPT13 q1m ckb s1 VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ TG, ~8 fF node
-XNT14 q1mb ck s1b VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ TG twin
-XPT14 q1mb ckb s1b VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ TG twin
+XNT13 q1m ck s1 VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ TG, drawn slave node ~20 fF; 1.2 um halves its delay and mismatch
+XPT13 q1m ckb s1 VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ TG, as the n side
+XNT14 q1mb ck s1b VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ TG twin
+XPT14 q1mb ckb s1b VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ TG twin
 * slave hold, on while CK low
 XPK15 ps1a s1b VDDD VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ keeper
 XPK16 s1 ck ps1a VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ clock switch
@@ -111,15 +111,15 @@ XPK24 m2b ckb pm2b VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ clock switch twin
 XNK24 m2b ck nm2b VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clock switch twin
 XNK23 nm2b m2 VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper twin
 * master outputs, static drivers for the slave write
-XNM21 q2m m2b VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ writes ~8 fF via TG
-XPM21 q2m m2b VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ writes ~8 fF via TG
-XNM22 q2mb m2 VSSD VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ twin
-XPM22 q2mb m2 VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ twin
+XNM21 q2m m2b VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ writes the drawn slave node (~20 fF) via the TG; 2x for phase mismatch
+XPM21 q2m m2b VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ 2x n; sized with the TG against the phase mismatch (16 samples)
+XNM22 q2mb m2 VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ twin
+XPM22 q2mb m2 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ twin
 * flip-flop 2, slave, open while CK high: s2 = Q2, s2b = /Q2
-XNT23 q2m ck s2 VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ TG, ~8 fF node
-XPT23 q2m ckb s2 VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ TG, ~8 fF node
-XNT24 q2mb ck s2b VSSD sg13_lv_nmos w=0.6u l=0.13u ng=1 $ TG twin
-XPT24 q2mb ckb s2b VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ TG twin
+XNT23 q2m ck s2 VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ TG, drawn slave node ~20 fF; 1.2 um halves its delay and mismatch
+XPT23 q2m ckb s2 VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ TG, as the n side
+XNT24 q2mb ck s2b VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ TG twin
+XPT24 q2mb ckb s2b VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ TG twin
 * slave hold, on while CK low
 XPK25 ps2a s2b VDDD VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ keeper
 XPK26 s2 ck ps2a VDDD sg13_lv_pmos w=0.45u l=0.13u ng=1 $ clock switch
@@ -133,20 +133,20 @@ XNK27 ns2b s2 VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 $ keeper twin
 * phase buffers, four identical two-inverter chains
 * load 8 x 4 fF + 40 fF wire = 72 fF, ~80 fF with drains; 10-90 % = 2.2 R C <= 200 ps
 * at ss_cold needs R < ~1.1 kOhm, about 5 um of pmos there.
-XNE0 a0 s1 VSSD VSSD sg13_lv_nmos w=0.8u l=0.13u ng=1 $ pre-driver, fan-out ~4
-XPE0 a0 s1 VDDD VDDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ pre-driver, fan-out ~4
+XNE0 a0 s1 VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ pre-driver, 1.5x: the drawn a node and output gates, phase mismatch
+XPE0 a0 s1 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ pre-driver, 2x n
 XNO0 PH0 a0 VSSD VSSD sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 72 fF, fall < 200 ps
 XPO0 PH0 a0 VDDD VDDD sg13_lv_pmos w=5.0u l=0.13u ng=2 $ 72 fF, rise < 200 ps
-XNE1 a1 s2 VSSD VSSD sg13_lv_nmos w=0.8u l=0.13u ng=1 $ pre-driver, fan-out ~4
-XPE1 a1 s2 VDDD VDDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ pre-driver, fan-out ~4
+XNE1 a1 s2 VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ pre-driver, 1.5x: the drawn a node and output gates, phase mismatch
+XPE1 a1 s2 VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ pre-driver, 2x n
 XNO1 PH1 a1 VSSD VSSD sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 72 fF, fall < 200 ps
 XPO1 PH1 a1 VDDD VDDD sg13_lv_pmos w=5.0u l=0.13u ng=2 $ 72 fF, rise < 200 ps
-XNE2 a2 s1b VSSD VSSD sg13_lv_nmos w=0.8u l=0.13u ng=1 $ pre-driver, fan-out ~4
-XPE2 a2 s1b VDDD VDDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ pre-driver, fan-out ~4
+XNE2 a2 s1b VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ pre-driver, 1.5x: the drawn a node and output gates, phase mismatch
+XPE2 a2 s1b VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ pre-driver, 2x n
 XNO2 PH2 a2 VSSD VSSD sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 72 fF, fall < 200 ps
 XPO2 PH2 a2 VDDD VDDD sg13_lv_pmos w=5.0u l=0.13u ng=2 $ 72 fF, rise < 200 ps
-XNE3 a3 s2b VSSD VSSD sg13_lv_nmos w=0.8u l=0.13u ng=1 $ pre-driver, fan-out ~4
-XPE3 a3 s2b VDDD VDDD sg13_lv_pmos w=1.6u l=0.13u ng=1 $ pre-driver, fan-out ~4
+XNE3 a3 s2b VSSD VSSD sg13_lv_nmos w=1.2u l=0.13u ng=1 $ pre-driver, 1.5x: the drawn a node and output gates, phase mismatch
+XPE3 a3 s2b VDDD VDDD sg13_lv_pmos w=2.4u l=0.13u ng=1 $ pre-driver, 2x n
 XNO3 PH3 a3 VSSD VSSD sg13_lv_nmos w=2.5u l=0.13u ng=2 $ 72 fF, fall < 200 ps
 XPO3 PH3 a3 VDDD VDDD sg13_lv_pmos w=5.0u l=0.13u ng=2 $ 72 fF, rise < 200 ps
 
