@@ -5,10 +5,12 @@ The plan was read against the specification and the locked limits before any cir
 concrete cases worked through it by hand (R1 to R12). The first cut was then read again with its CI
 run and the tt sine record in hand (R13 to R18), the plan of the next steps once more (R19 to R23),
 and the landed drawn array, model and logic with their CI (R24 to R26), and the plan for
-power-down (R30; R27, R28 and R31 concern the drawn switch cells and clock generator, not built
-yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as ``simulation_time``), a
+power-down (R30, and R31 on the drawn clock generator's row; R27 and R28 concern the drawn switch
+cells, not built yet, and stand in ``signoff/pending``; R29, the CI budget, stands there as
+``simulation_time``), a
 DC point that did not converge in a run with another seed (R36), and the plan of the cascoded array
-groups (R32 to R35; R33 concerns the drawn clock generator). Two cases of our own were
+groups (R32 to R35; R33, the planted faults of the drawn clock generator, closed with its
+layout). Two cases of our own were
 added after the first cut (X1, X2). Each row gives the failing case, its severity, the fix (or why
 there is none), the test or run that covers it, and where it stands. Open parts are also rows of
 ``signoff/pending``, which CI prints.
@@ -300,6 +302,19 @@ from it. Their figures are kept as the record of the run that made them.
        planted fault ``clock_gate_left_off.patch`` (3.04 uA and 58 clock edges at tt, signoff sim
        on a patched copy of 441da87); the logic bench's edge-by-edge sequence checks
      - closed: see the README's results for pd_current at each corner
+   * - R31
+     - If "their CLK96 edge" means the nearest one before, a PH3 taken from /Q1 (rising with PH2)
+       passes ``clock_phases``: every phase still rises four times in 16 periods, each within 0.6 ns
+       of some edge.
+     - high
+     - PHk's n-th rising edge after the release belongs to CLK96 edge 4n + k + 1 and must come
+       within 2.6 ns after it (the locked row's text).
+     - ``phase_errors`` of ``benches/clock.sp`` (edge 1 the first CLK96 rising edge after RST_N
+       rises at the macro's pins, 16 periods; an edge that a measure does not find counts as
+       missing); the PH3 fault aimed at ``clock_phases`` in ``signoff/clk_gen.toml``
+     - closed: 0 edges at tt, ss_cold and ff_hot on the extracted clk_gen and 4 with the PH3 fault
+       (PH3's four edges each one CLK96 period early), signoff run of ``signoff/clk_gen.toml`` on
+       f2375a1
    * - R32
      - With VCAS referred to VDDA, the group nodes follow the 5.25 MHz ripple, and their tracks, which
        run the array's rows to its edge (3 to 5.6 pF over the VSSA shield), steer C dV/dt into the
@@ -325,8 +340,15 @@ from it. Their figures are kept as the record of the run that made them.
      - A circuit fault in a drawn leaf is drawn too: one patch to the schematic and the layout
        script, its ``build`` remaking the GDS, so LVS matches and the extraction carries the slip.
      - the PH3 fault caught in CI after clk_gen is drawn
-     - not built yet: clk_gen is not drawn, and the fault still patches its schematic, which every
-       bench simulates today (``review_R33`` in ``signoff/pending``)
+     - closed: clk_gen is drawn (``layout/clk_gen.tcl``) and every bench that holds it simulates
+       its extraction. Both of its planted faults, ``ph3_from_q1.patch`` and
+       ``clock_gate_left_off.patch``, patch the schematic and the layout script's device table
+       alike and rebuild the GDS (``build = "make -B layout"``); each patched copy passes DRC and
+       LVS (``signoff run signoff/clk_gen.toml --only drc,lvs`` on copies of f2375a1). The PH3 fault
+       reads model_image_long -29.22 dBc at tt (``signoff sim ... model`` on a patched copy of
+       c435cd3, clk_gen extracted) and 4 clock_phases edges at each of tt, ss_cold and ff_hot (the
+       fault of ``signoff/clk_gen.toml``, signoff run on f2375a1); the CI run of the commit that
+       lands the layout reruns all three entries (README, simulation time)
    * - R34
      - Magic extracts every finger as a device and the simulated netlist keeps them all, so
        cascodes of 2^b fingers of one size would add 1020 devices to every whole-macro run (about

@@ -38,7 +38,7 @@ blocks are simulated from their schematics.
 | cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; ports VDDA VSSA VM VGB VCAS S0_0 ... S3_7; one PMOS cascode a group from the unit drains G{p}_{b} to S{p}_{b}, gate VCAS, 0.30 x 2^b / 0.5 um (bit 7 eight fingers of 4.8 um), 76 fingers in all, in a column beside each edge, 16 a side at the 6.48 um tile pitch under their S exits; drawn, 244.6 x 103.7 um, 0.0254 mm² with dummies and rings (budget 0.03; LVS of the signoff run of d07d5f6) |
 | sw_ff | `spice/sw_ff.spice` | static master-slave flip-flop, falling output leads so SP_N/SN_N cross low |
 | sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1.5 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
-| clk_gen | `spice/clk_gen.spice` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers |
+| clk_gen | `spice/clk_gen.spice` and `layout/clk_gen.tcl` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers; drawn, 82.8 x 21.3 um, 1762 um², 108 devices in an NMOS and a PMOS row with a track channel between them, each flip-flop whole in one half (the right half the mirror image of the left), slave nodes and phase lines on fixed tracks between VSSD shields, PH0/PH1 leaving at the left edge and PH2/PH3 at the right; its own sign-off `signoff/clk_gen.toml` (DRC, LVS, extraction, `clock_phases`) |
 | sw_cell | `spice/sw_cell.spice` | sw_ff driving one sw_pair, the same cell for all 32 (the group cascodes hold the unit drains whatever V(S) does) |
 | bias_gen, clofold | `spice/*.spice` | parents; bias_gen's ports VDDA VSSA VREF TRIM4 ... TRIM0 PD VM VCAS (VCAS an output) |
 
@@ -211,13 +211,20 @@ run ends SIGNOFF OPEN with them.
 | opamp | the V-to-I loop broken with an L-C at the op-amp's input, bias_trim's gates as load | pm_deg |
 | startup | 10 us and 1 ms supply ramps, a forced dead state, a start from the zero-current state (outputs at -2.3 mV) and a start from power-down (PD released), each against the live DC solution | settle_us, end_error_pct, fs_error_pct |
 | powerdown | two decks whose currents add up: the analog side (bias, filter, array and the 32 cells' switch pairs at code 255, trim word 18) with PD high from 2 to 42 us, and the digital side (clk_gen and the 32 switch cells' flip-flops with their wire loads) with CLK96 at 96 MHz throughout, D changing until PD rises and held after, RST_N low two edges before PD rises and released two edges after it falls, as the control logic sequences them | pd_current_ua (VDDA plus VDDD in power-down, averaged in the transients after entry), pd_entry_us, pd_wake_us, wake_fs_error_pct, pd_toggles, pd_wake_phase_errors, ck_min_high_ns |
-| clock | clk_gen with its eight-cell loads, 16 mismatch samples a corner | phase_err_ps |
+| clock | clk_gen extracted, each phase line loaded by its eight cells' CK inputs (`benches/ck_load.spice`: sw_ff's clock inverter and the gates it drives, m = 8) and its 30 fF wire estimate, 16 CLK96 periods after RST_N rises; 16 mismatch samples a corner in clofold's configuration, nominal devices in clk_gen's | phase_err_ps (each PH rising edge against its place about the mean of the four), phase_errors (PHk's n-th rising edge after the release must come within 2.6 ns after CLK96 edge 4n + k + 1; a missing, extra or late edge counts), ck2ph_ps, idd_ua |
 | stimulus | the breakpoint-free sources and the records' 100 ps PWL, each through the kit buffers into clk_gen and the 32 flip-flops' D and CK loads, codes 0, 255, 0 | clk_rise_change_pct, clk_fall_change_pct, clk_shift_ps, arrival_change_ps |
 | model | block runs for the model's parameters (DC, clk_gen, switch slice), 16 mismatch draws of long records on the model; no transistor record | image_dbc, sfdr_dbc, image_2mhz_dbc |
 | model_short | the same block runs, a 16-sample record on transistors and on the model | image_error_db, spur_error_db, short_sample_errors |
 | array (`cs_array.toml`) | the extracted array at DC, S nets into their cells' switch pairs and the terminations, VM fed by the bias chain, VCAS from it, VGB through bias_filter; 16 mismatch samples a corner; in each corner's nominal run an AC deck with every node of the array held at its operating point, the group nodes through a copy of the extracted array with them as ports | dnl_lsb, the units' and cascodes' headroom, the cascode device count; each S net's capacitance and their worst spread (s_cap_spread_pct), the ripple sum at 5.25 MHz (ripple_cap_pf) with its S and G parts, VGB's capacitance |
 | logic | `benches/logic.tcl`: clofold_ctrl around the model in Verilator (`benches/logic_bench.sv`), then clofold_ctrl alone in Icarus (`benches/logic_reset.sv`); no corners | failures, unknown_outputs |
 | flow | `flow/flow.tcl`: clofold_ctrl through the stock ORFS flow, then `flow/timing.tcl` on the routed block at the slow and fast corners; no corners | violations, setup_slack_ns, hold_slack_ns |
+| clock (`clk_gen.toml`) | the clock deck on the extracted clk_gen alone, nominal devices | phase_errors (`clock_phases`) |
+
+`benches/` holds the benches and their decks. The arithmetic they share is product code in `tcl/`,
+each file with its tcltest cases in `tests/`: the spectrum, power, drift, sample and glitch
+arithmetic of the records (`tcl/spectrum.tcl`), the DNL and INL (`tcl/linearity.tcl`), the
+tester's trim (`tcl/trim.tcl`), the settling fit (`tcl/settle.tcl`), the array map
+(`tcl/array_map.tcl`) and the datasheet's tables (`tcl/datasheet.tcl`).
 
 The tester's procedure (`trim::search`) waits 150 us (`trim::settle_us`) after each TRIM write
 before it reads, and the `trim_settling` row holds every corner's settling time to that wait; the DC
@@ -303,7 +310,7 @@ the first image. Parameters are read at time 0 from the file given by `+clofold_
 | weight_P_B | share of full scale of sub-DAC P's bit-B group | the 32 group currents at code 255, DC netlist with the array |
 | full_scale_per_volt | full scale over VREF at TRIM 16 | the same operating point |
 | trim_step, trim_reset | full scale per trim word, reset word 16 | operating points at words 16 and 24 |
-| phase_edge_P | PH P's rising edge after the CLK96 edge that starts the sample | clk_gen with eight sw_ff clock loads and the wire estimate on each phase |
+| phase_edge_P | PH P's rising edge after the CLK96 edge that starts the sample | clk_gen (extracted) with its eight cells' CK inputs (`benches/ck_load.spice`, as the clock bench) and the wire estimate on each phase |
 | cell_delay_B, settle_tau_B | start and time constant of bit B's step after its capture | switch-slice transient, 50 % and 90 % crossings of bits 5 to 7 (bits 0 to 4 take bit 5's) |
 | glitch_on, glitch_off | charge a switch pair adds to IOUTP - IOUTN turning on and off | the same slice, fitted as the bits bench fits its record |
 | pairs_B | switch pairs in bit B's cell | spice/clofold.spice |

@@ -616,3 +616,14 @@ Drawn by `layout/clk_gen.tcl` (`make layout`); DRC, LVS and extraction by
   0.53 um from the master output's stubs (q1m, q2mb: 1.3 to 1.4 fF). Fix: an empty 1.0 um stretch
   between the inner chain and the master (82.8 um wide): 27.27 / 27.54 / 27.65 / 27.51 fF, 1.4 %;
   slave nodes unchanged (20.00 to 20.42 fF), a1/a2 0.1 fF lighter. Phase error at tt 5.3 ps (4.7).
+- **Phase spacing over 16 mismatch samples: 62.0 ps at ss_cold (sample 13) against 50**, with
+  9.6 ps on nominal devices (`signoff sim signoff/clofold.toml clock --corner ss_cold` on c435cd3,
+  clk_gen extracted; tt 27.2 ps, ff_hot 19.5 ps on the layout before the PH gap). Once drawn, each
+  slave node carries 20 fF written through a 0.6 um transmission gate from a 0.6/1.2 um driver
+  (sized for 8 fF), so the phase path is slow and every small device's V_T draw moves its edge: the
+  mismatch grows with the path delay. Widening groups of devices in the extracted netlist of eight
+  ss_cold samples (hand runs of their decks; junction areas not rescaled) gave the worst error as
+  62.0 (as drawn), 39.4 (gates 2x), 53.3 (drivers 2x), 54.4 (pre-drivers 2x), 54.7 (clock drivers
+  2x), 62.3 (slave keepers 2x), 25.1 (gates, drivers and pre-drivers 2x) and 26.7 ps (gates and
+  drivers 2x, pre-drivers 1.5x). Fix: the last of these in the schematic and the layout table
+  (gates 1.2 um, drivers 1.2/2.4 um, pre-drivers 1.2/2.4 um), within the rows as drawn.
