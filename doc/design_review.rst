@@ -103,9 +103,18 @@ from it. Their figures are kept as the record of the run that made them.
    * - R9
      - Plus or minus 100 ps on each phase costs 0.93 dB of image.
      - medium
-     - Each PH edge within 50 ps of its place; /Q taps through the same buffer depth as Q.
-     - clock bench (``phase_spacing``) at every corner
-     - closed
+     - Each PH edge within 50 ps of its place; /Q taps through the same buffer depth as Q; drawn,
+       the twin latch nodes with the same wiring and the four phase lines within 5 % of each other.
+     - clock bench (``phase_spacing``) at every corner, on the extracted clk_gen since it is drawn;
+       the PH nets' extracted capacitances
+     - closed: 11.1 / 23.5 / 9.1 ps at tt / ss_cold / ff_hot over 16 mismatch samples with clk_gen
+       extracted (``signoff sim signoff/clofold.toml clock`` on f2375a1; 9.8 / 18.9 / 5.9 ps on the
+       schematic in the CI run of cca534e); the first drawn cell read 62 ps at ss_cold, fixed by
+       the layout and the slave path's sizes (``doc/failures.md``, clk_gen layout). Slave nodes
+       20.36 to 20.78 fF, PH nets 27.44 to 27.83 fF (1.4 %; extraction of the signoff run of
+       ``signoff/clk_gen.toml`` on f2375a1); the master outputs q1m..q2mb 12.9 to 16.4 fF and the
+       gate latch's en/enb 17.4/12.7 fF are not alike (en drives the NAND as well); the nominal
+       phase errors with them are 3.1 / 5.0 / 2.3 ps at tt / ss_cold / ff_hot (same run)
    * - R10
      - No run reaches the headroom case: at ss_cold with the reset word the array runs at 92 uA,
        not the trimmed 100 uA.

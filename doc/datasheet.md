@@ -12,9 +12,11 @@ Each figure below names the run that made it and its view:
 
 | view | what was simulated |
 |---|---|
-| extracted array | the whole macro or its DC netlist, with the current-source array extracted from its drawn layout and the other blocks from their schematics |
-| schematic | a block from its schematic alone (op-amp loop, clock generator) |
-| layout | the drawn current-source array alone: DRC, LVS, extraction and its simulation extracted |
+| extracted array and clk_gen | the whole macro, with the current-source array and the clock generator extracted from their drawn layouts and the other blocks from their schematics |
+| extracted array | the DC netlist or the analog side, with the current-source array extracted and the other blocks from their schematics |
+| extracted clk_gen | the clock generator extracted from its drawn layout, with its phase lines' loads |
+| schematic | a block from its schematic alone (op-amp loop) |
+| layout | a drawn block alone (the current-source array, the clock generator): DRC, LVS, extraction and its simulation extracted |
 | model | the real-number SystemVerilog model (`model/clofold.sv`) |
 
 The figures are from the CI run of commit cca534e (`.ci/run` on a clean clone, 8 cores, exit 0;
@@ -243,9 +245,12 @@ All times are from CLK96 at 96 MHz (period 10.417 ns; sample period 41.667 ns).
 - **Capture window.** D7..D0 must hold each code from the PH0 capture to the PH3 capture. A code
   must reach every D pin within 5.21 ns of its launching edge, plus the CLK96 to PH delay, less the
   switch cell's setup time; it stays until the next launch, 5.21 ns after the PH3 edge at CLK96,
-  which leaves that much hold margin less the CLK96 to PH delay. CLK96 to PH0 is 307 ps at tt,
-  492 ps at ss_cold and 219 ps at ff_hot (clock bench, schematic, mismatch sample 1; the power-down
-  clock gate's NAND adds about 3 ps); the phases sit within 18.9 ps of their places over all samples and corners (phase_spacing). The setup and
+  which leaves that much hold margin less the CLK96 to PH delay. CLK96 to PH0 is 712 ps at tt,
+  1187 ps at ss_cold and 507 ps at ff_hot (clock bench on the extracted clk_gen, nominal devices,
+  signoff run of `signoff/clk_gen.toml` on f2375a1; 307 / 492 / 219 ps on the schematic before it
+  was drawn: its drawn clock lines carry 71 to 74 fF); every PH edge comes within 2.6 ns after its
+  CLK96 edge (`clock_phases`), and the phases sit within the phase_spacing row's figure of their
+  places over all samples and corners (table above). The setup and
   hold times of the switch cells' flip-flops are not characterised; the benches drive every D pin
   through a kit buffer (`sg13g2_buf_1`) with 100 ps edges at the launching edge.
 - **Output.** Each capture moves IOUTP and IOUTN by that sub-DAC's quarter of the code step. The

@@ -571,7 +571,11 @@ benches), on the commits named.
 
 Drawn by `layout/clk_gen.tcl` (`make layout`); DRC, LVS and extraction by
 `signoff run signoff/clk_gen.toml --only drc,lvs,pex`, capacitances from
-`signoff extract signoff/clk_gen.toml clk_gen` (wiring capacitance summed over each net's couplings).
+`signoff extract signoff/clk_gen.toml clk_gen` (wiring capacitance summed over each net's couplings),
+phase errors from the clock bench on the extracted cell (`signoff sim signoff/clk_gen.toml clock`,
+nominal devices). Each entry's figures come from the commit that fixed it, in this order: 4169cc0
+(vias, tap strip), dd345e8 (PH tracks), 59ab395 (M2.b), 6069f15 and 09c2d35 (re-placement, reset
+buffer, Cnt), 670ed55 (PH gap), f2375a1 (phase mismatch).
 
 - **V1.c, 236 errors, and V1.c1, 59: via1 on 0.2 um metal1 pads.** Magic's 0.2 um via1 box is a
   0.19 um cut, so a 0.2 um pad left 0.005 um beside it against 0.01 um. Fix: the drain and source
