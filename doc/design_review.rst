@@ -356,8 +356,10 @@ from it. Their figures are kept as the record of the run that made them.
        LVS (``signoff run signoff/clk_gen.toml --only drc,lvs`` on copies of f2375a1). The PH3 fault
        reads model_image_long -29.22 dBc at tt (``signoff sim ... model`` on a patched copy of
        c435cd3, clk_gen extracted) and 4 clock_phases edges at each of tt, ss_cold and ff_hot (the
-       fault of ``signoff/clk_gen.toml``, signoff run on f2375a1); the CI run of the commit that
-       lands the layout reruns all three entries (README, simulation time)
+       fault of ``signoff/clk_gen.toml``, signoff run on f2375a1). In the clean-clone CI run of
+       aa18100: PH3 fails model_image_long at -29.14 / -29.13 / -29.08 dBc (ss_cold / tt /
+       ff_hot) and clock_phases at the three corners, clock_gate_left_off fails pd_current at
+       22.5 uA (tt); clofold 5 of 5 faults, clk_gen 1 of 1
    * - R34
      - Magic extracts every finger as a device and the simulated netlist keeps them all, so
        cascodes of 2^b fingers of one size would add 1020 devices to every whole-macro run (about

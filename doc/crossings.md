@@ -144,7 +144,7 @@ The table above is of 05ef412, when clk_gen was simulated from its schematic. Si
 drawn (`layout/clk_gen.tcl`) every bench that holds it simulates its extraction; its own benches,
 clock (2 mismatch samples) and powerdown (the analog and digital decks), were rerun at the six
 crossings with `make crossings-clk_gen CROSS_JOBS=6` (the same `signoff sim` command a run, six at a
-time) on d5f03b7 (the circuits of f2375a1; later commits change documents only) on 25 December
+time) on d5f03b7 (the circuits of f2375a1; later commits change documents and a time-out only) on 25 December
 2026, and `crossings/table.tcl --table clk_gen` wrote this table. Every figure is of the extracted
 clk_gen (and the extracted array in the powerdown bench's analog deck). The other benches' rows above are not rerun: they hold clk_gen only through the bits
 record, the shortest whole-macro bench.
