@@ -98,12 +98,12 @@ signoff: $(LAYOUTS)
 # the drawn array, from the map of tcl/array_map.tcl, and the clock generator; the GDS stays in build/
 layout: build/cs_array.gds build/clk_gen.gds
 
-build/cs_array.gds: layout/cs_array.tcl tcl/array_map.tcl
+build/cs_array.gds: layout/cs_array.tcl layout/draw.tcl tcl/array_map.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && CS_ARRAY_GDS=../cs_array.gds $(MAGIC) ../../layout/cs_array.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep "cs_array layout:" build/layout/magic.log
 
-build/clk_gen.gds: layout/clk_gen.tcl
+build/clk_gen.gds: layout/clk_gen.tcl layout/draw.tcl
 	rm -rf build/layout-clk_gen && mkdir -p build/layout-clk_gen
 	cd build/layout-clk_gen && CLK_GEN_GDS=../clk_gen.gds $(MAGIC) ../../layout/clk_gen.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep "clk_gen layout:" build/layout-clk_gen/magic.log

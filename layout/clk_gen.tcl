@@ -31,24 +31,12 @@
 # as the schematic (tests/faults/*.patch).
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
 set out [expr {[info exists ::env(CLK_GEN_GDS)] ? $::env(CLK_GEN_GDS) : [file join $here .. build clk_gen.gds]}]
 
 proc fail {msg} {
     puts stderr "clk_gen layout: $msg"
     exit 1
-}
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc port_label {name layer x y idx} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name center $layer
-    port make $idx
 }
 
 # name  kind  w(total, um)  fingers  l(um)  drain  gate  source   (bulk: VSSD for n, VDDD for p)

@@ -30,26 +30,13 @@
 # anything is wired.
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here draw.tcl]
 source [file join $here .. tcl array_map.tcl]
 set out [expr {[info exists ::env(CS_ARRAY_GDS)] ? $::env(CS_ARRAY_GDS) : [file join $here .. build cs_array.gds]}]
 
 proc fail {msg} {
     puts stderr "cs_array layout: $msg"
     exit 1
-}
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# port label on a metal at a point
-proc port_label {name layer x y idx} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name center $layer
-    port make $idx
 }
 
 if {[catch {
