@@ -38,7 +38,7 @@ blocks are simulated from their schematics.
 | cs_array | `spice/cs_array.spice` and `layout/cs_array.tcl`, both from the map in `tcl/array_map.tcl` | 1020 units 0.5/10 um, 16 masters, 170 dummies, common-centroid map, tap rings; ports VDDA VSSA VM VGB VCAS S0_0 ... S3_7; one PMOS cascode a group from the unit drains G{p}_{b} to S{p}_{b}, gate VCAS, 0.30 x 2^b / 0.5 um (bit 7 eight fingers of 4.8 um), 76 fingers in all, in a column beside each edge, 16 a side at the 6.48 um tile pitch under their S exits; drawn, 244.6 x 103.7 um, 0.0254 mm² with dummies and rings (budget 0.03; LVS of the signoff run of d07d5f6) |
 | sw_ff | `spice/sw_ff.spice` | static master-slave flip-flop, falling output leads so SP_N/SN_N cross low |
 | sw_pair | `spice/sw_pair.spice` | PMOS switch pair (1.5 um) with isolation cascodes (2/0.13 um, gates at VSSA) and cross-gated dummies on the drain nodes that cancel the switching charge, own n-well on S |
-| clk_gen | `spice/clk_gen.spice` and `layout/clk_gen.tcl` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers; drawn, 82.8 x 21.3 um, 1762 um², 108 devices in an NMOS and a PMOS row with a track channel between them, each flip-flop whole in one half (the right half the mirror image of the left), slave nodes and phase lines on fixed tracks between VSSD shields, PH0/PH1 leaving at the left edge and PH2/PH3 at the right; its own sign-off `signoff/clk_gen.toml` (DRC, LVS, extraction, `clock_phases`) |
+| clk_gen | `spice/clk_gen.spice` and `layout/clk_gen.tcl` | latch-based clock gate for power-down (enable latched while CLK96 is low), two dual-rail flip-flops, synchronous reset, four matched phase buffers; drawn, 82.8 x 21.3 um, 1762 um² (layout, clk_gen run of the CI run of aa18100), 108 devices in an NMOS and a PMOS row with a track channel between them, each flip-flop whole in one half (the right half the mirror image of the left), slave nodes and phase lines on fixed tracks between VSSD shields, PH0/PH1 leaving at the left edge and PH2/PH3 at the right; its own sign-off `signoff/clk_gen.toml` (DRC, LVS, extraction, `clock_phases`) |
 | sw_cell | `spice/sw_cell.spice` | sw_ff driving one sw_pair, the same cell for all 32 (the group cascodes hold the unit drains whatever V(S) does) |
 | bias_gen, clofold | `spice/*.spice` | parents; bias_gen's ports VDDA VSSA VREF TRIM4 ... TRIM0 PD VM VCAS (VCAS an output) |
 
