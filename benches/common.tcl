@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl trim.tcl]
 source [file join $root tcl array_map.tcl]
+source [file join $root tcl parallel.tcl]
 
 namespace eval bench {
     variable root $::root
@@ -34,6 +35,19 @@ proc bench::sample {} {
     return $::env(SIGNOFF_SEED)
 }
 
+# The cells under test as the decks of this run include them: on the nominal models, a copy of
+# $SIGNOFF_NETLIST with each set of parallel kit devices as one instance of m = N (tcl/parallel.tcl:
+# the extracted array's 1,282 transistors as 95, the whole-macro record 1.8 times faster); under a
+# mismatch library, where every device draws its own parameters, the netlist itself. Written once a
+# run, in its folder.
+proc bench::netlist {} {
+    variable netlist
+    if {![info exists netlist]} {
+        lassign [parallel::netlist_file [setting NETLIST] [setting HEADER] [setting DIR]] netlist
+    }
+    return $netlist
+}
+
 # Lines that every deck of a run starts with: the corner's header, the cells under test and the
 # parents that the deck needs (the DC decks need bias_gen alone)
 proc bench::preamble {{parents {}}} {
@@ -42,7 +56,7 @@ proc bench::preamble {{parents {}}} {
     if {$parents eq ""} {
         set parents $bench::parents
     }
-    set lines [list ".include [setting HEADER]" ".include [setting NETLIST]" ".include $stdcells"]
+    set lines [list ".include [setting HEADER]" ".include [netlist]" ".include $stdcells"]
     foreach parent $parents {
         lappend lines ".include [file join $root $parent]"
     }
@@ -616,9 +630,9 @@ proc bench::bias_netlist {word} {
 # to a transient op, while every point of that sample converged from a nodeset of the bias loop at
 # this deck's solution (the linearity bench by hand on that sample's decks, then signoff sim).
 # Returns a list of node value pairs, every node of loop_nodes; a failed point fails.
-proc bench::loop_solution {folder header word} {
+proc bench::loop_solution {folder header word {name loop}} {
     variable loop_nodes
-    set deck [file join $folder loop.sp]
+    set deck [file join $folder $name.sp]
     write $deck [join [list "* the bias loop at trim word $word, the nodeset of the DC decks" $header \
         [bias_netlist $word] [dc_options] ".control" "set num_threads=1" "option numdgt=10" "op" \
         {*}[lmap node $loop_nodes {string cat "print v(" $node ")"}] "rusage" ".endc" ".end"] \n]
@@ -640,6 +654,24 @@ proc bench::dc_options {{loop {}}} {
         lappend lines ".nodeset [join [lmap {node value} $loop {string cat v( $node )= $value}] { }]"
     }
     return [join $lines \n]
+}
+
+# The operating point of a whole-macro record (benches/macro_tran.sp, the macro as xdut) at a trim
+# word: ngspice's plain Newton start from zero fails on it and falls back to gmin stepping, whose
+# iterations load every device at several times the cost of a transient iteration. So the record
+# deck skips the plain start (noopiter) and gmin stepping starts from the bias loop's solution at
+# that word (loop_solution, on the bias netlist, written as NAME.sp) with VCAS and the 32 group
+# nodes guessed as the DC decks guess them; the nodes are released after the first iterations, so
+# the operating point is the deck's own. On the sine record at tt (the first 0.4 us by hand, before
+# a commit): 31 CPU seconds to the operating point against 124, the same solution within 1 uV.
+proc bench::record_options {folder header word {name loop_record}} {
+    set loop [loop_solution $folder $header $word $name]
+    set nodes [lmap {node value} $loop {string cat "v(xdut." $node ")=" $value}]
+    lappend nodes "v(xdut.vcas)={vdd - 0.68}" "v(xdut.xbias.xtr.vcd)={vdd - 0.68}"
+    foreach g [groups] {
+        lappend nodes "v(xdut.xarray.g$g)={vdd - 0.22}"
+    }
+    return [join [list ".option noopiter" ".nodeset [join $nodes { }]"] \n]
 }
 
 proc bench::report {name value} {
