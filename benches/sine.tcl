@@ -30,7 +30,8 @@ proc expand {path} {
 }
 
 # trim first, on the DC netlist of this corner
-set trimmed [bench::trim_here $folder]
+set header [bench::preamble spice/bias_gen.spice]
+set trimmed [bench::trim_here $folder $header]
 set word [dict get $trimmed word]
 
 # codes: the committed record, checked against the generator
@@ -58,6 +59,7 @@ bench::write $deck [join [list "* [file tail $deck_path] at [bench::setting CORN
     [bench::preamble] \
     ".param tstop=[format %.6e $stop]" \
     [bench::trim_sources $word] \
+    [bench::record_options $folder $header $word] \
     ".include $include" \
     ".ic [join [dict get $hold ic] { }]" \
     $body ".end"] \n]

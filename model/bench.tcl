@@ -282,7 +282,9 @@ proc modelbench::transistor_deck {vdd codes first length} {
     bench::write $deck [join [list "* model_short bench's record at [bench::setting CORNER]" [bench::preamble] \
         "vdda vdda 0 {vdd}" \
         ".param tstop=[format %.6e [codes::stop_time [expr {$first + $length}]]]" \
-        [bench::trim_sources $trim::reset_word] ".include $include" ".ic [join [dict get $hold ic] { }]" $body ".end"] \n]
+        [bench::trim_sources $trim::reset_word] \
+        [bench::record_options [pwd] [bench::preamble spice/bias_gen.spice] $trim::reset_word] \
+        ".include $include" ".ic [join [dict get $hold ic] { }]" $body ".end"] \n]
     file delete -force record.txt
     return [list $deck $hold]
 }
