@@ -6,18 +6,21 @@ CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs crossings-clk_gen sine-2mhz model model-short logic flow
+.PHONY: sim unit test codes signoff bench clean linearity-full plots layout layout-png netlist crossings crossing-runs crossings-clk_gen sine-2mhz model model-short model-build logic flow
 
 # Every target that simulates first builds the layouts that the configurations list (signoff reads
 # every cell's layout when it loads a configuration, whichever bench runs).
 LAYOUTS := build/cs_array.gds build/clk_gen.gds
+# The model's Verilator build, made once before the sign-off: every run of the model benches (and
+# the planted PH3 fault's reruns) uses it while its stamp is that of the sources (model/model.tcl)
+MODEL_BUILD := build/model/obj_4_8/stamp
 
 # the sine bench at one corner, with its figures
 sim: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) sine --corner $(CORNER)
 
 # any one bench: make bench BENCH=opamp CORNER=ss_cold
-bench: $(LAYOUTS)
+bench: $(LAYOUTS) $(MODEL_BUILD)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the control logic: its bench around the model and reset test, then its ORFS flow
@@ -35,7 +38,7 @@ unit:
 # (they take one core, and the short configurations end before clofold's planted faults), so they
 # add nothing to the wall time; with no short configuration they run first. The target fails if
 # they or any configuration fail.
-test: $(LAYOUTS)
+test: $(LAYOUTS) $(MODEL_BUILD)
 	$(if $(SHORT_CONFIGS),@$(MAKE) --no-print-directory signoff AFTER_SHORT='$(UNIT_TESTS)',$(UNIT_TESTS) && $(MAKE) --no-print-directory signoff)
 
 # Every configuration in signoff/ (the *.limits.toml files are included, not run), side by side.
@@ -82,7 +85,7 @@ after_short = start=$$(date +%s); echo >> $(call log_of,$(1)); echo "$(AFTER_SHO
 	$(AFTER_SHORT) >> $(call log_of,$(1)) 2>&1 || code=1; \
 	echo "$(AFTER_SHORT): ended after $$(( $$(date +%s) - start )) s, lane exit $$code" >> $(call log_of,$(1));
 
-signoff: $(LAYOUTS)
+signoff: $(LAYOUTS) $(MODEL_BUILD)
 	@mkdir -p build
 	@echo "signoff: $(foreach c,$(CONFIG) $(SHORT_CONFIGS),$(c) with -j $(call jobs_of,$(c));) $(NPROC) cores$(if $(LATE),; the short configurations after clofold's rows)"
 	@rm -rf build/signoff/$(MAIN_NAME)/faults; begin=$$(date +%s); pids=""; \
@@ -94,6 +97,10 @@ signoff: $(LAYOUTS)
 		cat $${pair#*:}; echo; \
 	done; \
 	exit $$status
+
+model-build: $(MODEL_BUILD)
+$(MODEL_BUILD): model/record.sv model/clofold.sv model/model.tcl model/build.tcl
+	tclsh model/build.tcl
 
 # the drawn array, from the map of tcl/array_map.tcl, and the clock generator; the GDS stays in build/
 layout: build/cs_array.gds build/clk_gen.gds
@@ -132,11 +139,11 @@ sine-2mhz: $(LAYOUTS)
 	$(SIGNOFF) sim $(CONFIG) sine_2mhz --corner $(CORNER)
 
 # the model's long records at one corner (block runs and the model, no transistor record)
-model: $(LAYOUTS)
+model: $(LAYOUTS) $(MODEL_BUILD)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # the model's short record against the transistors at one corner
-model-short: $(LAYOUTS)
+model-short: $(LAYOUTS) $(MODEL_BUILD)
 	$(SIGNOFF) sim $(CONFIG) model_short --corner $(CORNER)
 
 # README plots from the last `make sim` (needs gnuplot)

@@ -48,19 +48,86 @@ proc model::write_params {path params {comment {}}} {
     close $out
 }
 
-# Verilator build of the record bench around the model, in folder/obj; returns the binary
-proc model::build {folder {phases 4} {bits 8}} {
+# The Verilator command that builds the record bench around the model into obj
+proc model::verilator_command {obj phases bits} {
     variable here
-    set obj [file join $folder obj_${phases}_$bits]
+    return [list verilator --binary -j 1 --timing -O2 -Wno-fatal -Wno-lint --top-module record \
+        -GP=$phases -GB=$bits -Mdir $obj [file join $here record.sv] [file join $here clofold.sv]]
+}
+
+# What a build is made of: the command (its object folder left out) and both sources' text
+proc model::build_stamp {phases bits} {
+    package require sha256
+    variable here
+    set text [lrange [verilator_command OBJ $phases $bits] 0 end-2]
+    foreach source {record.sv clofold.sv} {
+        set in [open [file join $here $source] r]
+        append text \n [read $in]
+        close $in
+    }
+    return [sha2::sha256 -hex $text]
+}
+
+# The build that `make model-build` leaves in build/model before the sign-off, with its stamp
+proc model::shared_obj {phases bits} {
+    variable shared_root
+    if {![info exists shared_root]} {
+        variable here
+        set shared_root [file join $here .. build model]
+    }
+    return [file join $shared_root obj_${phases}_$bits]
+}
+
+# The shared binary if its stamp is that of today's sources and command, else ""
+proc model::shared_binary {phases bits} {
+    set shared [shared_obj $phases $bits]
+    set stamp [file join $shared stamp]
+    if {![file executable [file join $shared Vrecord]] || ![file exists $stamp]} {
+        return ""
+    }
+    set in [open $stamp r]
+    set built [string trim [read $in]]
+    close $in
+    if {$built ne [build_stamp $phases $bits]} {
+        return ""
+    }
+    return [file normalize [file join $shared Vrecord]]
+}
+
+# Verilator build of the record bench around the model, in folder/obj_P_B; returns the binary
+proc model::build_in {obj log phases bits} {
     file delete -force $obj
-    set status [catch {exec verilator --binary -j 1 --timing -O2 -Wno-fatal -Wno-lint --top-module record \
-        -GP=$phases -GB=$bits -Mdir $obj [file join $here record.sv] [file join $here clofold.sv] \
-        >& [file join $folder verilator_${phases}_$bits.log]} message]
+    set status [catch {exec {*}[verilator_command $obj $phases $bits] >& $log} message]
     set binary [file join $obj Vrecord]
     if {$status || ![file executable $binary]} {
-        error "verilator failed ([file join $folder verilator_${phases}_$bits.log]): [string range $message 0 300]"
+        error "verilator failed ($log): [string range $message 0 300]"
     }
     return $binary
+}
+
+# The binary of a run: build/model's while its stamp is that of today's sources and command (the
+# C++ build takes about a minute, in each run of the model benches and each planted fault's rerun),
+# else a build of its own in folder. The run's verilator log says which.
+proc model::build {folder {phases 4} {bits 8}} {
+    set log [file join $folder verilator_${phases}_$bits.log]
+    set shared [shared_binary $phases $bits]
+    if {$shared ne ""} {
+        set out [open $log w]
+        puts $out "[file dirname $shared], stamp [build_stamp $phases $bits]: the sources and command of this run"
+        close $out
+        return $shared
+    }
+    return [build_in [file join $folder obj_${phases}_$bits] $log $phases $bits]
+}
+
+# make model-build: the shared build and its stamp, written last
+proc model::build_shared {phases bits} {
+    set obj [shared_obj $phases $bits]
+    file mkdir [file dirname $obj]
+    build_in $obj [file join [file dirname $obj] verilator_${phases}_$bits.log] $phases $bits
+    set out [open [file join $obj stamp] w]
+    puts $out [build_stamp $phases $bits]
+    close $out
 }
 
 # One record: codes (the first is held before the first launch), samples first..first+length-1 read

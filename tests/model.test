@@ -188,4 +188,27 @@ test model-unknown-parameter {an unknown parameter fails the run} {
     catch {model::run $binary $folder unknown $params {0 0 0} 1 1 4}
 } 1
 
+# The shared build of build/model is used only while its stamp is that of today's sources and
+# command: a stand-in folder with an executable Vrecord and a stamp, right and then wrong
+test model-shared-build {a shared binary with the right stamp is used; a stale stamp is not} {
+    set saved [expr {[info exists model::shared_root] ? $model::shared_root : ""}]
+    set model::shared_root [makeDirectory shared_model]
+    set obj [model::shared_obj 4 8]
+    file mkdir $obj
+    set out [open [file join $obj Vrecord] w]
+    puts $out "#!/bin/sh"
+    close $out
+    file attributes [file join $obj Vrecord] -permissions 0755
+    set out [open [file join $obj stamp] w]
+    puts $out [model::build_stamp 4 8]
+    close $out
+    set right [expr {[model::shared_binary 4 8] eq [file normalize [file join $obj Vrecord]]}]
+    set out [open [file join $obj stamp] w]
+    puts $out [model::build_stamp 4 10]
+    close $out
+    set stale [model::shared_binary 4 8]
+    if {$saved eq ""} { unset model::shared_root } else { set model::shared_root $saved }
+    list $right $stale [string length [model::build_stamp 4 8]] [expr {[model::build_stamp 4 8] ne [model::build_stamp 4 10]}]
+} {1 {} 64 1}
+
 cleanupTests
