@@ -162,7 +162,15 @@ proc modelbench::slice_deck {vdd} {
     variable bits
     set pairs [bench::pairs]
     set t96 [expr {$codes::t96 * 1e9}]
-    set period [expr {4 * $t96}]
+    # A step every two CLK96 periods: a step's measures span one CLK96 period after its capture,
+    # and D changes one CLK96 period before it (the macro's cells see their D change 5.2 to 36 ns
+    # before their capture). The slice at the sample period, four CLK96 periods a step, ran twice as
+    # long (739 ns at the fixed 0.02 ns step) for the same measures: settling within 1.5 % and glitch
+    # charges within 0.009 fC at tt and ss_cold and 0.08 fC at ff_hot (a pair turning off, -0.49
+    # against -0.41 fC), the model's figures within 0.01 dB; the short record's spur agreement
+    # 1.165 / 1.711 / 1.515 dB at tt / ss_cold / ff_hot (1.721 at ss_cold with the longer slice;
+    # signoff sim, doc/failures.md, CI time).
+    set period [expr {2 * $t96}]
     set first 10.0
     set codes {0 0}
     for {set b 0} {$b < $bits} {incr b} {

@@ -284,6 +284,18 @@ any Q or QB between 20 % and 80 % of VDDD at t = 0, or with Q equal to QB, fails
 and `bench::latch_check` in `benches/common.tcl`, for the sine, ripple and bits records and the
 model bench's short record alike).
 
+On the kit's nominal models every command bench includes the cells with each set of parallel kit
+transistors (one kit model, the same four nets, every parameter equal) as one instance with m = N
+(`tcl/parallel.tcl`, `bench::netlist`): the kit's MOS subcircuit hands m to the compact model as its
+multiplier, so the extracted array's 1,282 transistors become 95 instances and the whole-macro record
+costs about 55 % of its CPU (the same time points; IOUTP - IOUTN within 7.8 uV over the first 0.4 us of
+the sine record at tt, `doc/failures.md`, CI time). Under a mismatch library every instance draws its
+own parameters, so the mismatch samples (linearity, trim, the array bench, the clock bench's deck)
+keep every device. The whole-macro records (sine, ripple, bits, the model's short record) find their
+operating point by gmin stepping from the bias loop's solution at their trim word
+(`bench::record_options`), not from zero after a failed Newton start: 31 against 124 CPU seconds at
+tt, the same solution.
+
 `sample_errors` counts, of the 256 quarter-sample instants, those whose IOUTP - IOUTN is more than
 one LSB off I_FS (2 s/255 - 1), where s is the staircase of the four sub-DACs' codes and I_FS the
 measured mean of IOUTP + IOUTN: one offset is free and the gain is not, so a stopped clock, a stuck
@@ -337,7 +349,11 @@ clk_gen run ends one sample after the CLK96 edge of the sample it measures (the 
 phase edge the bench takes, and the slice half a period after its last measured step. Runs four
 samples (clk_gen) and half a period (slice) longer gave the same parameters and figures to every
 printed digit (`signoff sim` at tt on 8f9400d against its parent e4ae72b, array extracted), and
-the clk_gen deck alone the same phase edges at ss_cold and ff_hot. Its long records draw the 32
+the clk_gen deck alone the same phase edges at ss_cold and ff_hot. The slice takes a step every two
+CLK96 periods, D changing one CLK96 period before each capture; at the sample period (a step every
+four) it ran twice as long for settling within 1.5 % and glitch charges within 0.009 fC at tt and
+ss_cold and 0.08 fC at ff_hot, the long records' figures within 0.01 dB (`doc/failures.md`, CI
+time). Its long records draw the 32
 group weights 16 times with fixed seeds by Pelgrom's law (kit lv PMOS A_VT 2.2 mV um and A_beta
 0.33 % um, the unit's g_m/I from the same DC run, a group of n units moving by sigma_u / sqrt(n)),
 and run 4096 samples of 1.875 MHz (`image_dbc`, `sfdr_dbc`) and 4080 samples of 2 MHz, 340 cycles

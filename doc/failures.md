@@ -430,6 +430,49 @@ window as in the bits bench).
   rows. Fix made for the cores the faults leave idle: `make signoff` gives clofold every core and
   starts the short configurations when its faults begin.
 
+- **The CI run of the drawn clk_gen did not finish in CI's 120 minutes** on the machine that runs CI
+  (the submission of 8b1ebac, the circuits of aa18100, whose clean-clone run here had taken 103
+  minutes; the record shows the sign-off cut off after the layouts). Cause: the same work as here on
+  a slower machine; every whole-macro record evaluates about 2,600 device instances at each of its
+  15,000 to 17,000 time points, 1,282 of them the extracted array's transistors, and the PH3
+  fault's three reruns of the model bench come after all the rows. Fixes, each checked against the
+  figures it could move:
+  - Parallel kit devices as one instance (`tcl/parallel.tcl`, used by `bench::preamble` on the
+    nominal models): the units of a group share their four nets and every parameter, and the kit's
+    MOS subcircuit passes m to the compact model as its multiplier, so the extracted array's 1,282
+    transistors become 95 instances. The first 0.4 us of the sine record at tt (hand runs of the
+    record deck of a `signoff sim`, side by side): the same 2,467 accepted time points, 318 against
+    563 CPU seconds, IOUTP - IOUTN within 7.8 uV (a full-scale difference of 7.8e-5, 0.02 LSB, the
+    same at reltol 1e-4). That difference is VGB 8 uV apart: the array's VGB current, the units'
+    gate leakage through the filter's 142 kOhm, reads 9.47 nA with the 1,020 units apart and
+    9.39 nA merged (a DC deck of the array alone with VGB, VCAS, VM and the S nets held), while the
+    group currents at held nodes agree within 1.4e-9. One unit alone carries exactly 1/128 of a
+    merged m = 128 instance's gate current, and 128 separate units 0.07 % less each; why ngspice sums
+    separate gate currents a little low was not found. Under a mismatch library every instance draws
+    its own parameters, so the linearity, trim and array samples keep every device.
+    The whole sine bench at tt (`signoff sim ... sine --corner tt`, seven other simulations
+    beside it): image -42.152 dBc, SFDR 54.79 dBc, power 213.92 uW, 0 sample errors, the CI run of
+    aa18100's figures to their printed digits, in 1740 CPU seconds against 2676.
+  - The records' operating point: from zero ngspice's plain Newton start fails on the whole macro
+    and falls back to dynamic gmin stepping, whose 650 to 900 iterations each cost several
+    transient iterations (124 CPU seconds at tt on the merged netlist). `.option noopiter` with the
+    bias loop's solution at the record's trim word as a nodeset (`bench::record_options`, the DC
+    decks' guess for VCAS and the group nodes): 31 s, the same solution within 1 uV. A nodeset of
+    every node took 4.6 s, but only a converged run can give it. Static gmin stepping
+    (gminsteps=4 or 10) failed on the DC deck.
+  - The model's switch slice, a transient at a fixed 0.02 ns step, took a step every sample
+    period (739 ns); it now takes one every two CLK96 periods (374 ns), the measures unchanged (one
+    CLK96 period after each capture). Parameters (`signoff sim ... model`, both slices, merged
+    netlist): settling within 1.5 %, glitch charges within 0.009 fC at tt and ss_cold, 0.026 and
+    0.08 fC at ff_hot (on +0.47 -> +0.45, off -0.49 -> -0.41 fC); the long records' image and
+    SFDR within 0.01 dB; the short record's spur agreement at ss_cold 1.711 dB against 1.721 with
+    the longer slice (both on the merged netlist), 1.165 at tt and 1.515 at ff_hot (1.124 and
+    1.556 in the CI run of aa18100).
+  - The model's Verilator build (55 s of each model run) is made once before the sign-off (`make
+    model-build`) and used while its stamp (the sources and the command) matches.
+  Not taken: KLU (the factor and solve are 9 % of the merged record), optran (the pseudo-transient
+  must run as long as the 2.4 us filter takes to settle).
+
 ## Power-down
 
 - **The VGB pull-up had nothing to drive its gate.** bias_filter's ports were VDDA, VM and VGB: a
