@@ -472,6 +472,11 @@ window as in the bits bench).
     model-build`) and used while its stamp (the sources and the command) matches.
   Not taken: KLU (the factor and solve are 9 % of the merged record), optran (the pseudo-transient
   must run as long as the 2.4 us filter takes to settle).
+  Result: the clean-clone CI run of 7fe1688 took 6019 s, 100 minutes (rows 5066 s, faults 868 s),
+  against 103 for aa18100, on a day the machine ran slower (KLayout's DRC of clk_gen 159 s against 54;
+  the merged records at 0.12 to 0.15 CPU s a point with eight simulations at once). Still over the
+  60 minutes: the mismatch runs, 40 % of the rows' slot time, keep every device (open as
+  `simulation_time`).
 
 ## Power-down
 
