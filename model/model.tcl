@@ -55,7 +55,8 @@ proc model::verilator_command {obj phases bits} {
         -GP=$phases -GB=$bits -Mdir $obj [file join $here record.sv] [file join $here clofold.sv]]
 }
 
-# What a build is made of: the command (its object folder left out) and both sources' text
+# What a build is made of: the command (a placeholder for its object folder, the sources' paths left
+# out, so that a copy of the project elsewhere has the same stamp) and both sources' text
 proc model::build_stamp {phases bits} {
     package require sha256
     variable here

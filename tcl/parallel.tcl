@@ -114,8 +114,8 @@ proc parallel::netlist_file {netlist header folder} {
     set in [open $netlist r]
     set text [read $in]
     close $in
-    set devices [llength [regexp -all -inline -nocase -line {^\s*x\S*\s+(?:\S+\s+){4}sg13_} $text]]
     if {[regexp -nocase {_mismatch\y} $head]} {
+        set devices [llength [lsearch -all -not [lmap line [join_continued $text] {device $line}] ""]]
         return [list $netlist $devices $devices]
     }
     lassign [merge $text] merged before after
