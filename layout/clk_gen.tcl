@@ -169,7 +169,10 @@ set N_LEFT {XNO0 XNE0 XNB22 XNB21 XNT13 XNK16 XNK15 ~XNK17 ~XNK18 ~XNT14 ~XNA21 
             +PHGAP XNM11 XNT11 XNK12 XNK11 ~XNK13 ~XNM12 ~XNK14 ~XNT12 XNL1}
 set P_LEFT {XPO0 XPE0 XPB22 XPB21 XPT13 XPK16 XPK15 ~XPK17 ~XPK18 ~XPT14 ~XPA21 ~XPA22 ~XPE2 ~XPO2
             +PHGAP XPM11 XPT11 XPK12 XPK11 ~XPK13 ~XPM12 ~XPK14 ~XPT12 XPS1 XPS2 XPL1}
-set N_MID {XNG1 XNC1 XNC2 XNR1 XNR2 XNP}
+# The middle rows, left to right (~ mirrors a device here too). XNC2 is mirrored so that its VSSD
+# strip, not its ck pad, faces XNC1's nck pad: two 0.465 um pads stand 0.2 um apart over 1.06 um
+# there, against M1.e's 0.22 um.
+set N_MID {XNG1 XNC1 ~XNC2 XNR1 XNR2 XNP}
 set P_MID {XPG1 XPC1 XPC2 XPR1 XPR2 XPP}
 # global twins: flip-flop 1's Q side and flip-flop 2's /Q side, flip-flop 1's /Q side and 2's Q side
 set TWIN_DEV {
@@ -212,7 +215,7 @@ foreach {a b} $TWIN_DEV { dict set twin $a $b; dict set twin $b $a }
 set netwin [dict create]
 foreach {a b} $TWIN_NET { dict set netwin $a $b; dict set netwin $b $a }
 set left_names [string map {~ ""} [lsearch -all -inline -not [concat $N_LEFT $P_LEFT] +*]]
-set placed_names [concat $left_names $N_MID $P_MID]
+set placed_names [concat $left_names [string map {~ ""} [concat $N_MID $P_MID]]]
 foreach name $left_names { lappend placed_names [dict get $twin $name] }
 if {[llength [lsort -unique $placed_names]] != [dict size $dev] || [llength $placed_names] != [dict size $dev]} {
     fail "rows place [llength $placed_names] devices, the table has [dict size $dev]"
@@ -253,12 +256,13 @@ proc half_slot {name} {
 proc row_x {left mid} {
     global twin
     set wmid 0.0
-    foreach n $mid { set wmid [expr {$wmid + 2 * [half_slot $n]}] }
+    foreach m $mid { set wmid [expr {$wmid + 2 * [half_slot [string trimleft $m ~]]}] }
     set pos [dict create]
     set x [expr {-$wmid / 2.0}]
-    foreach n $mid {
+    foreach m $mid {
+        set n [string trimleft $m ~]
         set h [half_slot $n]
-        dict set pos $n [list [expr {$x + $h}] 0]
+        dict set pos $n [list [expr {$x + $h}] [expr {$n ne $m}]]
         set x [expr {$x + 2 * $h}]
     }
     set x [expr {-$wmid / 2.0}]
@@ -470,6 +474,7 @@ foreach dv $devs {
 
 # device metal: stripe pads and joins, rail strips, gate pads, vias and stubs to the tracks
 set vias {}
+set pads {}   ;# {row net x1 y1 x2 y2} of each one-finger device's drain and source pad
 foreach dv $devs {
     lassign $dv name k wf nf l x0 flip yc hs xs gc terms
     set yg [expr {$k eq "n" ? $YNG : $YPG}]
@@ -491,6 +496,7 @@ foreach dv $devs {
                 if {$nf == 1} {
                     # pad beside the stripe, joined to it at the stripe's height
                     rect metal1 [expr {min($xst, $xv) - 0.13}] $ys1 [expr {max($xst, $xv) + 0.13}] $ys2
+                    lappend pads [list $k $net [expr {min($xst, $xv) - 0.13}] $ys1 [expr {max($xst, $xv) + 0.13}] $ys2]
                     set xo [expr {$xv > $xst ? $xv + 0.13 : $xv - 0.13}]
                     set xi [expr {$xv > $xst ? $xv - 0.13 : $xv + 0.13}]
                     rect metal1 [expr {min($xo, $xi)}] [expr {$yv - 0.15}] [expr {max($xo, $xi)}] [expr {$yv + 0.15}]
@@ -513,6 +519,20 @@ foreach dv $devs {
                 }
                 lappend vias [list $k $net $xv $yv]
             }
+        }
+    }
+}
+# M1.e: 0.22 um beside a metal1 line wider than 0.3 um over a run of more than 1.0 um. Facing drain
+# and source pads of neighbouring devices (0.465 um wide) are that close only where both are 1.2 um
+# or wider; the rows are ordered and flipped so that none are (XNC2 mirrored), and a table that
+# brings two such pads within 0.22 um stops the script.
+foreach pa $pads {
+    lassign $pa ka na ax1 ay1 ax2 ay2
+    foreach pb $pads {
+        lassign $pb kb nb bx1 by1 bx2 by2
+        if {$kb ne $ka || $bx1 < $ax2 || $bx1 - $ax2 >= 0.22} continue
+        if {min($ay2, $by2) - max($ay1, $by1) > 1.0} {
+            fail "$na and $nb pads [format %.3f [expr {$bx1 - $ax2}]] um apart over [format %.2f [expr {min($ay2, $by2) - max($ay1, $by1)}]] um (M1.e)"
         }
     }
 }
