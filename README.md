@@ -161,6 +161,25 @@ least figures are 31.4 mV for a unit and 26.0 mV for a cascode (samples 5 and 13
 the budget holds on nominal devices and not with mismatch (`budget_cascode_headroom` in
 `signoff/pending`).
 
+## Known issues
+
+Misses of the kit's rules or of the specification's limits that the sign-off command does not show,
+each by its name and with its figure (what the command shows, and what is not built yet, is in
+`signoff/pending`). None is open.
+
+- `clk_gen:drc:clk_gen/M1.e` (at least 0.22 um of metal1 space beside a line wider than 0.3 um over
+  a run of more than 1.0 um) is met: XNC2 is mirrored in `layout/clk_gen.tcl`, and the script
+  stops on any two one-finger drain or source pads within 0.22 um of each other over such a run
+  (`doc/failures.md`, clk_gen layout).
+- The kit's KLayout deck, which the sign-off's DRC runs, marked no M1.e between XNC1's and XNC2's
+  pads, both 0.465 um wide, 0.2 um apart over 1.06 um (the kit's `run_drc.py`, deep and flat, on
+  the layout before b935ed5). Its rule measures metal1 against the layer's own part wider than
+  0.3 um; in a KLayout session that measure found the narrow gate pads beside those pads, not the
+  two pads. So such a pair is not shown by `signoff run`. In the layout of b935ed5 a
+  KLayout script of the rule as written (M1.e, and Mn.e's 0.24 um beside a line wider than 0.39 um
+  on Metal2 to Metal5; a hand run, not one of the project's checks) finds no such pair in
+  build/clk_gen.gds or build/cs_array.gds.
+
 ## Use
 
 `make sim` runs the sine bench at the typical corner and prints its figures; like every target that

@@ -623,7 +623,7 @@ Drawn by `layout/clk_gen.tcl` (`make layout`); DRC, LVS and extraction by
 phase errors from the clock bench on the extracted cell (`signoff sim signoff/clk_gen.toml clock`,
 nominal devices). Each entry's figures come from the commit that fixed it, in this order: 4169cc0
 (vias, tap strip), dd345e8 (PH tracks), 59ab395 (M2.b), 6069f15 and 09c2d35 (re-placement, reset
-buffer, Cnt), 670ed55 (PH gap), f2375a1 (phase mismatch).
+buffer, Cnt), 670ed55 (PH gap), f2375a1 (phase mismatch), b935ed5 (M1.e).
 
 - **V1.c, 236 errors, and V1.c1, 59: via1 on 0.2 um metal1 pads.** Magic's 0.2 um via1 box is a
   0.19 um cut, so a 0.2 um pad left 0.005 um beside it against 0.01 um. Fix: the drain and source
@@ -679,3 +679,10 @@ buffer, Cnt), 670ed55 (PH gap), f2375a1 (phase mismatch).
   2x), 62.3 (slave keepers 2x), 25.1 (gates, drivers and pre-drivers 2x) and 26.7 ps (gates and
   drivers 2x, pre-drivers 1.5x). Fix: the last of these in the schematic and the layout table
   (gates 1.2 um, drivers 1.2/2.4 um, pre-drivers 1.2/2.4 um), within the rows as drawn.
+- **M1.e, 1 place at (39.99, 2.18): XNC1's nck pad and XNC2's ck pad 0.2 um apart** over a 1.06 um
+  run, both 0.465 um wide, against 0.22 um beside a metal1 line wider than 0.3 um over a run of more
+  than 1.0 um. Two 1.2 um one-finger devices in adjacent slots, unflipped, face each other's pads.
+  The kit's KLayout deck (run_drc.py, deep and flat) marks no M1.e there, so the sign-off's DRC
+  passed. Fix: XNC2 mirrored, its VSSD strip facing the nck pad (0.405 um); the script stops on any
+  two such pads within 0.22 um. Extracted: nck 7.28 fF (8.36), ck 71.64 (71.76), rb 34.29 (33.32);
+  phase_spacing at tt 11.12 ps over 16 samples (11.14).
